@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+The design review of the first plan raised ten findings, R1 to R10. Each was fixed in the plan, and each needs a test or a run in this project. The table gives every finding's case and fix, the tests and runs that cover it, and whether each of them exists yet. Test names are cases of ``make unit``. Rows such as ``cell_droop`` are rows of ``signoff run signoff/si_memory.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 24 30 8
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - The droop window ran from 52 to 102 ns while ``phi2`` falls at 97 ns, so the droop row read the output falling to zero.
+     - Droop is read in its own transient with the output phase stretched to 60 ns, at plus and minus 10 uA, on the cell and on cell B of the delay element.
+     - - ``droop_window_past_output_phase``, ``droop_window_just_inside_output_phase``, ``droop_window_as_written``
+       - the droop transient of ``cell_trim`` (row ``cell_droop``)
+       - the droop transient of ``delay_trim`` (row ``delay_droop``)
+     - - yes
+       - yes
+       - not yet
+   * - R2
+     - A 4/4 current source had no headroom at an output of 0.6 V, so J and the gain error moved with the output voltage.
+     - M3 at 24/4 in equal fingers with a one-finger reference, cascode gates from bias legs that track the corner, and a bench load of a diode of M1's size fed by J.
+     - - ``headroom_ff_hot``, ``headroom_ss_hot`` on ``benches/headroom.sp``
+       - ``cell_trim`` at all seven corners (rows ``cell_gain_error`` and ``cell_droop``)
+     - - yes
+       - yes
+   * - R3
+     - An input current source left on the open input switch drove ``iin`` below ground or far above the supply, and SI conducted backwards.
+     - Every bench and deck steers the input into a source at the track voltage while ``phi1`` is low, and the benches check that ``iin`` stays between 0 and 1.2 V.
+     - - ``steering_removed``, ``steering_hold_minus_10ua``
+       - the ``iin`` check of ``cell_trim`` and rows ``cell_iin_min`` and ``cell_iin_max``
+       - steering in the decks that arbtrim writes
+     - - yes
+       - yes
+       - not yet
+   * - R4
+     - With both ports counted into the cell, a perfect cell read 200% gain error, and a search that assumed the sign of its slope walked to the wrong end.
+     - ``iin`` counts positive into the cell and ``iout`` positive out of it, and every search takes its direction from the offsets at codes 0 and 15.
+     - - ``search_sloping_down``, ``search_sloping_up``, ``search_zero_below_midpoint``, ``search_zero_above_midpoint``, ``search_zero_past_last_code``, ``search_zero_before_first_code`` on a stub cell
+       - ``search_real_cell_inverts`` on the cell at tt
+       - arbtrim search tests and ``delay_trim`` at tt
+     - - yes
+       - yes
+       - not yet
+   * - R5
+     - At the starting sizes the hot corners held too much current at zero dummy width, so a bank that only adds charge had no crossing to reach.
+     - S1 and the fixed dummy leave the held current low by two steps or more at code 0 on every corner, and ``bank`` and ``check`` stop on a corner without a positive crossing.
+     - - ``arbtrim corners`` at nine points with its table
+       - arbtrim tests with no crossing and with a crossing at zero width
+     - - not yet
+       - not yet
+   * - R6
+     - A contacted unit gave up to twice the target step, and clock coupling to ``g`` could push the least corner off the bottom of the range.
+     - The unit is the smallest contacted finger drawn, the step uses the steepest slope, the range is the spread plus four units, and ``check`` runs on the extracted netlist and refuses a best code of 0, 1, 14 or 15.
+     - - ``sizes_design_and_netlist`` (a binary bank of whole units and a fixed dummy of whole units)
+       - ``arbtrim bank`` tests at the 120 nA and 15-unit bounds
+       - ``arbtrim check`` on the netlist from ``signoff extract``
+     - - yes
+       - not yet
+       - not yet
+   * - R7
+     - The gate of the current source moved by 10 mV during the track phase, which alone gave 1 to 1.6% settling error.
+     - The gate of M3 is decoupled to ``vdd`` with about 4 pF of MOS capacitance, and the bias nodes count in the settling budget.
+     - - row ``cell_settling`` at all corners
+       - row ``delay_settling`` at all corners
+     - - yes
+       - not yet
+   * - R8
+     - Gate tunnelling of M1 at ff_hot used up the whole droop limit, and a larger M1 leaks in proportion.
+     - Part of the storage capacitance may come from a MIM capacitor beside a smaller M1, and droop from the gate of M1 is held to 5 nA at ff_hot.
+     - - row ``cell_droop`` at the three 125 C corners
+       - row ``delay_droop`` at the three 125 C corners
+       - the crossing run with the capacitor at both ends of its range
+     - - yes
+       - not yet
+       - not yet
+   * - R9
+     - An active ring clear of the poly and an exchange of bank fingers both gave netlists that LVS could not tell from the good one.
+     - ``dummy_drain_source_short`` paints active over a finger's end cap, and ``bank_weights_reversed`` moves the trim signals at the drivers.
+     - - the ``faults`` check with both patches
+     - - not yet
+   * - R10
+     - The first plan's simulations came to about 58 minutes on two cores before installs.
+     - Every transient uses a 0.5 ns maximum step, a cell transient is budgeted at 1.5 s and a delay transient at 4.5 s, and the run count is kept in the plan.
+     - - the wall time of ``signoff run``, printed by ``make test`` in every CI log
+       - the measured cost in the datasheet's budget table
+     - - yes
+       - not yet
+
+The rows of ``cell_trim`` exist as benches and limits, but they stay on the pending list until the memory cell has a layout to extract.
+
+Headroom run
+------------
+
+``benches/headroom.sp`` holds the cell in its output phase with ``phi1`` and ``phi1a`` low and ``phi2`` high, forces ``iout`` to 0.3 V and then 0.6 V, and prints J at both and their difference in nA. Left floating, the storage node settles at 0.15 to 0.3 V, where M1 at 125 C carries up to several microamperes and hides the current source. The deck therefore holds the node at 0 V in its operating point and prints its voltage, and the tests refuse a gate above 10 mV. At ss_hot J moves by more than the 20 nA limit, so ``headroom_ss_hot`` is listed in ``tests/misses`` with the measured figure.

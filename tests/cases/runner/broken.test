@@ -1,0 +1,4 @@
+case never_run {
+}
+
+proc unclosed {} {

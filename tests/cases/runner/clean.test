@@ -1,0 +1,6 @@
+case clean_pass {
+}
+
+case clean_listed {
+    fail "known failure"
+}

@@ -1,0 +1,402 @@
+set kit_models {sg13_lv_nmos 4 sg13_lv_pmos 4 sg13_hv_nmos 4 sg13_hv_pmos 4 cap_cmim 2}
+
+proc read_design {path} {
+    set design [fileutil::cat $path]
+    if {[catch {dict size $design}]} {
+        fail "$path is no Tcl dictionary"
+    }
+    foreach key {name process devices gates bank} {
+        if {![dict exists $design $key]} {
+            fail "$path has no $key"
+        }
+    }
+    foreach key {nmos pmos} {
+        if {![dict exists $design process $key]} {
+            fail "$path gives no $key model under process"
+        }
+    }
+    dict for {name device} [dict get $design devices] {
+        if {[catch {dict exists $device model} known] || !$known} {
+            fail "$path gives device $name no model"
+        }
+    }
+    foreach key {unit_w l fixed_units order} {
+        if {![dict exists $design bank $key]} {
+            fail "$path has no $key in its bank"
+        }
+    }
+    return $design
+}
+
+proc parse_instance {words} {
+    set positional {}
+    set parameters [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
+                fail "'$word' is no parameter"
+            }
+            dict set parameters [string tolower $key] [spice_number $value]
+        } elseif {[dict size $parameters]} {
+            fail "'$word' follows the parameters"
+        } else {
+            lappend positional $word
+        }
+    }
+    if {[llength $positional] < 2} {
+        fail "no nodes and model"
+    }
+    dict create nodes [lrange $positional 0 end-1] model [lindex $positional end] parameters $parameters
+}
+
+# names come back in lower case, since SPICE ignores case
+proc read_netlist {path} {
+    set lines {}
+    set number 0
+    foreach raw [split [fileutil::cat $path] \n] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                fail "$path:$number: a continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    set cells [dict create]
+    set current ""
+    foreach entry $lines {
+        lassign $entry number line
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {$current ne ""} {
+                    fail "$path:$number: .subckt inside $current"
+                }
+                set current [lindex $words 1]
+                if {$current eq "" || [dict exists $cells $current]} {
+                    fail "$path:$number: a .subckt with no name or a name used twice"
+                }
+                dict set cells $current ports [lrange $words 2 end]
+                dict set cells $current instances [dict create]
+            }
+            .ends {
+                if {$current eq ""} {
+                    fail "$path:$number: .ends with no .subckt"
+                }
+                set current ""
+            }
+            .end {
+            }
+            x* {
+                if {$current eq ""} {
+                    fail "$path:$number: an instance outside a subcircuit"
+                }
+                if {[catch {parse_instance $words} instance]} {
+                    fail "$path:$number: $instance"
+                }
+                set name [lindex $words 0]
+                if {[dict exists $cells $current instances $name]} {
+                    fail "$path:$number: $name is used twice"
+                }
+                dict set cells $current instances $name $instance
+            }
+            default {
+                fail "$path:$number: '$line' is neither a subcircuit line nor an instance"
+            }
+        }
+    }
+    if {$current ne ""} {
+        fail "$path: $current has no .ends"
+    }
+
+    # models and node counts
+    dict for {cell body} $cells {
+        dict for {name instance} [dict get $body instances] {
+            set model [dict get $instance model]
+            if {[dict exists $::kit_models $model]} {
+                set count [dict get $::kit_models $model]
+            } elseif {[dict exists $cells $model]} {
+                set count [llength [dict get $cells $model ports]]
+            } else {
+                fail "$path: $name in $cell is of an unknown model $model"
+            }
+            if {[llength [dict get $instance nodes]] != $count} {
+                fail "$path: $name in $cell has [llength [dict get $instance nodes]] nodes, $model has $count"
+            }
+        }
+    }
+    return $cells
+}
+
+proc same_size {a b} {
+    expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}
+}
+
+proc compare_device {label expected instance} {
+    set problems {}
+    if {[dict get $instance model] ne [string tolower [dict get $expected model]]} {
+        lappend problems "$label is [dict get $instance model], the design says [dict get $expected model]"
+    }
+    set parameters [dict get $instance parameters]
+    foreach key {w l ng} {
+        if {![dict exists $expected $key]} {
+            continue
+        }
+        set want [dict get $expected $key]
+        if {![is_number $want]} {
+            fail "the design gives $label $key '$want'"
+        }
+        if {![dict exists $parameters $key]} {
+            lappend problems "$label has no $key"
+            continue
+        }
+        set have [dict get $parameters $key]
+        if {$key ne "ng"} {
+            set have [expr {$have * 1e6}]
+        }
+        if {![same_size $have $want]} {
+            lappend problems "$label has $key [format %g $have], the design says $want"
+        }
+    }
+    dict for {key value} $parameters {
+        if {[dict exists $expected $key]} {
+            continue
+        }
+        if {$key eq "ng" && $value == 1} {
+            continue
+        }
+        lappend problems "$label has $key=[format %g $value], which the design does not give"
+    }
+    return $problems
+}
+
+proc port_node {cells instance port} {
+    set ports [dict get $cells [dict get $instance model] ports]
+    lindex [dict get $instance nodes] [lsearch -exact $ports $port]
+}
+
+proc driver {cells instances net} {
+    set found {}
+    dict for {name instance} $instances {
+        set model [dict get $instance model]
+        if {![dict exists $cells $model]} {
+            continue
+        }
+        if {"y" in [dict get $cells $model ports] && [port_node $cells $instance y] eq $net} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "net $net is driven by [llength $found] gates"
+    }
+    lindex $found 0
+}
+
+proc gate_inputs {cells instance} {
+    set inputs {}
+    foreach port [dict get $cells [dict get $instance model] ports] node [dict get $instance nodes] {
+        if {$port ni {y vdd vss}} {
+            lappend inputs $node
+        }
+    }
+    return $inputs
+}
+
+proc bank_bit {cells instances ports net} {
+    set name [driver $cells $instances $net]
+    set inputs [gate_inputs $cells [dict get $instances $name]]
+    set others [lsearch -all -inline -exact -not $inputs phi1a]
+    if {[llength $inputs] != 2 || [llength $others] != 1} {
+        fail "$name, which drives $net, is no two-input gate on phi1a"
+    }
+    set net [lindex $others 0]
+    for {set depth 0} {$depth < 4} {incr depth} {
+        if {[regexp {^trim(\d+)$} $net -> bit] && $net in $ports} {
+            return $bit
+        }
+        set name [driver $cells $instances $net]
+        set inputs [gate_inputs $cells [dict get $instances $name]]
+        if {[llength $inputs] != 1} {
+            fail "$name, on the way from a dummy to its trim port, is no inverter"
+        }
+        set net [lindex $inputs 0]
+    }
+    fail "no trim port drives $net"
+}
+
+proc check_sizes {design_path netlist_path} {
+    set design [read_design $design_path]
+    set cells [read_netlist $netlist_path]
+    set cell [string tolower [dict get $design name]]
+    if {![dict exists $cells $cell]} {
+        fail "$netlist_path has no subcircuit $cell"
+    }
+    set instances [dict get $cells $cell instances]
+    set ports [dict get $cells $cell ports]
+    set nmos [string tolower [dict get $design process nmos]]
+    set pmos [string tolower [dict get $design process pmos]]
+    set problems {}
+
+    # listed devices
+    set listed {}
+    dict for {key device} [dict get $design devices] {
+        set name [string tolower "x$key"]
+        lappend listed $name
+        if {![dict exists $instances $name]} {
+            lappend problems "X$key is missing"
+            continue
+        }
+        lappend problems {*}[compare_device X$key $device [dict get $instances $name]]
+    }
+    if {![dict exists $instances xm1]} {
+        fail "$netlist_path has no XM1, so its storage node is unknown"
+    }
+    set storage [lindex [dict get $instances xm1 nodes] 1]
+
+    # gates
+    dict for {gate sizes} [dict get $design gates] {
+        if {![dict exists $cells $gate]} {
+            lappend problems "subcircuit $gate is missing"
+            continue
+        }
+        dict for {name instance} [dict get $cells $gate instances] {
+            set kind [expr {[dict get $instance model] eq $nmos ? "nmos" : "pmos"}]
+            set expected [dict merge [dict get $sizes $kind] [list model [dict get $design process $kind]]]
+            lappend problems {*}[compare_device "$name in $gate" $expected $instance]
+        }
+    }
+
+    # fixed dummy and bank
+    set bank [dict get $design bank]
+    set unit [dict get $bank unit_w]
+    set units {0 0 1 0 2 0 3 0}
+    set fixed 0
+    dict for {name instance} $instances {
+        if {$name in $listed} {
+            continue
+        }
+        set model [dict get $instance model]
+        if {[dict exists $cells $model]} {
+            if {![dict exists $design gates $model]} {
+                lappend problems "$name is a $model, which the design has no gate for"
+            }
+            continue
+        }
+        lassign [dict get $instance nodes] drain gate source
+        if {$model ne $nmos || $drain ne $storage || $source ne $storage} {
+            lappend problems "$name is not in the design"
+            continue
+        }
+        set parameters [dict get $instance parameters]
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                fail "$name has no $key"
+            }
+        }
+        set fingers [expr {[dict exists $parameters ng] ? [dict get $parameters ng] : 1}]
+        set finger_w [expr {[dict get $parameters w] * 1e6 / $fingers}]
+        set length [expr {[dict get $parameters l] * 1e6}]
+        if {![same_size $finger_w $unit] || ![same_size $length [dict get $bank l]]} {
+            lappend problems "$name has fingers of [format %g $finger_w] by [format %g $length], the bank unit is $unit by [dict get $bank l]"
+            continue
+        }
+        if {$name eq "xmd"} {
+            set fixed 1
+            if {$fingers != [dict get $bank fixed_units]} {
+                lappend problems "XMD has [format %g $fingers] fingers, the design says [dict get $bank fixed_units]"
+            }
+            continue
+        }
+        set bit [bank_bit $cells $instances $ports $gate]
+        if {![dict exists $units $bit]} {
+            lappend problems "$name is driven from trim$bit"
+            continue
+        }
+        dict incr units $bit [expr {int($fingers)}]
+    }
+    if {!$fixed} {
+        lappend problems "the fixed dummy XMD is missing"
+    }
+    dict for {bit count} $units {
+        if {$count != 1 << $bit} {
+            lappend problems "bit $bit has $count units, not [expr {1 << $bit}]"
+        }
+        set placed [llength [lsearch -all -exact [dict get $bank order] $bit]]
+        if {$placed != 1 << $bit} {
+            lappend problems "the bank order places $placed units of bit $bit, not [expr {1 << $bit}]"
+        }
+    }
+
+    if {[llength $problems]} {
+        fail [join $problems \n]
+    }
+}
+
+case sizes_design_and_netlist {
+    check_sizes [project_file designs/si_memory_cell.tcl] [project_file cells/si_memory_cell.spice]
+}
+
+case sizes_small_cell {
+    check_sizes [case_file sizes/design.tcl] [case_file sizes/good.spice]
+}
+
+case sizes_width_changed {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/width_changed.spice]
+    } "XM3 has w 24.005, the design says 24"
+}
+
+case sizes_missing_device {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/missing_device.spice]
+    } "XS1 is missing"
+}
+
+case sizes_garbled_line {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/garbled_line.spice]
+    } "'l=' is no parameter"
+}
+
+case sizes_unlisted_device {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/unlisted_device.spice]
+    } "xm9 is not in the design"
+}
+
+case sizes_bank_bit_short {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/bank_bit_short.spice]
+    } "bit 3 has 7 units, not 8"
+}
+
+case sizes_bank_unit_wide {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/bank_unit_wide.spice]
+    } "xmb2c has fingers of 0.155 by 0.13, the bank unit is 0.15 by 0.13"
+}
+
+case sizes_fixed_dummy_fingers {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/fixed_dummy_fingers.spice]
+    } "XMD has 5 fingers, the design says 4"
+}
+
+case sizes_design_without_bank {
+    must_fail {
+        check_sizes [case_file sizes/design_without_bank.tcl] [case_file sizes/good.spice]
+    } "design_without_bank.tcl has no bank"
+}
+
+case sizes_missing_netlist {
+    must_fail {
+        check_sizes [case_file sizes/design.tcl] [case_file sizes/no_such_netlist.spice]
+    } "no_such_netlist.spice is missing"
+}

@@ -1,0 +1,58 @@
+# arbtrim
+
+arbtrim sizes the dummy switch of a switched-current memory cell on the IHP SG13G2 process and gives the cell a 4-bit trim bank. The method follows "A Study on Width of Dummy Switch for Performance Improvement in Current Memory" (translated title), sections 3 and 4. It fixes the width of the memory switch, sweeps the width of the dummy, and takes the width at which the held output equals the ideal output. arbtrim repeats this at every process and temperature corner and sizes a fixed dummy and a binary bank that cover the spread. It is planned as a Tcl 8.6 program started as `bin/arbtrim`, and it is not written yet.
+
+Two blocks prove the method. The memory cell `si_memory_cell` is a cascoded second-generation current memory. Its NMOS memory transistor carries the bias current plus the input current while `phi1a` is high, and the charge on its gate holds that current after the memory switch opens. While `phi2` is high the cell delivers the held current minus the bias at `iout`. Input current counts positive into `iin` and output current positive out of `iout`, so the ideal output is the negative of the input. Dummy transistors on the storage node, each driven by its own NOR2 of `phi1a` and the inverted trim bit, return the charge that the memory switch releases. The netlist is `cells/si_memory_cell.spice`, and its sizes are in `designs/si_memory_cell.tcl`.
+
+The one-clock delay element `si_delay_element` will hold two memory cells. The first tracks on `phi1` and drives the second during `phi2`, which drives the output during the next `phi1`. Each cell inverts, so the element does not, and the offsets of the two cells largely cancel. The delay element is not designed yet.
+
+## Memory cell ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V and ground |
+| `iin` | input | input current, positive into the cell |
+| `iout` | output | output current, positive out of the cell, valid while `phi2` is high |
+| `phi1` | input | input phase |
+| `phi1a` | input | memory switch phase, falls before `phi1` |
+| `phi2` | input | output phase |
+| `trim0` to `trim3` | input | static trim code, `trim3` the most significant bit |
+| `ibias` | input | reference current drawn out of the cell |
+
+## Set-up
+
+The project needs these tools on `PATH`, and the kit under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
+
+| Tool | Use |
+|---|---|
+| `tclsh` 8.6 with tcllib | the unit tests, and later arbtrim |
+| `ngspice` | the benches and the simulation tests |
+| `magic` | the layout scripts, extraction and LEF |
+| `klayout` | the kit's DRC and LVS decks, run by `signoff` |
+| `make` | the build and test targets |
+| `signoff` | the sign-off of both blocks |
+
+On Debian, `apt-get install tcl tcllib make` brings the first and the last. ngspice, Magic, KLayout and `signoff` come with the machine. The Makefile and the test runner set `PDK=ihp-sg13g2` for ngspice, and each simulation runs in its own folder with a copy of the kit's `.spiceinit`.
+
+## Build and test
+
+| Command | What it does |
+|---|---|
+| `make test` | the unit tests, then `make build`, then `signoff run signoff/si_memory.toml` with its wall time |
+| `make build` | `build/gds/si_memory_cell.gds` from `layout/si_memory_cell.tcl`, and `build/lef/si_memory_cell.lef` from that GDS |
+| `make unit` | the unit tests alone |
+| `make clean` | removes `build/` and `runs/` |
+
+Magic exits 0 even when its script fails, so each build rule checks that its file was written and stops with a message that names the script otherwise. Until `layout/si_memory_cell.tcl` exists and writes the GDS, `make build`, and with it `make test`, stops there.
+
+## Sign-off
+
+`signoff` judges the built project against the specification in `signoff/si_memory.toml`, which includes the locked limits in `signoff/si_memory.limits.toml`. The last line of its output is the verdict. A block is signed off only when that line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off. The pending list may only lose rows, or gain rows whose reason begins with `tool:`.
+
+## Unit tests
+
+`tclsh tests/run.tcl` runs every `tests/*.test` file and ends with the line `N passed, N failed`. A file may also be named on the command line to run it alone. Each test is a named case. A case listed in `tests/misses`, one line with its name and then the reason, still runs and is printed as a miss, but does not count as failed. A listed case that passes is reported so that its row can be removed. Any other failure, or a test file that cannot be loaded, makes the runner exit non-zero.
+
+Simulation cases run ngspice under `runs/tests/CASE/`, one thread each. Inputs that the tests write by hand are in `tests/cases/`.
+
+`.ci/run` installs the Debian packages, checks that the other tools are present, runs `make test` with an empty home folder, and prints `signoff/pending`.
