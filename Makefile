@@ -9,7 +9,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 build: build/gds/si_memory_cell.gds build/lef/si_memory_cell.lef
 
 # magic exits 0 even when its script fails, so each rule checks that its file was written
-build/gds/si_memory_cell.gds: layout/si_memory_cell.tcl designs/si_memory_cell.tcl cells/si_memory_cell.spice
+build/gds/si_memory_cell.gds: layout/si_memory_cell.tcl layout/draw.tcl designs/si_memory_cell.tcl cells/si_memory_cell.spice
 	@mkdir -p build/gds
 	rm -f $@
 	$(MAGIC) layout/si_memory_cell.tcl </dev/null
@@ -20,10 +20,6 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	rm -f $@
 	CELL=$* $(MAGIC) layout/lef.tcl </dev/null
 	@test -s $@ || { echo "build: layout/lef.tcl wrote no $@" >&2; exit 1; }
-
-layout/si_memory_cell.tcl:
-	@echo "build: layout/si_memory_cell.tcl does not exist yet, so the memory cell has no layout to build" >&2
-	@exit 1
 
 unit:
 	tclsh tests/run.tcl

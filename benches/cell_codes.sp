@@ -1,0 +1,85 @@
+* cell_codes: memory cell offset at every trim code
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../cells/si_memory_cell.spice
+.param vdd=1.2
+.param vtrack=0.45
+.csparam vsup={vdd}
+.options method=gear
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+xdut vdd vss iin iout phi1 phi1a phi2 trim0 trim1 trim2 trim3 ibias si_memory_cell
+ibias ibias 0 5u
+
+* clocks, starting in the track phase so that the operating point is a tracked state
+vphi1 phi1 0 pulse({vdd} 0 43.9n 0.2n 0.2n 57.8n 100n)
+vphi1a phi1a 0 pulse({vdd} 0 41.9n 0.2n 0.2n 59.8n 100n)
+vphi2 phi2 0 pulse(0 {vdd} 46.9n 0.2n 0.2n 49.8n 100n)
+
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+
+* input: minus 10, plus 10, minus 10 and 0 uA, one period each
+iin 0 src pwl(0 -10u 99.9n -10u 100.1n 10u 199.9n 10u 200.1n -10u 299.9n -10u 300.1n 0)
+csrc src 0 50f
+sin src iin phi1 0 steer_in
+sdump src dump phi1 0 steer_dump
+vdump dump 0 {vtrack}
+.model steer_in sw vt={0.25*vdd} vh=0 ron=10 roff=1e12
+.model steer_dump sw vt={0.9*vdd} vh=0 ron=1e12 roff=10
+
+* load: a diode of M1's size fed by J
+vout iout load 0
+iload vload load 20u
+vload vload 0 {vdd}
+xload load load vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
+
+.control
+set num_threads=1
+save i(vout) v(iin)
+
+let offs = vector(16)
+let code = 0
+while code < 16
+  set ci = "$&code"
+  let bit = code - 2 * floor(code / 2)
+  set v0 = "$&bit"
+  let bit = floor(code / 2) - 2 * floor(code / 4)
+  set v1 = "$&bit"
+  let bit = floor(code / 4) - 2 * floor(code / 8)
+  set v2 = "$&bit"
+  let bit = floor(code / 8)
+  set v3 = "$&bit"
+  alter vtrim0 $v0
+  alter vtrim1 $v1
+  alter vtrim2 $v2
+  alter vtrim3 $v3
+
+  tran 0.1n 400n 0 0.5n
+  let held_0 = 1e99
+  meas tran held_0 avg i(vout) from=385n to=395n
+  if held_0 > 1e98
+    echo "bench error: a measure failed at code $ci"
+    quit 1
+  end
+  set s_0 = "$&held_0"
+  destroy $curplot
+  setplot const
+  let offs[$ci] = $s_0 * 1e9
+  let o = offs[$ci]
+  echo "offset_na_code$ci = $&o"
+  let code = code + 1
+end
+
+let steps = offs[0,14] - offs[1,15]
+let step_min_na = vecmin(steps)
+let step_max_na = vecmax(steps)
+let step_mean_na = (offs[0] - offs[15]) / 15
+let code0_steps = offs[0] / step_mean_na
+print step_min_na step_max_na step_mean_na code0_steps
+.endc
+.end

@@ -1,0 +1,691 @@
+source layout/draw.tcl
+
+set handle [open designs/si_memory_cell.tcl]
+set design [read $handle]
+close $handle
+set devices [dict get $design devices]
+set gate_sizes [dict get $design gates]
+set bank [dict get $design bank]
+
+proc size {name key} {
+    return [dict get $::devices $name $key]
+}
+
+# width of one finger
+proc finger {name} {
+    set fingers [expr {[dict exists $::devices $name ng] ? [size $name ng] : 1}]
+    return [expr {[size $name w] / double($fingers)}]
+}
+
+proc fingers {name} {
+    return [size $name ng]
+}
+
+# devices drawn on one diffusion must have equal finger widths
+proc same_width {args} {
+    foreach name [lrange $args 1 end] {
+        if {abs([finger $name] - [finger [lindex $args 0]]) > 0.001} {
+            error "$name and [lindex $args 0] share a diffusion here and need equal widths"
+        }
+    }
+}
+
+# metal1 landing points of each net, filled in by the blocks
+set pins [dict create]
+proc pin {net x y {layer m1}} {
+    dict lappend ::pins $net [list $x $y $layer]
+}
+
+proc pins {net} {
+    return [dict get $::pins $net]
+}
+
+drc off
+load si_memory_cell
+box values 0 0 0 0
+
+# floorplan
+set left_x 0.40
+set bank_x 3.00
+set bus_pitch 0.41
+
+# bank strip and its drivers
+
+set unit_w [dict get $bank unit_w]
+set unit_l [dict get $bank l]
+set fixed [dict get $bank fixed_units]
+set kinds {}
+set sides {}
+for {set i 0} {$i < $fixed / 2} {incr i} {
+    lappend kinds fixed
+    lappend sides bottom
+}
+set side top
+foreach bit [dict get $bank order] {
+    lappend kinds $bit
+    lappend sides $side
+    set side [expr {$side eq "top" ? "bottom" : "top"}]
+}
+for {set i [expr {$fixed / 2}]} {$i < $fixed} {incr i} {
+    lappend kinds fixed
+    lappend sides bottom
+}
+
+set top_units {}
+set bottom_units {}
+foreach kind $kinds side $sides index [lsearch -all $kinds *] {
+    if {$kind eq "fixed"} continue
+    if {$side eq "top"} {lappend top_units $index} else {lappend bottom_units $index}
+}
+
+set bottom_types [list inverter]
+foreach index $bottom_units {lappend bottom_types nor2}
+lappend bottom_types inverter inverter inverter inverter
+set top_types {}
+foreach index $top_units {lappend top_types nor2}
+lappend top_types nor2 inverter inverter inverter
+
+set row_wn [expr {max([dict get $gate_sizes nor2 nmos w], [dict get $gate_sizes inverter nmos w])}]
+set pin_offset [expr {[dict get [draw::row_levels 0 $row_wn 1] pin]}]
+set bottom_row_y [expr {0.35 + 4 * $bus_pitch + 0.45 - $pin_offset}]
+set bottom_row [draw::gate_row $bank_x $bottom_row_y $bottom_types $gate_sizes]
+set bottom_gates [dict get $bottom_row gates]
+set bottom_levels [dict get $bottom_row levels]
+set bottom_pin [dict get $bottom_levels pin]
+
+# jog levels of the river routes on each side of the strip
+set strip_levels [expr {(max([llength $top_units], [llength $bottom_units]) + 1) / 2}]
+set strip_y [expr {$bottom_pin + 0.60 + 0.41 * ($strip_levels - 1) + 0.60 + 0.465}]
+set strip_y [expr {max($strip_y, [dict get $bottom_levels well1] + 0.31 + 0.15, \
+    [dict get $bottom_levels tap1] + 1.25)}]
+
+set top_row_y [expr {$strip_y + 0.465 + 0.60 + 0.41 * ($strip_levels - 1) + 0.60 - $pin_offset}]
+set top_row [draw::gate_row $bank_x $top_row_y $top_types $gate_sizes]
+set top_gates [dict get $top_row gates]
+set top_levels [dict get $top_row levels]
+set top_pin [dict get $top_levels pin]
+set top_drivers [lrange $top_gates 0 [expr {[llength $top_units] - 1}]]
+set bottom_drivers [lrange $bottom_gates 1 [llength $bottom_units]]
+
+# centre the top units under their drivers
+set pitch [expr {$unit_l + 0.44}]
+set first_gate [expr {0.30 + 0.07 + $unit_l / 2.0}]
+set unit_mean 0.0
+set driver_mean 0.0
+foreach index $top_units gate $top_drivers {
+    set unit_mean [expr {$unit_mean + $index / double([llength $top_units])}]
+    set driver_mean [expr {$driver_mean + [lindex [dict get $gate y] 0] / double([llength $top_units])}]
+}
+set strip_x [expr {round(($driver_mean - $first_gate - $unit_mean * $pitch) * 200) / 200.0}]
+set strip [draw::strip $strip_x $strip_y $unit_w $unit_l $sides]
+set strip_pads [dict get $strip pads]
+
+# fixed dummy pads joined on metal1 below the strip
+set dfix_y [expr {$strip_y - 0.92}]
+set fixed_pads {}
+foreach kind $kinds pad $strip_pads {
+    if {$kind eq "fixed"} {lappend fixed_pads $pad}
+}
+foreach pad $fixed_pads {
+    lassign $pad x y
+    draw::vwire m1 $x $y $dfix_y
+}
+
+# river routes from a row of driver outputs to the strip gate pads; a net
+# that moves sideways jogs at its own level, nearer the drivers the further
+# it lies towards the side it moves to, so that no two cross
+proc river {sources targets y_from y_to direction} {
+    set right {}
+    set left {}
+    foreach s $sources t $targets index [lsearch -all $sources *] {
+        if {abs($t - $s) < 0.005} continue
+        if {$t > $s} {lappend right $index} else {lappend left $index}
+    }
+    set levels [dict create]
+    set level 0
+    foreach index [lreverse $right] {dict set levels $index $level; incr level}
+    set level 0
+    foreach index $left {dict set levels $index $level; incr level}
+    foreach s $sources t $targets index [lsearch -all $sources *] {
+        if {[dict exists $levels $index]} {
+            set jog [expr {$y_from + $direction * (0.60 + 0.41 * [dict get $levels $index])}]
+            draw::path m2 [list $s $y_from $s $jog $t $jog $t $y_to]
+        } else {
+            draw::vwire m2 $s $y_from $y_to
+        }
+        draw::via 1 $s $y_from v
+        draw::via 1 $t $y_to v
+    }
+    return [expr {max([llength $right], [llength $left])}]
+}
+
+# unit drivers to unit gates
+foreach units [list $top_units $bottom_units] drivers [list $top_drivers $bottom_drivers] \
+        from [list $top_pin $bottom_pin] direction {-1 1} {
+    set sources {}
+    set targets {}
+    foreach index $units gate $drivers {
+        lappend sources [lindex [dict get $gate y] 0]
+        lappend targets [lindex $strip_pads $index 0]
+    }
+    set to [lindex $strip_pads [lindex $units 0] 1]
+    if {[river $sources $targets $from $to $direction] > $strip_levels} {
+        error "the bank order needs more jog levels than the strip leaves room for"
+    }
+}
+
+# fixed dummy driver
+set dfix_x [lindex [dict get [lindex $bottom_gates 0] y] 0]
+draw::vwire m2 $dfix_x $bottom_pin $dfix_y
+draw::via 1 $dfix_x $bottom_pin v
+draw::via 1 $dfix_x $dfix_y h
+draw::hwire m1 $dfix_y $dfix_x [lindex $fixed_pads end 0]
+
+# bit buses: phi1a then trimb0 to trimb3, under the bottom row and over the top row
+set bottom_bus {}
+set top_bus {}
+for {set i 0} {$i < 5} {incr i} {
+    lappend bottom_bus [expr {$bottom_pin - 0.45 - $bus_pitch * $i}]
+    lappend top_bus [expr {$top_pin + 0.45 + $bus_pitch * $i}]
+}
+proc bus_stub {x y_pin y_bus} {
+    draw::via 1 $x $y_pin v
+    draw::vwire m2 $x $y_pin $y_bus
+    draw::via 2 $x $y_bus vh
+}
+foreach index $bottom_units gate $bottom_drivers {
+    set bit [lindex $kinds $index]
+    bus_stub [lindex [dict get $gate a] 0] $bottom_pin [lindex $bottom_bus 0]
+    bus_stub [lindex [dict get $gate b] 0] $bottom_pin [lindex $bottom_bus [expr {$bit + 1}]]
+}
+bus_stub [lindex [dict get [lindex $bottom_gates 0] a] 0] $bottom_pin [lindex $bottom_bus 0]
+foreach index $top_units gate $top_drivers {
+    set bit [lindex $kinds $index]
+    bus_stub [lindex [dict get $gate a] 0] $top_pin [lindex $top_bus 0]
+    bus_stub [lindex [dict get $gate b] 0] $top_pin [lindex $top_bus [expr {$bit + 1}]]
+}
+
+# trim inverters drive the buses; their inputs go down to the cell edge
+set trim_gates [lrange $bottom_gates end-3 end]
+for {set bit 0} {$bit < 4} {incr bit} {
+    set gate [lindex $trim_gates $bit]
+    bus_stub [lindex [dict get $gate y] 0] $bottom_pin [lindex $bottom_bus [expr {$bit + 1}]]
+    set x [lindex [dict get $gate a] 0]
+    draw::via 1 $x $bottom_pin v
+    draw::vwire m2 $x $bottom_pin 0.10
+    pin trim$bit $x 0.10
+}
+
+# links between the two sets of buses at the left edge
+for {set i 0} {$i < 5} {incr i} {
+    set x [expr {$left_x + 0.50 + $bus_pitch * $i}]
+    draw::vwire m2 $x [lindex $bottom_bus $i] [lindex $top_bus $i]
+    draw::via 2 $x [lindex $bottom_bus $i] vh
+    draw::via 2 $x [lindex $top_bus $i] vh
+    draw::hwire m3 [lindex $bottom_bus $i] $x [dict get $bottom_row x1]
+}
+set phi1a_edge [list [expr {$left_x + 0.50}] [lindex $top_bus 0]]
+
+# gates of the switch logic at the right end of the top row
+lassign [lrange $top_gates end-3 end] keep_nor keep_inverter phi1_inverter phi2_inverter
+foreach {net gate key} [list phi1 $keep_nor a phi2 $keep_nor b keep $keep_nor y \
+        keep $keep_inverter a keepb $keep_inverter y phi1 $phi1_inverter a \
+        phi1b $phi1_inverter y phi2 $phi2_inverter a phi2b $phi2_inverter y] {
+    lassign [dict get $gate $key] x y
+    pin $net $x $y
+}
+
+set bank_top [expr {[lindex $top_bus end] + 0.40}]
+set bank_right [expr {max([dict get $bottom_row x1], [dict get $top_row x1]) + 0.31}]
+
+# riser column between the bank block and the analog devices
+set riser_x [expr {$bank_right + 0.75}]
+set analog_x [expr {$riser_x + 5 * $bus_pitch + 0.30}]
+
+# memory transistor, cascodes and dead-time capacitor on one substrate tie
+set device_y 0.98
+set ck [draw::mos n $analog_x $device_y [finger CK] [size CK l] [fingers CK] -top all -strap 1]
+set m2 [draw::mos n [expr {[dict get $ck x1] + 0.40}] $device_y [finger M2] [size M2 l] [fingers M2]]
+set m1 [draw::mos n [expr {[dict get $m2 x1] + 0.35}] $device_y [finger M1] [size M1 l] [fingers M1]]
+set ma [draw::mos n [expr {[dict get $m1 x1] + 0.35}] $device_y [finger MA] [size MA l] [fingers MA]]
+set analog_right [expr {[dict get $ma x1] + 0.10}]
+draw::tie p $analog_x 0.35 $analog_right 0.65
+draw::rect m1 $analog_x 0.35 $analog_right 0.65
+
+proc to_rail {device regions rail} {
+    foreach index $regions {
+        set x [lindex [dict get $device sd] $index]
+        draw::rect m1 [expr {$x - 0.13}] $rail [expr {$x + 0.13}] [expr {[dict get $device y0] + 0.10}]
+    }
+}
+to_rail $ck {0 1} 0.65
+to_rail $m1 {1} 0.65
+to_rail $ma {0} 0.65
+
+# n1 between the cascode source and the memory drain
+set bridge_y [expr {$device_y + [finger M1] / 2.0}]
+draw::hwire m1 $bridge_y [lindex [dict get $m2 sd] 1] [lindex [dict get $m1 sd] 0] 0.30
+
+proc pad_pin {net device index {side top}} {
+    set x [lindex [dict get $device g] $index]
+    if {$side eq "top"} {
+        pin $net $x [expr {[dict get $device top] + 0.09}]
+    } else {
+        pin $net $x [expr {[dict get $device bottom] - 0.09}]
+    }
+}
+proc column_pin {net device index where} {
+    set x [lindex [dict get $device sd] $index]
+    if {$where eq "top"} {
+        pin $net $x [expr {[dict get $device y1] - 0.22}]
+    } else {
+        pin $net $x [expr {[dict get $device y0] + 0.22}]
+    }
+}
+pad_pin vmid $ck 0
+column_pin d $m2 0 top
+pad_pin vcn $m2 0
+column_pin n1 $m2 1 top
+pad_pin g $m1 0
+pad_pin n1 $ma 0
+column_pin vcn $ma 1 top
+
+# bias, keeper and switches: a row of small nmos under a row of small pmos
+
+set band_y [expr {max($bank_top, [dict get $ck top] + 0.60)}]
+set small_y [expr {$band_y + 0.90}]
+set band_x $bank_x
+
+same_width MB2 MB3
+same_width S1 SKN
+same_width SIN SON
+same_width SIP SOP
+set mb2 [draw::mos n $band_x $small_y [finger MB2] [list [size MB2 l] [size MB3 l]] 2 -strap 1]
+set mk [draw::mos n [expr {[dict get $mb2 x1] + 0.40}] $small_y [finger MK] [size MK l] 1]
+set s1 [draw::mos n [expr {max([dict get $mk x1] + 0.90, $analog_x + 6.0)}] $small_y [finger S1] \
+    [list [size S1 l] [size SKN l]] 2 -top none -bottom none]
+set sin [draw::mos n [expr {[dict get $s1 x1] + 2.20}] $small_y [finger SIN] \
+    [list [size SIN l] [size SON l]] 2 -top none -bottom none]
+set nmos_top [expr {$small_y + max([finger SIN], [finger S1], [finger MK], [finger MB2])}]
+set band_right [expr {[dict get $sin x1] + 0.60}]
+draw::tie p $band_x $band_y $band_right [expr {$band_y + 0.30}]
+draw::rect m1 $band_x $band_y $band_right [expr {$band_y + 0.30}]
+to_rail $mb2 {1} [expr {$band_y + 0.30}]
+to_rail $mk {1} [expr {$band_y + 0.30}]
+
+# diode connections
+proc diode {device index side} {
+    set x [lindex [dict get $device sd] $index]
+    set gx [lindex [dict get $device g] [expr {$index == 0 ? 0 : $index - 1}]]
+    if {$side eq "top"} {
+        set y1 [expr {[dict get $device y1] - 0.30}]
+        set y2 [expr {[dict get $device top] + 0.08}]
+    } else {
+        set y1 [expr {[dict get $device y0] + 0.30}]
+        set y2 [expr {[dict get $device bottom] - 0.08}]
+    }
+    draw::rect m1 [expr {$x - 0.13}] $y1 $gx $y2
+}
+diode $mb2 0 top
+diode $mk 0 top
+
+set pmos_y [expr {$nmos_top + 0.75}]
+set sip [draw::mos p [dict get $sin x0] $pmos_y [finger SIP] [list [size SIP l] [size SOP l]] 2 \
+    -top none -bottom none]
+set skp [draw::mos p [expr {[lindex [dict get $s1 sd] 1] - 0.15}] $pmos_y [finger SKP] [size SKP l] 1 \
+    -top none -bottom none]
+set mb4 [draw::mos p [dict get $mb2 x0] $pmos_y [finger MB4] [size MB4 l] 1]
+diode $mb4 0 top
+set pmos_top [expr {$pmos_y + max([finger SIP], [finger SKP], [finger MB4])}]
+
+# the switch pairs share their columns through the well edge
+foreach index {0 1 2} {
+    set x [lindex [dict get $sin sd] $index]
+    draw::rect m1 [expr {$x - 0.13}] [expr {[dict get $sin y1] - 0.10}] [expr {$x + 0.13}] [expr {$pmos_y + 0.10}]
+}
+foreach index {1 2} {
+    set x [lindex [dict get $s1 sd] $index]
+    draw::rect m1 [expr {$x - 0.13}] [expr {[dict get $s1 y1] - 0.10}] [expr {$x + 0.13}] [expr {$pmos_y + 0.10}]
+}
+
+# switch gates: a contact beyond each end of a two finger pair, joined to
+# its finger by a poly bar, so that the columns keep the metal above them
+proc side_gate {net device index side {reach 0.30}} {
+    set gx [lindex [dict get $device g] $index]
+    if {$side eq "bottom"} {
+        set edge [dict get $device y0]
+        set sign -1
+    } else {
+        set edge [dict get $device y1]
+        set sign 1
+    }
+    set outward [expr {$index == 0 && $reach > 0 ? -1 : 1}]
+    set end [expr {$outward < 0 ? [dict get $device x0] : [dict get $device x1]}]
+    set px [expr {$end + $outward * abs($reach)}]
+    set y0 [expr {$edge + $sign * 0.07}]
+    set y1 [expr {$edge + $sign * 0.37}]
+    draw::rect poly [expr {$gx - 0.065}] $edge [expr {$gx + 0.065}] $y1
+    draw::rect poly $gx $y0 [expr {$px + $outward * 0.15}] $y1
+    set cy [expr {($y0 + $y1) / 2.0}]
+    draw::rect pc [expr {$px - 0.08}] [expr {$cy - 0.08}] [expr {$px + 0.08}] [expr {$cy + 0.08}]
+    draw::rect m1 [expr {$px - 0.13}] [expr {$cy - 0.175}] [expr {$px + 0.13}] [expr {$cy + 0.175}]
+    pin $net $px $cy
+}
+side_gate phi1a $s1 0 bottom
+side_gate keep $s1 1 bottom
+side_gate phi1 $sin 0 bottom
+side_gate phi2 $sin 1 bottom
+side_gate keepb $skp 0 bottom -0.75
+side_gate phi1b $sip 0 bottom 0.75
+side_gate phi2b $sip 1 bottom -0.75
+
+set link_y [expr {($nmos_top + $pmos_y) / 2.0}]
+foreach net {iin d iout} index {0 1 2} {
+    pin $net [lindex [dict get $sin sd] $index] $link_y
+}
+pin d [lindex [dict get $s1 sd] 1] $link_y
+pin vmid [lindex [dict get $s1 sd] 2] $link_y
+column_pin g $s1 0 top
+pad_pin vbn $mb2 0
+column_pin vcp $mb2 2 top
+column_pin vcp $mb4 0 bottom
+pin vmid [expr {[lindex [dict get $mk g] 0] + 0.30}] [expr {[dict get $mk top] + 0.09}]
+
+# shift moves the riser clear of a gate contact row beside the column
+proc to_top_rail {device regions rail {shift 0}} {
+    foreach index $regions {
+        set x [expr {[lindex [dict get $device sd] $index] + $shift}]
+        draw::rect m1 [expr {$x - 0.13}] [expr {[dict get $device y1] - 0.10}] [expr {$x + 0.13}] $rail
+    }
+}
+
+# current source, mirror and bias legs, top aligned under one ibias strap;
+# the vcp decoupling device sits under the two short legs
+
+set rail_y [expr {$pmos_top + 0.70}]
+to_top_rail $mb4 {1} $rail_y 0.10
+set column_top [expr {$rail_y + 0.30 + 0.33 + max([finger MR], [finger M3], [finger MAP], \
+    [finger MB1] + 0.92 + [finger CP], [finger MKP] + 0.92 + [finger CP])}]
+proc top_aligned {name x {nf 1} {l {}}} {
+    if {$l eq ""} {set l [size $name l]}
+    return [draw::mos p $x [expr {$::column_top - [finger $name]}] [finger $name] $l $nf -strap 1]
+}
+set mr [top_aligned MR $left_x]
+set m3 [top_aligned M3 [expr {[dict get $mr x1] + 0.40}] [fingers M3]]
+set map [top_aligned MAP [expr {[dict get $m3 x1] + 0.40}]]
+set mb1 [top_aligned MB1 [expr {[dict get $map x1] + 0.40}]]
+set mkp [top_aligned MKP [expr {[dict get $mb1 x1] + 0.40}]]
+set cp [draw::mos p [dict get $mb1 x0] [expr {$rail_y + 0.30 + 0.33}] [finger CP] [size CP l] 1 -strap 1]
+set strap_y [dict get $mr top]
+draw::hwire m1 $strap_y [lindex [dict get $mr g] 0] [lindex [dict get $mkp g] end] 0.16
+diode $mr 0 top
+
+foreach device [list $mb1 $mkp] {
+    set x [lindex [dict get $device sd] 1]
+    draw::via 1 $x [expr {[dict get $device y0] + 0.22}] v
+    draw::vwire m2 $x [expr {[dict get $device y0] + 0.22}] [expr {$rail_y + 0.15}]
+    draw::via 1 $x [expr {$rail_y + 0.15}] h
+}
+set m3_regions [llength [dict get $m3 sd]]
+for {set i 0} {$i < $m3_regions} {incr i} {
+    if {$i % 2} {
+        column_pin n3 $m3 $i bottom
+    } else {
+        to_rail $m3 [list $i] $rail_y
+    }
+}
+to_rail $cp {0 1} $rail_y
+to_rail $mr {1} $rail_y
+to_rail $map {1} $rail_y
+column_pin vcn $map 0 bottom
+column_pin vbn $mb1 0 bottom
+column_pin vmid $mkp 0 bottom
+pin vcp [expr {[lindex [dict get $cp g] 0] - [size CP l] / 2.0 + 0.40}] [expr {[dict get $cp top] + 0.09}]
+
+set cb_y [expr {$column_top + 1.40}]
+set cb [draw::mos p $left_x $cb_y [finger CB] [size CB l] [fingers CB] -top none -bottom all -strap 1]
+set top_rail [expr {[dict get $cb y1] + 0.33}]
+to_top_rail $cb [lsearch -all [dict get $cb sd] *] $top_rail
+foreach gx [dict get $cb g] {
+    if {$gx < [lindex [dict get $mkp g] end]} {
+        draw::vwire m1 $gx $strap_y [dict get $cb bottom]
+    }
+}
+
+# cascode at the right edge, gate contact below
+set m4_x [expr {max([dict get $cb x1], [dict get $mkp x1]) + 0.80}]
+set m4_y [expr {max($column_top - [finger M4], $pmos_y + 0.40)}]
+set m4 [draw::mos p $m4_x $m4_y [finger M4] [size M4 l] [fingers M4] \
+    -top none -bottom all]
+pad_pin vcp $m4 0 bottom
+column_pin n3 $m4 0 top
+column_pin d $m4 1 bottom
+set right_x [expr {[dict get $m4 x1] + 0.40}]
+
+draw::tie n $left_x $rail_y [expr {$m4_x - 0.50}] [expr {$rail_y + 0.30}]
+draw::rect m1 $left_x $rail_y [expr {$m4_x - 0.50}] [expr {$rail_y + 0.30}]
+draw::tie n $left_x $top_rail $right_x [expr {$top_rail + 0.30}]
+draw::rect m1 $left_x $top_rail $right_x [expr {$top_rail + 0.30}]
+draw::rect nwell [expr {$left_x - 0.31}] [expr {$pmos_y - 0.31}] [expr {$right_x + 0.31}] \
+    [expr {$top_rail + 0.30 + 0.24}]
+
+# storage capacitor over the analog devices, top plate on g
+
+set cap_w [size CS w]
+set cap_l [size CS l]
+set cap_left $analog_x
+set cap_x [expr {$cap_left + $cap_w / 2.0 + 0.60}]
+box values ${cap_left}um 0.40um ${cap_left}um 0.40um
+magic::gencell sg13g2::cap_cmim CS w $cap_w l $cap_l
+
+# tracks
+
+set segments {}
+set blocked {}
+proc claim {net x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    lappend ::segments [list $net $x $y1 $y2]
+}
+proc clear {net x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    foreach segment $::segments {
+        lassign $segment other ox oy1 oy2
+        if {$other eq $net} continue
+        if {abs($ox - $x) < 0.44 && $y1 < $oy2 + 0.45 && $oy1 < $y2 + 0.45} {
+            set ::blocked "$net at $x blocked by $segment"
+            return 0
+        }
+    }
+    return 1
+}
+set tracks {}
+proc track_free {net y x1 x2} {
+    foreach track $::tracks {
+        lassign $track other ty tx1 tx2
+        if {$other ne $net && abs($ty - $y) < 0.405 && $x1 < $tx2 + 0.55 && $tx1 < $x2 + 0.55} {return 0}
+    }
+    return 1
+}
+
+# one horizontal metal3 track per net, reached from each landing point by a
+# metal2 stub; a point given as x y m3 is already on metal3 (a riser top)
+proc route {net candidates} {
+    set xs {}
+    foreach point [pins $net] {lappend xs [lindex $point 0]}
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    foreach y $candidates {
+        if {![track_free $net $y $x1 $x2]} continue
+        set ok 1
+        foreach point [pins $net] {
+            if {![clear $net [lindex $point 0] [lindex $point 1] $y]} {set ok 0; break}
+        }
+        if {!$ok} continue
+        foreach point [pins $net] {
+            lassign $point x py layer
+            if {$layer eq "end"} continue
+            if {$layer eq "m3"} {
+                draw::via 2 $x $py vh
+            } else {
+                draw::via 1 $x $py v
+            }
+            draw::vwire m2 $x $py $y
+            if {abs($py - $y) < 0.52} {
+                set middle [expr {($py + $y) / 2.0}]
+                draw::vwire m2 $x [expr {$middle - 0.26}] [expr {$middle + 0.26}]
+            }
+            draw::via 2 $x $y vh
+            claim $net $x $py $y
+        }
+        draw::hwire m3 $y $x1 $x2
+        lappend ::tracks [list $net $y $x1 $x2]
+        return $y
+    }
+    error "no track for $net: [pins $net], last $::blocked"
+}
+
+# landing points already drawn in the bank block hold their metal2
+foreach gate [concat [lrange $top_gates 0 end-4] $bottom_gates] {
+    foreach key {a b y} {
+        if {[dict exists $gate $key]} {
+            lassign [dict get $gate $key] x y
+            claim bank $x [expr {$y - 0.60}] [expr {$y + 0.60}]
+        }
+    }
+}
+claim vss [expr {$bank_right + 0.30}] 0 [expr {$band_y + 0.30}]
+
+# top buses; phi1a runs on to the memory switch
+for {set i 1} {$i < 5} {incr i} {
+    draw::hwire m3 [lindex $top_bus $i] [lindex $phi1a_edge 0] [lindex [dict get [lindex $top_gates [expr {[llength $top_units] - 1}]] b] 0]
+}
+set last_unit [lindex $top_gates [expr {[llength $top_units] - 1}]]
+lappend tracks [list bits [lindex $top_bus 1] [lindex $phi1a_edge 0] [lindex [dict get $last_unit b] 0]]
+lappend tracks [list bits [lindex $top_bus 4] [lindex $phi1a_edge 0] [lindex [dict get $last_unit b] 0]]
+pin phi1a [lindex $phi1a_edge 0] [lindex $phi1a_edge 1] end
+
+# g leaves the strip at its right end on the strip's own height
+set strip_end [expr {[dict get $strip x1] - 0.15}]
+draw::via 1 $strip_end $strip_y h
+draw::rect m2 [expr {$strip_end - 0.19}] [expr {$strip_y - 0.19}] [expr {$strip_end + 0.19}] [expr {$strip_y + 0.19}]
+draw::via 2 $strip_end $strip_y h
+set g_stack [expr {$cap_left - 0.60 - 0.70}]
+pin g $strip_end $strip_y end
+
+# the top plate reaches down to the g track beside the capacitor
+draw::stack $g_stack $strip_y 3 5
+draw::rect m5 [expr {$g_stack - 0.50}] [expr {$strip_y - 0.50}] [expr {$g_stack + 0.50}] [expr {$strip_y + 0.50}]
+draw::rect via5 [expr {$g_stack - 0.31}] [expr {$strip_y - 0.31}] [expr {$g_stack + 0.31}] [expr {$strip_y + 0.31}]
+draw::rect m6 [expr {$g_stack - 0.82}] [expr {$strip_y - 0.82}] [expr {$cap_x}] [expr {$strip_y + 0.82}]
+
+# vcn also reaches the pmos region, through a riser beside the bank block
+set upper_y [expr {$rail_y + 0.30 + 0.50}]
+set y $upper_y
+set x $riser_x
+set lower [list [list $x $y m3]]
+foreach point [pins vcn] {
+    lassign $point px py
+    if {$py < $rail_y} {
+        lappend lower $point
+        continue
+    }
+    draw::via 1 $px $py v
+    draw::vwire m2 $px [expr {min($py, $y - 0.52)}] $y
+    draw::via 2 $px $y vh
+    draw::hwire m3 $y $x $px
+    claim vcn $px $py $y
+}
+lappend tracks [list vcn $y $x [lindex [pins vcn] end 0]]
+dict set pins vcn $lower
+
+set upper_candidates {}
+for {set y [expr {$upper_y + 0.41}]} {$y < [dict get $m3 y0] - 0.30} {set y [expr {$y + 0.41}]} {
+    lappend upper_candidates $y
+}
+foreach net {vcp vbn vmid} {
+    route $net $upper_candidates
+}
+
+set n3_candidates {}
+for {set y [expr {[dict get $m3 y0] + 0.60}]} {$y < [dict get $m3 y1]} {set y [expr {$y + 0.41}]} {
+    lappend n3_candidates $y
+}
+route n3 $n3_candidates
+
+dict set pins iin [list [lindex [pins iin] 0] [list $right_x 0 end]]
+dict set pins iout [list [lindex [pins iout] 0] [list $right_x 0 end]]
+
+set lower_candidates {}
+for {set y 2.0} {$y < $band_y - 0.20} {set y [expr {$y + 0.41}]} {lappend lower_candidates $y}
+set high_candidates {}
+foreach y $lower_candidates {
+    if {$y > [lindex $top_bus 0] + 0.20} {lappend high_candidates $y}
+}
+route g [list $strip_y]
+route phi1a [list [lindex $top_bus 0]]
+foreach net {phi1 phi2 keep keepb phi1b phi2b} {
+    route $net $high_candidates
+}
+foreach net {d n1 vcn iin iout} {
+    route $net $lower_candidates
+}
+
+# supplies
+
+set vss_x [expr {$bank_right + 0.30}]
+foreach row [list $bottom_row $top_row] {
+    set levels [dict get $row levels]
+    set y [expr {([dict get $levels vss0] + [dict get $levels vss1]) / 2.0}]
+    draw::hwire m1 $y [dict get $row x1] [expr {$vss_x + 0.15}] 0.30
+    draw::via 1 $vss_x $y v
+    set y [expr {([dict get $levels tap0] + [dict get $levels tap1]) / 2.0}]
+    draw::hwire m1 $y [expr {$left_x - 0.05}] [dict get $row x0] 0.30
+    draw::via 1 [expr {$left_x + 0.09}] $y v
+    set vdd_low $y
+}
+draw::hwire m1 0.50 [expr {$vss_x - 0.15}] $analog_x 0.30
+draw::via 1 $vss_x 0.50 v
+draw::hwire m1 [expr {$band_y + 0.15}] [expr {$vss_x - 0.15}] $band_x 0.30
+draw::via 1 $vss_x [expr {$band_y + 0.15}] v
+draw::vwire m2 $vss_x 0.50 [expr {$band_y + 0.15}]
+
+set vdd_x [expr {$left_x + 0.09}]
+set low [expr {([dict get $bottom_levels tap0] + [dict get $bottom_levels tap1]) / 2.0}]
+draw::vwire m2 $vdd_x $low [expr {$top_rail + 0.15}]
+draw::via 1 $vdd_x [expr {$rail_y + 0.15}] v
+draw::via 1 $vdd_x [expr {$top_rail + 0.15}] v
+
+# capacitor bottom plate down to the substrate tie
+set plate_x [expr {$analog_x + 0.60}]
+draw::via 1 $plate_x 0.50 h
+draw::rect m2 [expr {$plate_x - 0.19}] 0.31 [expr {$plate_x + 0.19}] 0.69
+draw::stack $plate_x 0.50 2 5
+
+# ports
+
+draw::pin vdd m1 $left_x $top_rail [expr {$left_x + 1.0}] [expr {$top_rail + 0.30}]
+draw::pin vss m1 $analog_x 0.35 [expr {$analog_x + 1.0}] 0.65
+set ibias_x [lindex [dict get $mr sd] 0]
+draw::pin ibias m1 [expr {$ibias_x - 0.13}] [expr {$strap_y - 0.08}] [expr {$ibias_x + 0.13}] [expr {$strap_y + 0.08}]
+foreach net {iin iout phi1 phi2} {
+    foreach track $tracks {
+        lassign $track name y x1 x2
+        if {$name eq $net} {
+            draw::pin $net m3 [expr {$x2 - 0.30}] [expr {$y - 0.10}] [expr {$x2 + 0.10}] [expr {$y + 0.10}]
+        }
+    }
+}
+lassign $phi1a_edge x y
+draw::pin phi1a m2 [expr {$x - 0.10}] [expr {$y - 0.40}] [expr {$x + 0.10}] [expr {$y - 0.10}]
+for {set bit 0} {$bit < 4} {incr bit} {
+    lassign [lindex [pins trim$bit] 0] x y
+    draw::pin trim$bit m2 [expr {$x - 0.10}] $y [expr {$x + 0.10}] [expr {$y + 0.30}]
+}
+
+select top cell
+set bounds [box values]
+puts "si_memory_cell: [format {%.2f x %.2f um} [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
+    [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]"
+file mkdir build/gds
+gds write build/gds/si_memory_cell.gds
+quit -noprompt
