@@ -6,7 +6,7 @@
 .param vdd=1.2
 .param vtrack=0.45
 .csparam vsup={vdd}
-.options method=gear
+.options method=gear klu
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -23,8 +23,8 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 
-* input: minus 10, plus 10, minus 10 and 0 uA, one period each
-iin 0 src pwl(0 -10u 99.9n -10u 100.1n 10u 199.9n 10u 200.1n -10u 299.9n -10u 300.1n 0)
+* input: zero, one period from a tracked operating point per code
+iin 0 src pwl(0 0 100n 0)
 csrc src 0 50f
 sin src iin phi1 0 steer_in
 sdump src dump phi1 0 steer_dump
@@ -59,9 +59,9 @@ while code < 16
   alter vtrim2 $v2
   alter vtrim3 $v3
 
-  tran 0.1n 400n 0 0.5n
+  tran 0.1n 100n 0 0.5n
   let held_0 = 1e99
-  meas tran held_0 avg i(vout) from=385n to=395n
+  meas tran held_0 avg i(vout) from=84.9n to=94.9n
   if held_0 > 1e98
     echo "bench error: a measure failed at code $ci"
     quit 1

@@ -6,7 +6,7 @@
 .param vdd=1.2
 .param vtrack=0.45
 .csparam vsup={vdd}
-.options method=gear
+.options method=gear klu
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -23,8 +23,8 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 
-* input: minus 10, plus 10, minus 10 and 0 uA, one period each
-iin 0 src pwl(0 -10u 99.9n -10u 100.1n 10u 199.9n 10u 200.1n -10u 299.9n -10u 300.1n 0)
+* input: zero during the search, then full-scale steps
+iin 0 src pwl(0 0 100n 0)
 csrc src 0 50f
 sin src iin phi1 0 steer_in
 sdump src dump phi1 0 steer_dump
@@ -42,8 +42,7 @@ xload load load vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
 set num_threads=1
 save i(vout) v(iin) i(vvdd)
 
-* reference transient: track and output phase lengths, droop window from the rise of phi2
-let track_long = 400n
+* stretched output phase and droop window, from the rise of phi2
 let output_long = 60n
 let droop_from = 5n
 let droop_length = 50n
@@ -54,8 +53,6 @@ if droop_from < 0 | droop_from + droop_length > output_long
 end
 
 let offs = vector(16)
-let outp = vector(16)
-let outm = vector(16)
 let supp = vector(16)
 let inlo = 10
 let inhi = -10
@@ -65,7 +62,7 @@ let slope = 0
 let step = 0
 let code = 0
 
-* search: codes 0 and 15, then successive approximation
+* search: one period at zero input from a tracked operating point per code
 while step < 6
   if step = 1
     let code = 15
@@ -90,25 +87,19 @@ while step < 6
   alter vtrim2 $v2
   alter vtrim3 $v3
 
-  tran 0.1n 400n 0 0.5n
-  let held_p = 1e99
-  let held_m = 1e99
+  tran 0.1n 100n 0 0.5n
   let held_0 = 1e99
   let ivdd = 1e99
   let vin_min = 1e99
   let vin_max = 1e99
-  meas tran held_p avg i(vout) from=185n to=195n
-  meas tran held_m avg i(vout) from=285n to=295n
-  meas tran held_0 avg i(vout) from=385n to=395n
-  meas tran ivdd avg i(vvdd) from=300n to=400n
+  meas tran held_0 avg i(vout) from=84.9n to=94.9n
+  meas tran ivdd avg i(vvdd) from=0 to=100n
   meas tran vin_min min v(iin)
   meas tran vin_max max v(iin)
-  if held_p > 1e98 | held_m > 1e98 | held_0 > 1e98 | ivdd > 1e98 | vin_min > 1e98 | vin_max > 1e98
+  if held_0 > 1e98 | ivdd > 1e98 | vin_min > 1e98 | vin_max > 1e98
     echo "bench error: a measure failed at code $ci"
     quit 1
   end
-  set s_p = "$&held_p"
-  set s_m = "$&held_m"
   set s_0 = "$&held_0"
   set s_i = "$&ivdd"
   set s_lo = "$&vin_min"
@@ -116,8 +107,6 @@ while step < 6
   destroy $curplot
   setplot const
   let offs[$ci] = $s_0 * 1e9
-  let outp[$ci] = $s_p
-  let outm[$ci] = $s_m
   let supp[$ci] = -$s_i * 1e6
   let inlo = min(inlo, $s_lo)
   let inhi = max(inhi, $s_hi)
@@ -154,99 +143,105 @@ alter vtrim1 $v1
 alter vtrim2 $v2
 alter vtrim3 $v3
 
-* settling reference and droop: the same steps after a long track, read in a long output phase
-let period = track_long + output_long + 10n
-let t1 = 2n + track_long + 2n - 0.1n
-let w1 = period - track_long - 2.2n
-let t1a = 2n + track_long - 0.1n
-let w1a = period - track_long - 0.2n
-let t2 = 2n + track_long + 5n - 0.1n
+* step transients at the best code
+* the operating point tracks the first input for good and stands in for the 400 ns reference
+* track, so the stretched output phase gives the reference and the droop, and the second
+* period tracks the step for the normal 40 ns
+let phi2_rise = 6.9n
+let phi1_rise = phi2_rise + output_long + 5n
+let period = phi1_rise + 42n - 3.9n
+let w1 = phi1_rise - 4.1n
+let w1a = phi1_rise - 2.1n
 let w2 = output_long - 0.2n
-let rise2 = 2n + track_long + 5n
-let stop = 3 * period
-let ref_from = rise2 + 38n
-let ref_to = rise2 + 48n
+let at_step = phi1_rise - 3n
+let read_ref = phi2_rise + 38n
+let read_held = period + phi2_rise + 38n
+let droop_start = phi2_rise + droop_from
+let droop_end = droop_start + droop_length
+let stop = read_held + 10n
 set s_per = "$&period"
-set s_t1 = "$&t1"
 set s_w1 = "$&w1"
-set s_t1a = "$&t1a"
 set s_w1a = "$&w1a"
-set s_t2 = "$&t2"
 set s_w2 = "$&w2"
 set s_vdd = "$&vsup"
-alter @vphi1[pulse] = [ $s_vdd 0 $s_t1 0.2n 0.2n $s_w1 $s_per ]
-alter @vphi1a[pulse] = [ $s_vdd 0 $s_t1a 0.2n 0.2n $s_w1a $s_per ]
-alter @vphi2[pulse] = [ 0 $s_vdd $s_t2 0.2n 0.2n $s_w2 $s_per ]
-let e1 = period - 0.1n
-let e2 = period + 0.1n
-let e3 = 2 * period - 0.1n
-let e4 = 2 * period + 0.1n
-set s_e1 = "$&e1"
-set s_e2 = "$&e2"
-set s_e3 = "$&e3"
-set s_e4 = "$&e4"
-alter @iin[pwl] = [ 0 -10u $s_e1 -10u $s_e2 10u $s_e3 10u $s_e4 -10u ]
+alter @vphi1[pulse] = [ $s_vdd 0 3.9n 0.2n 0.2n $s_w1 $s_per ]
+alter @vphi1a[pulse] = [ $s_vdd 0 1.9n 0.2n 0.2n $s_w1a $s_per ]
+alter @vphi2[pulse] = [ 0 $s_vdd 6.9n 0.2n 0.2n $s_w2 $s_per ]
+let a = at_step - 0.1n
+set s_e1 = "$&a"
+let a = at_step + 0.1n
+set s_e2 = "$&a"
+let a = read_ref + 10n
+set s_ref_to = "$&a"
+let a = read_held + 10n
+set s_held_to = "$&a"
+set s_ref_from = "$&read_ref"
+set s_held_from = "$&read_held"
+set s_droop_start = "$&droop_start"
+set s_droop_end = "$&droop_end"
 set s_stop = "$&stop"
-let a = period + ref_from
-set s_rp_from = "$&a"
-let a = period + ref_to
-set s_rp_to = "$&a"
-let a = 2 * period + ref_from
-set s_rm_from = "$&a"
-let a = 2 * period + ref_to
-set s_rm_to = "$&a"
-let a = period + rise2 + droop_from
-set s_dp_start = "$&a"
-let a = period + rise2 + droop_from + droop_length
-set s_dp_end = "$&a"
-let a = 2 * period + rise2 + droop_from
-set s_dm_start = "$&a"
-let a = 2 * period + rise2 + droop_from + droop_length
-set s_dm_end = "$&a"
 
-tran 0.1n $s_stop 0 0.5n
-let ref_p = 1e99
-let ref_m = 1e99
-let droop_p_start = 1e99
-let droop_p_end = 1e99
-let droop_m_start = 1e99
-let droop_m_end = 1e99
-let vin_min = 1e99
-let vin_max = 1e99
-meas tran ref_p avg i(vout) from=$s_rp_from to=$s_rp_to
-meas tran ref_m avg i(vout) from=$s_rm_from to=$s_rm_to
-meas tran droop_p_start find i(vout) at=$s_dp_start
-meas tran droop_p_end find i(vout) at=$s_dp_end
-meas tran droop_m_start find i(vout) at=$s_dm_start
-meas tran droop_m_end find i(vout) at=$s_dm_end
-meas tran vin_min min v(iin)
-meas tran vin_max max v(iin)
-if ref_p > 1e98 | ref_m > 1e98 | droop_p_start > 1e98 | droop_p_end > 1e98 | droop_m_start > 1e98 | droop_m_end > 1e98 | vin_min > 1e98 | vin_max > 1e98
-  echo "bench error: a measure of the reference transient failed"
-  quit 1
+let refs = vector(2)
+let helds = vector(2)
+let droops = vector(2)
+let direction = 0
+while direction < 2
+  if direction = 0
+    alter @iin[pwl] = [ 0 -10u $s_e1 -10u $s_e2 10u ]
+  else
+    alter @iin[pwl] = [ 0 10u $s_e1 10u $s_e2 -10u ]
+  end
+  tran 0.1n $s_stop 0 0.5n
+  let ref = 1e99
+  let held = 1e99
+  let out_start = 1e99
+  let out_end = 1e99
+  let vin_min = 1e99
+  let vin_max = 1e99
+  meas tran ref avg i(vout) from=$s_ref_from to=$s_ref_to
+  meas tran held avg i(vout) from=$s_held_from to=$s_held_to
+  meas tran out_start find i(vout) at=$s_droop_start
+  meas tran out_end find i(vout) at=$s_droop_end
+  meas tran vin_min min v(iin)
+  meas tran vin_max max v(iin)
+  if ref > 1e98 | held > 1e98 | out_start > 1e98 | out_end > 1e98 | vin_min > 1e98 | vin_max > 1e98
+    echo "bench error: a measure of a step transient failed"
+    quit 1
+  end
+  set s_ref = "$&ref"
+  set s_held = "$&held"
+  let a = abs(out_end - out_start)
+  set s_droop = "$&a"
+  set s_lo = "$&vin_min"
+  set s_hi = "$&vin_max"
+  set s_dir = "$&direction"
+  destroy $curplot
+  setplot const
+  let refs[$s_dir] = $s_ref
+  let helds[$s_dir] = $s_held
+  let droops[$s_dir] = $s_droop
+  let inlo = min(inlo, $s_lo)
+  let inhi = max(inhi, $s_hi)
+  let direction = direction + 1
 end
-set s_rp = "$&ref_p"
-set s_rm = "$&ref_m"
-let a = abs(droop_p_end - droop_p_start)
-set s_dp = "$&a"
-let a = abs(droop_m_end - droop_m_start)
-set s_dm = "$&a"
-set s_lo = "$&vin_min"
-set s_hi = "$&vin_max"
-setplot const
 
-let iin_min_v = min(inlo, $s_lo)
-let iin_max_v = max(inhi, $s_hi)
+let iin_min_v = inlo
+let iin_max_v = inhi
 if iin_min_v < 0 | iin_max_v > vsup
   echo "bench error: iin left 0 to vdd"
   quit 1
 end
 
+* direction 0 starts at minus 10 uA and steps up, so its reference is the held output at minus 10 uA
+let out_plus = helds[0]
+let out_minus = helds[1]
 let offset_na = offs[$ci]
-let gain_error_pct = abs(1 - (outp[$ci] - outm[$ci]) / -20u) * 100
-let settling_pct = max(abs(outp[$ci] - $s_rp), abs(outm[$ci] - $s_rm)) / 20u * 100
-let droop_na = max($s_dp, $s_dm) * 1e9
+let gain_error_pct = abs(1 - (out_plus - out_minus) / -20u) * 100
+let settling_rise_pct = abs(helds[0] - refs[1]) / 20u * 100
+let settling_fall_pct = abs(helds[1] - refs[0]) / 20u * 100
+let settling_pct = max(settling_rise_pct, settling_fall_pct)
+let droop_na = max(droops[0], droops[1]) * 1e9
 let supply_ua = supp[$ci]
-print offset_na gain_error_pct settling_pct droop_na supply_ua code iin_min_v iin_max_v
+print offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct droop_na supply_ua code iin_min_v iin_max_v
 .endc
 .end

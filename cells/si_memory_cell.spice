@@ -7,7 +7,7 @@ XM1 n1 g vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
 XCS g vss cap_cmim w=15u l=15u
 
 * cascodes and current source
-XM2 d vcn n1 vss sg13_lv_nmos w=8u l=0.5u ng=1
+XM2 d vcn n1 vss sg13_lv_nmos w=8u l=0.3u ng=1
 XM4 d vcp n3 vdd sg13_lv_pmos w=16u l=0.5u ng=1
 XM3 n3 ibias vdd vdd sg13_lv_pmos w=24u l=4u ng=4
 XCB vdd ibias vdd vdd sg13_lv_pmos w=40u l=9u ng=4

@@ -3,7 +3,7 @@ process {kit ihp-sg13g2 nmos sg13_lv_nmos pmos sg13_lv_pmos vdd 1.2}
 devices {
     M1 {model sg13_lv_nmos w 2.5 l 1.25 ng 1}
     CS {model cap_cmim w 15 l 15}
-    M2 {model sg13_lv_nmos w 8 l 0.5 ng 1}
+    M2 {model sg13_lv_nmos w 8 l 0.3 ng 1}
     M4 {model sg13_lv_pmos w 16 l 0.5 ng 1}
     M3 {model sg13_lv_pmos w 24 l 4 ng 4}
     CB {model sg13_lv_pmos w 40 l 9 ng 4}

@@ -86,12 +86,12 @@ case search_real_cell_inverts {
     lassign [ngspice $folder [write_deck $folder bench.sp $text]] status log
     expect {$status == 0} "the bench failed on the cell at tt (exit $status):\n[log_tail $log]"
     expect_code [dict get [figures $log {code}] code]
-    foreach held [measures $log held_p] {
-        expect {$held < 0} "held output $held A for plus 10 uA at one of the searched codes"
-    }
-    set reference [measures $log ref_p]
-    expect {[llength $reference] == 1} "ref_p is measured [llength $reference] times"
-    expect_inverted [lindex $reference 0]
+
+    # the first step transient ends on plus 10 uA and the second on minus 10 uA
+    set held [measures $log held]
+    expect {[llength $held] == 2} "held is measured [llength $held] times, not twice"
+    expect_inverted [lindex $held 0]
+    expect_inverted [expr {-[lindex $held 1]}]
 }
 
 case search_limits {

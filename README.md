@@ -11,13 +11,15 @@ The one-clock delay element `si_delay_element` will hold two memory cells. The f
 | Port | Direction | Description |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.2 V and ground |
-| `iin` | input | input current, positive into the cell |
+| `iin` | input | input current, positive into the cell, read while `phi1` is high |
 | `iout` | output | output current, positive out of the cell, valid while `phi2` is high |
 | `phi1` | input | input phase |
 | `phi1a` | input | memory switch phase, falls before `phi1` |
 | `phi2` | input | output phase |
 | `trim0` to `trim3` | input | static trim code, `trim3` the most significant bit |
 | `ibias` | input | reference current drawn out of the cell |
+
+The cell does not steer its input. While `phi1` is low the input switch is open, and a source left on `iin` pulls the pin below ground or above the supply, turns the switch on backwards and takes current from the held output. The source must therefore be switched to a node at the track voltage, about 0.45 V, whenever `phi1` is low, as every bench here does. The delay element will take its input in the same way and carry the same rule in its port table.
 
 ## Set-up
 
@@ -43,7 +45,7 @@ On Debian, `apt-get install tcl tcllib make` brings the first and the last. ngsp
 | `make unit` | the unit tests alone |
 | `make clean` | removes `build/` and `runs/` |
 
-Magic exits 0 even when its script fails, so each build rule checks that its file was written and stops with a message that names the script otherwise. Until `layout/si_memory_cell.tcl` exists and writes the GDS, `make build`, and with it `make test`, stops there.
+Magic exits 0 even when its script fails, so each build rule checks that its file was written and stops with a message that names the script otherwise.
 
 ## Sign-off
 
