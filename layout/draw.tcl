@@ -21,6 +21,13 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc draw::erase {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    magic::erase $layer
+}
+
 proc draw::hwire {layer y x1 x2 {width 0}} {
     if {$width == 0} {set width [wire_width $layer]}
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
@@ -106,6 +113,8 @@ proc draw::contact {type x1 y1 x2 y2 {dir h}} {
 #   -open            source and drain regions left without a contact
 #   -pad             metal1 height of each single gate contact, 0.35 by
 #                    default to reach the 0.09 um2 minimum metal1 area
+#   -span            region index and contact height pairs; such a region
+#                    is contacted only over that height about its middle
 proc draw::mos {kind x y w l nf args} {
     variable cont
     variable diff_cont
@@ -115,7 +124,7 @@ proc draw::mos {kind x y w l nf args} {
     variable poly_cont
     variable m1_end
 
-    set options [dict merge {-top all -bottom none -strap 0 -open {} -pad 0.35} $args]
+    set options [dict merge {-top all -bottom none -strap 0 -open {} -pad 0.35 -span {}} $args]
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set dcont [expr {$kind eq "n" ? "ndc" : "pdc"}]
 
@@ -137,9 +146,15 @@ proc draw::mos {kind x y w l nf args} {
     set half [expr {$cont / 2.0}]
     set index 0
     foreach cx $regions {
+        set y0 [expr {$y + $diff_cont}]
+        set y1 [expr {$y + $w - $diff_cont}]
+        if {[dict exists $options -span $index]} {
+            set middle [expr {$y + $w / 2.0}]
+            set y0 [expr {$middle - [dict get $options -span $index] / 2.0}]
+            set y1 [expr {$middle + [dict get $options -span $index] / 2.0}]
+        }
         if {$index ni [dict get $options -open]} {
-            contact $dcont [expr {$cx - $half}] [expr {$y + $diff_cont}] \
-                [expr {$cx + $half}] [expr {$y + $w - $diff_cont}]
+            contact $dcont [expr {$cx - $half}] $y0 [expr {$cx + $half}] $y1
         }
         incr index
     }

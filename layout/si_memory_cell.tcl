@@ -120,7 +120,7 @@ set strip_x [expr {round(($driver_mean - $first_gate - $unit_mean * $pitch) * 20
 set strip [draw::strip $strip_x $strip_y $unit_w $unit_l $sides]
 set strip_pads [dict get $strip pads]
 
-# fixed dummy pads joined on metal1 below the strip
+# fixed dummy pads, each dropped to metal2 below the strip
 set dfix_y [expr {$strip_y - 0.92}]
 set fixed_pads {}
 foreach kind $kinds pad $strip_pads {
@@ -128,7 +128,7 @@ foreach kind $kinds pad $strip_pads {
 }
 foreach pad $fixed_pads {
     lassign $pad x y
-    draw::vwire m1 $x $y $dfix_y
+    draw::vwire m1 $x $y $dfix_y 0.26
 }
 
 # river routes from a row of driver outputs to the strip gate pads; a net
@@ -174,12 +174,29 @@ foreach units [list $top_units $bottom_units] drivers [list $top_drivers $bottom
     }
 }
 
-# fixed dummy driver
+# fixed dummy driver; dfix runs on metal3 over the bottom row and rises
+# beside the strip end, because a wire along the strip couples onto g
 set dfix_x [lindex [dict get [lindex $bottom_gates 0] y] 0]
-draw::vwire m2 $dfix_x $bottom_pin $dfix_y
+set dfix_track [expr {($bottom_pin + [dict get $bottom_levels tap0]) / 2.0}]
 draw::via 1 $dfix_x $bottom_pin v
-draw::via 1 $dfix_x $dfix_y h
-draw::hwire m1 $dfix_y $dfix_x [lindex $fixed_pads end 0]
+draw::vwire m2 $dfix_x $bottom_pin $dfix_track
+draw::via 2 $dfix_x $dfix_track vh
+set strip_middle [expr {([dict get $strip x0] + [dict get $strip x1]) / 2.0}]
+set dfix_ends [list $dfix_x]
+foreach pad $fixed_pads {
+    set x [lindex $pad 0]
+    if {$x > $strip_middle} {
+        set riser [expr {[dict get $strip x1] + 0.29}]
+    } else {
+        set riser [expr {[dict get $strip x0] - 0.29}]
+    }
+    lappend dfix_ends $riser
+    draw::via 2 $riser $dfix_track vh
+    draw::vwire m2 $riser $dfix_track $dfix_y
+    draw::hwire m2 $dfix_y $riser $x
+    draw::via 1 $x $dfix_y h
+}
+draw::hwire m3 $dfix_track [tcl::mathfunc::min {*}$dfix_ends] [tcl::mathfunc::max {*}$dfix_ends]
 
 # bit buses: phi1a then trimb0 to trimb3, under the bottom row and over the top row
 set bottom_bus {}
@@ -238,15 +255,18 @@ foreach {net gate key} [list phi1 $keep_nor a phi2 $keep_nor b keep $keep_nor y 
 set bank_top [expr {[lindex $top_bus end] + 0.40}]
 set bank_right [expr {max([dict get $bottom_row x1], [dict get $top_row x1]) + 0.31}]
 
-# riser column between the bank block and the analog devices
-set riser_x [expr {$bank_right + 0.75}]
-set analog_x [expr {$riser_x + 5 * $bus_pitch + 0.30}]
+# the gap between the bank block and the analog devices holds the vss
+# riser and the stack down from the capacitor's top plate
+set analog_x [expr {$bank_right + 3.10}]
 
 # memory transistor, cascodes and dead-time capacitor on one substrate tie
 set device_y 0.98
 set ck [draw::mos n $analog_x $device_y [finger CK] [size CK l] [fingers CK] -top all -strap 1]
 set m2 [draw::mos n [expr {[dict get $ck x1] + 0.40}] $device_y [finger M2] [size M2 l] [fingers M2]]
-set m1 [draw::mos n [expr {[dict get $m2 x1] + 0.35}] $device_y [finger M1] [size M1 l] [fingers M1]]
+# the drain of M1 is contacted only about the n1 bridge, since a full
+# contact column fringes onto the gate beside it
+set m1 [draw::mos n [expr {[dict get $m2 x1] + 0.35}] $device_y [finger M1] [size M1 l] [fingers M1] \
+    -span {0 0.84}]
 set ma [draw::mos n [expr {[dict get $m1 x1] + 0.35}] $device_y [finger MA] [size MA l] [fingers MA]]
 set analog_right [expr {[dict get $ma x1] + 0.10}]
 draw::tie p $analog_x 0.35 $analog_right 0.65
@@ -259,6 +279,10 @@ proc to_rail {device regions rail} {
     }
 }
 to_rail $ck {0 1} 0.65
+
+# metal1 on vss over the whole gate of CK screens vmid from g above it
+draw::rect m1 [expr {[lindex [dict get $ck sd] 0] - 0.13}] 0.65 [expr {[lindex [dict get $ck sd] 1] + 0.13}] \
+    [expr {[dict get $ck top] - 0.08 - 0.25}]
 to_rail $m1 {1} 0.65
 to_rail $ma {0} 0.65
 
@@ -371,7 +395,7 @@ proc side_gate {net device index side {reach 0.30}} {
     draw::rect m1 [expr {$px - 0.13}] [expr {$cy - 0.175}] [expr {$px + 0.13}] [expr {$cy + 0.175}]
     pin $net $px $cy
 }
-side_gate phi1a $s1 0 bottom
+side_gate phi1a $s1 0 bottom 0.60
 side_gate keep $s1 1 bottom
 side_gate phi1 $sin 0 bottom
 side_gate phi2 $sin 1 bottom
@@ -385,7 +409,7 @@ foreach net {iin d iout} index {0 1 2} {
 }
 pin d [lindex [dict get $s1 sd] 1] $link_y
 pin vmid [lindex [dict get $s1 sd] 2] $link_y
-column_pin g $s1 0 top
+column_pin g $s1 0 bottom
 pad_pin vbn $mb2 0
 column_pin vcp $mb2 2 top
 column_pin vcp $mb4 0 bottom
@@ -566,23 +590,22 @@ pin phi1a [lindex $phi1a_edge 0] [lindex $phi1a_edge 1] end
 
 # g leaves the strip at its right end on the strip's own height
 set strip_end [expr {[dict get $strip x1] - 0.15}]
-draw::via 1 $strip_end $strip_y h
-draw::rect m2 [expr {$strip_end - 0.19}] [expr {$strip_y - 0.19}] [expr {$strip_end + 0.19}] [expr {$strip_y + 0.19}]
-draw::via 2 $strip_end $strip_y h
+draw::stack $strip_end $strip_y 1 4 h
 set g_stack [expr {$cap_left - 0.60 - 0.70}]
-pin g $strip_end $strip_y end
 
-# the top plate reaches down to the g track beside the capacitor
-draw::stack $g_stack $strip_y 3 5
+# the top plate reaches down to the g run beside the capacitor
+draw::stack $g_stack $strip_y 4 5
 draw::rect m5 [expr {$g_stack - 0.50}] [expr {$strip_y - 0.50}] [expr {$g_stack + 0.50}] [expr {$strip_y + 0.50}]
 draw::rect via5 [expr {$g_stack - 0.31}] [expr {$strip_y - 0.31}] [expr {$g_stack + 0.31}] [expr {$strip_y + 0.31}]
 draw::rect m6 [expr {$g_stack - 0.82}] [expr {$strip_y - 0.82}] [expr {$cap_x}] [expr {$strip_y + 0.82}]
 
-# vcn also reaches the pmos region, through a riser beside the bank block
+# vcn also reaches the pmos region, through a riser beside MA that keeps
+# its lower track short and away from g
 set upper_y [expr {$rail_y + 0.30 + 0.50}]
 set y $upper_y
-set x $riser_x
+set x [expr {[dict get $ma x1] + 0.30}]
 set lower [list [list $x $y m3]]
+set ends [list $x]
 foreach point [pins vcn] {
     lassign $point px py
     if {$py < $rail_y} {
@@ -594,8 +617,9 @@ foreach point [pins vcn] {
     draw::via 2 $px $y vh
     draw::hwire m3 $y $x $px
     claim vcn $px $py $y
+    lappend ends $px
 }
-lappend tracks [list vcn $y $x [lindex [pins vcn] end 0]]
+lappend tracks [list vcn $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
 dict set pins vcn $lower
 
 set upper_candidates {}
@@ -621,13 +645,60 @@ set high_candidates {}
 foreach y $lower_candidates {
     if {$y > [lindex $top_bus 0] + 0.20} {lappend high_candidates $y}
 }
-route g [list $strip_y]
+
+# g runs on metal4 from the strip to M1 and S1, under the capacitor's
+# bottom plate
+lassign [pins g] gate switch
+lassign $gate gate_x gate_y
+lassign $switch switch_x switch_y
+
+# metal4 plate on vss under the capacitor, slotted around g, so that the
+# fringe of g ends on vss rather than on the wiring and gates below. Each
+# piece of the plate stays under 10 um wide, so the slot needs only the
+# narrow wide-metal gap.
+set slot 0.40
+draw::rect m4 $cap_left 0.40 [expr {$cap_left + $cap_w + 1.20}] [expr {0.40 + $cap_l + 1.20}]
+foreach {x1 y1 x2 y2} [list $strip_end $strip_y $gate_x $strip_y $gate_x $strip_y $gate_x $gate_y \
+        $switch_x $strip_y $switch_x $switch_y] {
+    draw::erase m4 [expr {max(min($x1, $x2) - $slot, $cap_left)}] [expr {min($y1, $y2) - $slot}] \
+        [expr {max($x1, $x2) + $slot}] [expr {max($y1, $y2) + $slot}]
+}
+draw::path m4 [list $strip_end $strip_y $gate_x $strip_y $gate_x $gate_y]
+draw::vwire m4 $switch_x $strip_y $switch_y
+
+# metal3 on vss under the g run and its drop to M1, tied down to the
+# source columns of CK
+set shield_left [expr {$g_stack + 0.60}]
+set shield_right [expr {$gate_x + $slot}]
+draw::rect m3 $shield_left [expr {$strip_y - $slot}] $shield_right [expr {$strip_y + $slot}]
+draw::rect m3 [expr {$gate_x - $slot}] [expr {$gate_y + 0.45}] $shield_right $strip_y
+foreach x [dict get $ck sd] {
+    draw::stack $x $strip_y 1 3 v
+}
+draw::stack $gate_x $gate_y 1 4 v
+draw::stack $switch_x $switch_y 1 4 v
+claim g $gate_x $gate_y $strip_y
+claim g $switch_x $switch_y $strip_y
+
 route phi1a [list [lindex $top_bus 0]]
 foreach net {phi1 phi2 keep keepb phi1b phi2b} {
     route $net $high_candidates
 }
-foreach net {d n1 vcn iin iout} {
-    route $net $lower_candidates
+
+# d gathers above the switches, clear of g
+set d_candidates {}
+for {set y [expr {$link_y + 0.60}]} {$y < $upper_y - 0.40} {set y [expr {$y + 0.41}]} {
+    lappend d_candidates $y
+}
+route d $d_candidates
+
+set clear_candidates {}
+foreach y $lower_candidates {
+    if {$y > $strip_y + $slot + 0.70} {lappend clear_candidates $y}
+}
+# n1 routes after iin and vcn, which leaves it the track furthest from g
+foreach net {iin vcn n1 iout} {
+    route $net $clear_candidates
 }
 
 # supplies
