@@ -308,8 +308,15 @@ proc column_pin {net device index where} {
 }
 pad_pin vmid $ck 0
 column_pin d $m2 0 top
-pad_pin vcn $m2 0
-column_pin n1 $m2 1 top
+
+# the landing on the cascode gate sits right of the gate, and n1 rises from
+# the bridge, so that a short M2 leaves room for the d riser beside it
+set vcn_x [expr {[lindex [dict get $m2 g] 0] + 0.12}]
+set vcn_pad [dict get $m2 top]
+draw::rect m1 [expr {[lindex [dict get $m2 g] 0] - 0.13}] [expr {$vcn_pad - 0.08}] \
+    [expr {$vcn_x + 0.145}] [expr {$vcn_pad + 0.27}]
+pin vcn $vcn_x [expr {$vcn_pad + 0.09}]
+pin n1 [lindex [dict get $m1 sd] 0] $bridge_y
 pad_pin g $m1 0
 pad_pin n1 $ma 0
 column_pin vcn $ma 1 top
@@ -603,7 +610,8 @@ draw::rect m6 [expr {$g_stack - 0.82}] [expr {$strip_y - 0.82}] [expr {$cap_x}] 
 # its lower track short and away from g
 set upper_y [expr {$rail_y + 0.30 + 0.50}]
 set y $upper_y
-set x [expr {[dict get $ma x1] + 0.30}]
+# the riser keeps clear of the vdd drops of MB1 and MKP above it
+set x [expr {[dict get $ma x1] + 0.50}]
 set lower [list [list $x $y m3]]
 set ends [list $x]
 foreach point [pins vcn] {
