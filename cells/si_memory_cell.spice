@@ -28,13 +28,13 @@ XMAP vcn ibias vdd vdd sg13_lv_pmos w=12u l=4u ng=1
 XMKP vmid ibias vdd vdd sg13_lv_pmos w=3u l=4u ng=1
 XMK vmid vmid vss vss sg13_lv_nmos w=1.05u l=2.5u ng=1
 XCK vss vmid vss vss sg13_lv_nmos w=10u l=9u ng=1
-XSKN d keep vmid vss sg13_lv_nmos w=1u l=0.13u ng=1
+XSKN d keep vmid vss sg13_lv_nmos w=1.8u l=0.13u ng=1
 XSKP d keepb vmid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XNK keep phi1 phi2 vdd vss nor2
 XIK keepb keep vdd vss inverter
 
 * switches
-XS1 d phi1a g vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS1 d phi1a g vss sg13_lv_nmos w=1.8u l=0.13u ng=1
 XSIN iin phi1 d vss sg13_lv_nmos w=2u l=0.13u ng=1
 XSIP iin phi1b d vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XSON d phi2 iout vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -43,7 +43,7 @@ XIP phi1b phi1 vdd vss inverter
 XIQ phi2b phi2 vdd vss inverter
 
 * fixed dummy
-XMD g dfix g vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMD g dfix g vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 XND dfix phi1a vdd vss inverter
 
 * trim bank

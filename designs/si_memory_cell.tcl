@@ -18,9 +18,9 @@ devices {
     MKP {model sg13_lv_pmos w 3 l 4 ng 1}
     MK {model sg13_lv_nmos w 1.05 l 2.5 ng 1}
     CK {model sg13_lv_nmos w 10 l 9 ng 1}
-    SKN {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    SKN {model sg13_lv_nmos w 1.8 l 0.13 ng 1}
     SKP {model sg13_lv_pmos w 1 l 0.13 ng 1}
-    S1 {model sg13_lv_nmos w 1 l 0.13 ng 1}
+    S1 {model sg13_lv_nmos w 1.8 l 0.13 ng 1}
     SIN {model sg13_lv_nmos w 2 l 0.13 ng 1}
     SIP {model sg13_lv_pmos w 2 l 0.13 ng 1}
     SON {model sg13_lv_nmos w 2 l 0.13 ng 1}
@@ -30,4 +30,4 @@ gates {
     inverter {nmos {w 0.5 l 0.13} pmos {w 1 l 0.13}}
     nor2 {nmos {w 0.5 l 0.13} pmos {w 1 l 0.13}}
 }
-bank {unit_w 0.15 l 0.13 fixed_units 1 order {3 2 3 2 3 1 3 0 3 1 3 2 3 2 3}}
+bank {unit_w 0.15 l 0.13 fixed_units 2 order {3 2 3 2 3 1 3 0 3 1 3 2 3 2 3}}
