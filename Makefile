@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: build unit test clean
+.PHONY: build unit test characterise clean
 
 build: build/gds/si_memory_cell.gds build/lef/si_memory_cell.lef
 
@@ -31,6 +31,12 @@ test:
 	signoff run signoff/si_memory.toml; status=$$?; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+characterise: build
+	signoff sim signoff/characterise.toml switch_charge --schematic --samples 0
+	signoff sim signoff/characterise.toml cell_codes --schematic --samples 0
+	signoff sim signoff/characterise.toml cell_codes --samples 0
+	signoff sim signoff/characterise.toml settling_reference --samples 0
 
 clean:
 	rm -rf build runs

@@ -49,17 +49,21 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
    * - R5
      - At the starting sizes the hot corners held too much current at zero dummy width, so a bank that only adds charge had no crossing to reach.
      - S1 and the fixed dummy leave the held current low by two steps or more at code 0 on every corner, and ``bank`` and ``check`` stop on a corner without a positive crossing.
-     - - ``arbtrim corners`` at nine points with its table
+     - - ``cell_codes`` of ``signoff/characterise.toml`` on the schematic and the extracted cell at all seven corners (code 0 is 2.48 steps low or more after extraction)
+       - ``arbtrim corners`` at nine points with its table
        - arbtrim tests with no crossing and with a crossing at zero width
-     - - not yet
+     - - yes
+       - not yet
        - not yet
    * - R6
      - A contacted unit gave up to twice the target step, and clock coupling to ``g`` could push the least corner off the bottom of the range.
      - The unit is the smallest contacted finger drawn, the step uses the steepest slope, the range is the spread plus four units, and ``check`` runs on the extracted netlist and refuses a best code of 0, 1, 14 or 15.
      - - ``sizes_design_and_netlist`` (a binary bank of whole units and a fixed dummy of whole units)
+       - ``cell_codes`` on the extracted cell, where every corner's best code is 3, and ``cell_trim``, which chooses code 3 at every corner and sample
        - ``arbtrim bank`` tests at the 120 nA and 15-unit bounds
        - ``arbtrim check`` on the netlist from ``signoff extract``
      - - yes
+       - yes
        - not yet
        - not yet
    * - R7
@@ -87,11 +91,40 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
      - The first plan's simulations came to about 58 minutes on two cores before installs.
      - Every transient uses a 0.5 ns maximum step, a cell transient is budgeted at 1.5 s and a delay transient at 4.5 s, and the run count is kept in the plan.
      - - the wall time of ``signoff run``, printed by ``make test`` in every CI log
-       - the measured cost in the datasheet's budget table
+       - the measured cost in the run cost section of the memory cell document, and later in the datasheet
+     - - yes
+       - yes, for the memory cell
+
+Second review
+-------------
+
+A second reading of the plan found two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 24 30 8
+
+   * - Case
+     - What was found
+     - Fix
+     - Covered by
+     - Exists
+   * - S1
+     - The settling figure stepped only from minus to plus 10 uA, where M1 ends at 30 uA and is fastest. A cell too slow at 10 uA would pass.
+     - The trim bench steps both ways, each against its own long-track reference, and reports the larger error.
+     - - rows ``cell_settling``, ``cell_settling_rise`` and ``cell_settling_fall``
+       - the same in ``delay_trim``
      - - yes
        - not yet
-
-The rows of ``cell_trim`` exist as benches and limits, but they stay on the pending list until the memory cell has a layout to extract.
+   * - S2
+     - No port description said that the source on ``iin`` must be steered away while ``phi1`` is low, although every bench does so.
+     - The port tables state the rule.
+     - - the port table of the memory cell in the README
+       - ``steering_removed``, which shows the failure without the steering
+       - the port tables of the delay element and the datasheet
+     - - yes
+       - yes
+       - not yet
 
 Headroom run
 ------------

@@ -43,9 +43,14 @@ On Debian, `apt-get install tcl tcllib make` brings the first and the last. ngsp
 | `make test` | the unit tests, then `make build`, then `signoff run signoff/si_memory.toml` with its wall time |
 | `make build` | `build/gds/si_memory_cell.gds` from `layout/si_memory_cell.tcl`, and `build/lef/si_memory_cell.lef` from that GDS |
 | `make unit` | the unit tests alone |
+| `make characterise` | the switch charge estimate, the code sweep on the schematic and on the extracted cell, and the check of the settling reference, from `signoff/characterise.toml` |
 | `make clean` | removes `build/` and `runs/` |
 
 Magic exits 0 even when its script fails, so each build rule checks that its file was written and stops with a message that names the script otherwise.
+
+## Documents
+
+`doc/memory_cell.rst` describes the memory cell as built, the hand calculation of its dummy and unit sizes, its trim range, the trim bench, its signed-off figures and the cost of a run. `doc/design_review.rst` lists the findings of the plan's reviews and the tests and runs that cover them.
 
 ## Sign-off
 
