@@ -127,7 +127,7 @@ When S1 opens it releases its channel charge, and half of it reaches ``g`` toget
      - 1.351 fC
      - 0.231 fC
 
-The overlap term is 92% of S1's charge, so the estimate hardly moves with the corner. S1 needs 1.351 / 0.231 = 5.85 units. Two of them are the fixed dummy, so the zero crossing is expected at code 3.85. The unit is the smallest contacted finger of the kit, 0.15 um, because a coarser unit would give a step above the 120 nA target at the cold corners.
+The overlap term is 92% of S1's charge, so the estimate hardly moves with the corner. S1 needs 1.351 / 0.231 = 5.85 units. Two of them are the fixed dummy, so the zero crossing is expected at code 3.85. The unit is the narrowest finger that the kit allows, 0.15 um. Even so, the step at the cold corners lies above the 120 nA target, as the trim range shows.
 
 One unit moves the held current by its charge times gm over the storage capacitance. The same operating points give the time constant of the storage node, C/gm at 20 uA, which is 3.72 ns at ff_hot, the slowest corner, against the 4 ns target. At tt, M1 has a gm of 151.9 uS and ``g`` carries 365.9 fF of MIM and gate capacitance, so the step is 0.231 fC x 151.9 uS / 365.9 fF = 95.8 nA. The code sweep of the schematic below measures 98.7 nA.
 
@@ -242,7 +242,7 @@ The figures come from ``signoff run signoff/si_memory.toml`` on the extracted ce
 
 The input pin stays between 0.325 and 0.733 V. Every mismatch sample trims to code 3, and the trimmed offset has a sigma of 4.4 nA about a mean of -32.3 nA.
 
-The headroom run of ``tests/headroom.test`` is the one figure of the cell that is not met. With the output at 0.3 V and then at 0.6 V, J moves by -31.9 nA at ss_hot, over its 20 nA bound, and by -16.0 nA at ff_hot. The case stays in ``tests/misses``.
+Two figures outside the sign-off rows are not met, and both stand in ``signoff/pending``. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -32.0 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. The trim step exceeds the 120 nA target at the cold corners, as the trim range shows.
 
 Layout
 ------
