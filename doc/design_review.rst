@@ -86,7 +86,7 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
      - An active ring clear of the poly and an exchange of bank fingers both gave netlists that LVS could not tell from the good one.
      - ``dummy_drain_source_short`` paints active over a finger's end cap, and ``bank_weights_reversed`` moves the trim signals at the drivers.
      - - the ``faults`` check with both patches
-     - - not yet
+     - - yes
    * - R10
      - The first plan's simulations came to about 58 minutes on two cores before installs.
      - Every transient uses a 0.5 ns maximum step, a cell transient is budgeted at 1.5 s and a delay transient at 4.5 s, and the run count is kept in the plan.

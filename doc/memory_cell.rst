@@ -242,7 +242,7 @@ The figures come from ``signoff run signoff/si_memory.toml`` on the extracted ce
 
 The input pin stays between 0.325 and 0.733 V. Every mismatch sample trims to code 3, and the trimmed offset has a sigma of 4.4 nA about a mean of -32.3 nA.
 
-Two figures outside the sign-off rows are not met, and both stand in ``signoff/pending``. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -32.0 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. The trim step exceeds the 120 nA target at the cold corners, as the trim range shows.
+Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -32.0 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. The trim step exceeds the 120 nA target at the cold corners, as the trim range shows, and the row ``arbtrim:bank`` of ``signoff/pending`` carries that figure until the bank is sized by arbtrim.
 
 Layout
 ------
