@@ -129,7 +129,7 @@ When S1 opens it releases its channel charge, and half of it reaches ``g`` toget
 
 The overlap term is 92% of S1's charge, so the estimate hardly moves with the corner. S1 needs 1.351 / 0.231 = 5.85 units. Two of them are the fixed dummy, so the zero crossing is expected at code 3.85. The unit is the narrowest finger that the kit allows, 0.15 um. Even so, the step at the cold corners lies above the 120 nA target, as the trim range shows.
 
-One unit moves the held current by its charge times gm over the storage capacitance. The same operating points give the time constant of the storage node, C/gm at 20 uA, which is 3.72 ns at ff_hot, the slowest corner, against the 4 ns target. At tt, M1 has a gm of 151.9 uS and ``g`` carries 365.9 fF of MIM and gate capacitance, so the step is 0.231 fC x 151.9 uS / 365.9 fF = 95.8 nA. The code sweep of the schematic below measures 98.7 nA.
+One unit moves the held current by its charge times gm over the storage capacitance. The same operating points give the time constant of the storage node, C/gm at 20 uA, which is 3.72 ns at ff_hot, the slowest corner, against the 4 ns target. At tt, M1 has a gm of 151.9 uS and ``g`` carries 365.9 fF of MIM and gate capacitance, so the step is 0.231 fC x 151.9 uS / 365.9 fF = 95.8 nA. The code sweep of the schematic below measures 98.7 nA. The unit tests ``charge_formulas_at_tt`` and ``charge_estimate_against_code_sweep`` work these figures again at tt and hold the estimate within one unit, and the estimated step within 20%, of the code sweep.
 
 Trim range
 ----------
@@ -197,7 +197,7 @@ Trim bench
 
 Two step transients at the best code follow, one from minus to plus 10 uA and one back. Each starts from an operating point that tracks the first input, which stands in for the plan's 400 ns reference track. A 60 ns output phase gives the reference output and the droop, the cell then tracks the other input for the normal 40 ns, and the held output is read in the next output phase at the same place. The gain error comes from the two held outputs after the 40 ns tracks, and the settling error of each direction from its held output against the other transient's reference. ``settling_pct`` is the larger of the two, and rows ``cell_settling_rise`` and ``cell_settling_fall`` hold each direction on its own.
 
-``benches/settling_reference.sp`` checks the stand-in. It holds each input first from the operating point and then after a real 400 ns track of the full-scale step, both at code 3. On the extracted cell the two references differ by at most 0.010% of the step, at tt for the step to minus 10 uA, and by 0.005% or less elsewhere (``signoff sim signoff/characterise.toml settling_reference --samples 0``).
+``benches/settling_reference.sp`` checks the stand-in, and ``reference_gaps_at_tt`` checks its arithmetic. It holds each input first from the operating point and then after a real 400 ns track of the full-scale step, both at code 3. On the extracted cell the two references differ by at most 0.010% of the step, at tt for the step to minus 10 uA, and by 0.005% or less elsewhere (``signoff sim signoff/characterise.toml settling_reference --samples 0``).
 
 Results
 -------
@@ -252,6 +252,6 @@ Layout
 Run cost
 --------
 
-A trim run is eight transients, six of 100 ns and two of 165 ns. The budget for one transient of the extracted cell is 1.5 s. With the KLU solver a search transient took 0.9 to 1.1 s and a step transient 1.6 to 1.9 s on this machine with other runs beside it, so the two step transients miss the budget by up to 0.4 s. The whole run took 8.1 s (``ngspice -b`` on the deck that ``signoff run`` wrote for tt, with ``rusage`` after each transient). The search already runs at its shortest, one period per code, and the step transients cannot lose their 60 ns output phase or their 40 ns track.
+A trim run is eight transients, six of 100 ns and two of 165 ns, and the budget for one transient of the extracted cell is 1.5 s. The deck that ``signoff run`` wrote for tt was run alone with ``ngspice -b`` seven times, with ``rusage`` after each transient and with other runs on the machine beside it. With the KLU solver a search transient took 0.85 to 1.66 s and a step transient 1.54 to 2.87 s, and the whole run took 8.1 to 15.0 s. The step transients therefore miss the budget, and the search transients meet it only on a quiet machine. The search already runs one period per code, and the step transients cannot lose their 60 ns output phase or their 40 ns track. Without KLU a 100 ns transient of the first layout took 4.3 s, against 1.45 s with it.
 
-The whole ``signoff run`` took 88 s of wall time on eight cores and 9.6 minutes of processor time, before the planted faults were written. The two faults on ``cell_offset`` run the seven corners again each.
+The whole ``signoff run`` with the planted faults took 183 s of wall time on eight cores and 13 minutes of processor time. The two faults on ``cell_offset`` run the seven corners again each.

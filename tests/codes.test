@@ -1,0 +1,77 @@
+proc offset_table {path} {
+    set values [regexp -all -inline {\S+} [read_text $path]]
+    if {[llength $values] != 16} {
+        fail "$path holds [llength $values] offsets, not 16"
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            fail "$path holds '$value', which is no number"
+        }
+    }
+    return $values
+}
+
+proc printed_offsets {log} {
+    set names [lmap code [lsearch -all [lrepeat 16 x] x] {string cat offset_na_code $code}]
+    set values [figures $log $names]
+    lmap name $names {dict get $values $name}
+}
+
+# steps worked out here, apart from the deck
+proc step_figures {offsets} {
+    set steps {}
+    foreach this [lrange $offsets 0 end-1] next [lrange $offsets 1 end] {
+        lappend steps [expr {$this - $next}]
+    }
+    set sorted [lsort -real $steps]
+    set mean [expr {([lindex $offsets 0] - [lindex $offsets end]) / 15.0}]
+    dict create step_min_na [lindex $sorted 0] step_max_na [lindex $sorted end] \
+        step_mean_na $mean code0_steps [expr {[lindex $offsets 0] / $mean}]
+}
+
+proc run_codes_stub {table_file} {
+    set table [offset_table [case_file codes/$table_file]]
+    set text [read_text [project_file benches/cell_codes.sp]]
+    set text [point_include $text [case_file search/stub_cell.spice]]
+    set parameters {}
+    foreach value $table code [lsearch -all $table *] {
+        lappend parameters ".param offset$code=$value"
+    }
+    set text [insert_after_include $text [join $parameters \n]]
+    set folder [run_folder]
+    lassign [ngspice $folder [write_deck $folder codes.sp $text]] status log
+    expect {$status == 0} "the sweep failed on the stub (exit $status):\n[log_tail $log]"
+
+    foreach read [printed_offsets $log] value $table code [lsearch -all $table *] {
+        expect {abs($read - $value) < 0.01} "the sweep read $read nA at code $code, the stub gives $value nA"
+    }
+    set printed [figures $log {step_min_na step_max_na step_mean_na code0_steps}]
+    dict for {name value} [step_figures $table] {
+        set read [dict get $printed $name]
+        expect {abs($read - $value) <= 0.001 * max(1.0, abs($value))} "$name is printed as $read, worked out as $value"
+    }
+}
+
+case codes_falling_least_step_first {
+    run_codes_stub falling_unequal.tbl
+}
+
+case codes_falling_least_step_last {
+    run_codes_stub falling_swapped.tbl
+}
+
+case codes_rising {
+    run_codes_stub rising_unequal.tbl
+}
+
+case codes_short_table {
+    must_fail {offset_table [case_file codes/short.tbl]} "15 offsets, not 16"
+}
+
+case codes_missing_code {
+    must_fail {printed_offsets [read_text [case_file codes/missing_code.log]]} "offset_na_code7 is not printed"
+}
+
+case codes_garbled_log {
+    must_fail {printed_offsets [read_text [case_file codes/garbled.log]]} "which is no number"
+}
