@@ -254,4 +254,4 @@ Run cost
 
 A trim run is eight transients, six of 100 ns and two of 165 ns, and the budget for one transient of the extracted cell is 1.5 s. The deck that ``signoff run`` wrote for tt was run alone with ``ngspice -b`` seven times, with ``rusage`` after each transient and with other runs on the machine beside it. With the KLU solver a search transient took 0.85 to 1.66 s and a step transient 1.54 to 2.87 s, and the whole run took 8.1 to 15.0 s. The step transients therefore miss the budget, and the search transients meet it only on a quiet machine. The search already runs one period per code, and the step transients cannot lose their 60 ns output phase or their 40 ns track. Without KLU a 100 ns transient of the first layout took 4.3 s, against 1.45 s with it.
 
-The whole ``signoff run`` with the planted faults took 183 s of wall time on eight cores and 13 minutes of processor time. The two faults on ``cell_offset`` run the seven corners again each.
+The whole ``signoff run`` with the planted faults took 183 s of wall time on eight cores and 13 minutes of processor time. The two faults on ``cell_offset`` run the seven corners again each. ``.ci/run`` on a clean clone of commit 481ac25, held to two cores with ``taskset``, took 400 s, of which ``signoff run`` took 370 s, the rows 272 s and the faults 97 s.
