@@ -85,11 +85,11 @@ Circuit
 
 The cell departs from the plan's starting point in six places.
 
-* M1 is 2.5/1.25 with a 15 x 15 um MIM capacitor beside it. The capacitor does not tunnel, so the droop at 125 C is set by S1 rather than by M1's gate.
-* The NMOS cascode is regulated. With a plain cascode M1 needs about 0.4 V on its drain, while ``d`` falls to about 0.32 V at minus 10 uA at ff_hot, and the held current then follows the output voltage. MA holds ``n1`` at its own gate-source voltage and drives ``vcn``.
+* M1 is 2.5/1.25 with a 15 x 15 um MIM capacitor beside it. The capacitor does not tunnel, so most of the storage capacitance adds no gate leakage.
+* The NMOS cascode is regulated. When the cell returns minus 10 uA at ff_hot, ``d`` sits near 0.34 V, which leaves a plain cascode and M1 at 30 uA too little drain voltage, and the held current then follows the output voltage. MA holds ``n1`` at its own gate-source voltage and drives ``vcn``.
 * M2 is 0.3 um long rather than 0.5 um. With a 0.5 um M2 the regulation loop was still settling about 7 ns after ``phi2`` rose, ringing for one polarity and creeping for the other, and the droop window, which starts 5 ns into the output phase, read that tail. At ff_hot the extracted cell of commit 36345b7 gave 17.3 nA of droop in the present trim bench, and the same extracted netlist with only M2's length set to 0.3 um gave 6.0 nA.
 * A keeper ties ``d`` to ``vmid`` while neither ``phi1`` nor ``phi2`` is high. Left open in the dead times, ``d`` runs to a rail and the next phase starts from there, which spoils both the droop and the settling.
-* The input and output switches are transmission gates. An NMOS input switch could not carry the input while ``d`` was high, and ``iin`` then rose above the supply at ss_cold.
+* The input and output switches are transmission gates. An NMOS switch cannot pass the input while ``d`` sits high, as it does for plus 10 uA at ss_cold, where ``iin`` now reaches 0.73 V.
 * S1 is 1.8 um wide rather than 1 um, and the fixed dummy has a finger at each end of the strip. At 1 um and one fixed unit the extracted cell held its current at code 0 only 1.55 to 1.71 steps low (``cell_codes`` on commit c1e4bd4), because the wiring on ``g`` returns part of S1's charge. The wider switch brings that back above two steps.
 
 Dummy and unit size
@@ -188,7 +188,7 @@ Trim range
      - 67.9
      - 3
 
-The held current at code 0 is low by 2.48 steps or more at every corner after extraction, and every corner trims to code 3. The estimate lies 0.3 to 0.7 codes below the schematic crossing. Extraction moves the crossing down by about 1.6 codes, mostly through the wiring of ``dfix``, which rises as S1 opens and so acts as extra dummy width. The steepest steps, at tt_cold and ff_cold, exceed the 120 nA target by up to 14 nA, and the largest single step on the extracted cell is 148.2 nA at ff_cold. Half of it still lies inside the offset limit.
+The held current at code 0 is low by 2.48 steps or more at every corner after extraction, and every corner trims to code 3. The estimate lies 0.3 to 0.7 codes below the schematic crossing. Extraction moves the crossing down by about 1.6 codes, because wiring capacitance onto ``g`` from nets that switch as S1 opens, ``dfix`` among them, acts as extra dummy charge. The steepest steps, at tt_cold and ff_cold, exceed the 120 nA target by up to 14 nA, and the largest single step on the extracted cell is 148.2 nA at ff_cold. Half of it still lies inside the offset limit.
 
 Trim bench
 ----------
