@@ -242,7 +242,7 @@ The figures come from ``signoff run signoff/si_memory.toml`` on the extracted ce
 
 The input pin stays between 0.325 and 0.733 V. Every mismatch sample trims to code 3, and the trimmed offset has a sigma of 4.4 nA about a mean of -32.3 nA.
 
-Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -32.0 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. Most of the move comes from the output switch, which drops about 80 mV at 20 uA, so ``d`` reaches 0.68 V and leaves M4 too little voltage. Input and output switches of 4 um instead of 2 um bring the move to -15.6 nA at ss_hot, but in a trial of the whole trim bench on that extracted cell the settling error at ff_hot rose to 0.092%, so the change was not taken. The trim step exceeds the 120 nA target at the cold corners, as the trim range shows, and the row ``arbtrim:bank`` of ``signoff/pending`` carries that figure until the bank is sized by arbtrim.
+Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -32.0 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. Most of the move comes from the output switch, which drops about 80 mV at 20 uA, so ``d`` reaches 0.68 V and leaves M4 too little voltage. An output switch of 4 um instead of 2 um brings the move to -15.6 nA at ss_hot. The layout draws the input and output switches on one diffusion, and with both at 4 um the trim bench on the extracted cell read a settling error of 0.092% at ff_hot, so the change was not taken. The trim step exceeds the 120 nA target at the cold corners, as the trim range shows, and the row ``arbtrim:bank`` of ``signoff/pending`` carries that figure until the bank is sized by arbtrim.
 
 Layout
 ------
