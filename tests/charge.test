@@ -68,5 +68,5 @@ case charge_estimate_against_code_sweep {
 }
 
 case charge_missing_figure {
-    must_fail {figures [read_text [case_file charge/no_unit_charge.log]] $::charge_names} "q_unit_fc is not printed"
+    must_fail {figures [read_text [case_file charge/no_unit_charge.out]] $::charge_names} "q_unit_fc is not printed"
 }

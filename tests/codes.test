@@ -69,9 +69,9 @@ case codes_short_table {
 }
 
 case codes_missing_code {
-    must_fail {printed_offsets [read_text [case_file codes/missing_code.log]]} "offset_na_code7 is not printed"
+    must_fail {printed_offsets [read_text [case_file codes/missing_code.out]]} "offset_na_code7 is not printed"
 }
 
 case codes_garbled_log {
-    must_fail {printed_offsets [read_text [case_file codes/garbled.log]]} "which is no number"
+    must_fail {printed_offsets [read_text [case_file codes/garbled.out]]} "which is no number"
 }

@@ -32,5 +32,5 @@ case reference_gaps_at_tt {
 }
 
 case reference_missing_measure {
-    must_fail {reference_measures [read_text [case_file reference/one_long.log]]} "found 2 and 1"
+    must_fail {reference_measures [read_text [case_file reference/one_long.out]]} "found 2 and 1"
 }
