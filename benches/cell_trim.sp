@@ -232,13 +232,15 @@ if iin_min_v < 0 | iin_max_v > vsup
   quit 1
 end
 
-* direction 0 starts at minus 10 uA and steps up, so its reference is the held output at minus 10 uA
+* direction 0 starts at minus 10 uA and ends at plus 10 uA, direction 1 the other way
+let ref_minus = refs[0]
+let ref_plus = refs[1]
 let out_plus = helds[0]
 let out_minus = helds[1]
 let offset_na = offs[$ci]
 let gain_error_pct = abs(1 - (out_plus - out_minus) / -20u) * 100
-let settling_rise_pct = abs(helds[0] - refs[1]) / 20u * 100
-let settling_fall_pct = abs(helds[1] - refs[0]) / 20u * 100
+let settling_rise_pct = abs(out_plus - ref_plus) / 20u * 100
+let settling_fall_pct = abs(out_minus - ref_minus) / 20u * 100
 let settling_pct = max(settling_rise_pct, settling_fall_pct)
 let droop_na = max(droops[0], droops[1]) * 1e9
 let supply_ua = supp[$ci]

@@ -1,15 +1,6 @@
 set charge_names {node_v switch_channel_ff switch_overdrive switch_overlap_ff unit_channel_ff
     unit_overdrive unit_overlap_ff q_switch_fc q_unit_fc dummy_units storage_ff m1_gm_us step_na}
 
-proc run_deck {bench} {
-    set text [read_text [project_file benches/$bench.sp]]
-    set text [point_include $text [project_file cells/si_memory_cell.spice]]
-    set folder [run_folder]
-    lassign [ngspice $folder [write_deck $folder $bench.sp $text]] status log
-    expect {$status == 0} "$bench failed at tt (exit $status):\n[log_tail $log]"
-    return $log
-}
-
 proc design_value {path} {
     set design [read_text [project_file designs/si_memory_cell.tcl]]
     dict get $design {*}$path
@@ -48,7 +39,7 @@ case charge_sizes_follow_the_cell {
 }
 
 case charge_formulas_at_tt {
-    set values [figures [run_deck switch_charge] $::charge_names]
+    set values [figures [run_cell_deck switch_charge] $::charge_names]
     dict for {name value} [hand_charge $values] {
         set read [dict get $values $name]
         expect {abs($read - $value) <= 0.001 * abs($value)} "$name is printed as $read, worked out as $value"
@@ -57,8 +48,8 @@ case charge_formulas_at_tt {
 
 # a factor of 2 in either charge moves the crossing by about three units
 case charge_estimate_against_code_sweep {
-    set estimate [figures [run_deck switch_charge] $::charge_names]
-    set sweep [figures [run_deck cell_codes] {step_mean_na code0_steps}]
+    set estimate [figures [run_cell_deck switch_charge] $::charge_names]
+    set sweep [figures [run_cell_deck cell_codes] {step_mean_na code0_steps}]
     set crossing [expr {[design_value {bank fixed_units}] + [dict get $sweep code0_steps]}]
     set units [dict get $estimate dummy_units]
     expect {abs($units - $crossing) <= 1.0} "the estimate needs $units units, the sweep crosses zero at $crossing units"

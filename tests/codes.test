@@ -1,16 +1,3 @@
-proc offset_table {path} {
-    set values [regexp -all -inline {\S+} [read_text $path]]
-    if {[llength $values] != 16} {
-        fail "$path holds [llength $values] offsets, not 16"
-    }
-    foreach value $values {
-        if {![is_number $value]} {
-            fail "$path holds '$value', which is no number"
-        }
-    }
-    return $values
-}
-
 proc printed_offsets {log} {
     set names [lmap code [lsearch -all [lrepeat 16 x] x] {string cat offset_na_code $code}]
     set values [figures $log $names]
@@ -30,7 +17,7 @@ proc step_figures {offsets} {
 }
 
 proc run_codes_stub {table_file} {
-    set table [offset_table [case_file codes/$table_file]]
+    set table [read_table [case_file codes/$table_file]]
     set text [read_text [project_file benches/cell_codes.sp]]
     set text [point_include $text [case_file search/stub_cell.spice]]
     set parameters {}
@@ -65,7 +52,7 @@ case codes_rising {
 }
 
 case codes_short_table {
-    must_fail {offset_table [case_file codes/short.tbl]} "15 offsets, not 16"
+    must_fail {read_table [case_file codes/short.tbl]} "15 offsets, not 16"
 }
 
 case codes_missing_code {

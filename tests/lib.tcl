@@ -193,6 +193,30 @@ proc measures {log name} {
     return $values
 }
 
+# sixteen offsets, one per code
+proc read_table {path} {
+    set values [regexp -all -inline {\S+} [read_text $path]]
+    if {[llength $values] != 16} {
+        fail "$path holds [llength $values] offsets, not 16"
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            fail "$path holds '$value', which is no number"
+        }
+    }
+    return $values
+}
+
+# a bench on the real cell at tt, which must end without error
+proc run_cell_deck {bench} {
+    set text [read_text [project_file benches/$bench.sp]]
+    set text [point_include $text [project_file cells/si_memory_cell.spice]]
+    set folder [run_folder]
+    lassign [ngspice $folder [write_deck $folder $bench.sp $text]] status log
+    expect {$status == 0} "$bench failed at tt (exit $status):\n[log_tail $log]"
+    return $log
+}
+
 proc bench_errors {log} {
     regexp -all -inline -line {^bench error:.*$} $log
 }

@@ -16,11 +16,7 @@ proc reference_gaps {references longs} {
 }
 
 case reference_gaps_at_tt {
-    set text [read_text [project_file benches/settling_reference.sp]]
-    set text [point_include $text [project_file cells/si_memory_cell.spice]]
-    set folder [run_folder]
-    lassign [ngspice $folder [write_deck $folder reference.sp $text]] status log
-    expect {$status == 0} "the reference deck failed at tt (exit $status):\n[log_tail $log]"
+    set log [run_cell_deck settling_reference]
     lassign [reference_measures $log] references longs
     expect {[lindex $references 0] > 0 && [lindex $references 1] < 0} \
         "the references are $references A, expected plus then minus 10 uA"

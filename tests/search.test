@@ -1,16 +1,3 @@
-proc read_table {path} {
-    set values [regexp -all -inline {\S+} [read_text $path]]
-    if {[llength $values] != 16} {
-        fail "$path holds [llength $values] offsets, not 16"
-    }
-    foreach value $values {
-        if {![is_number $value]} {
-            fail "$path holds '$value', which is no number"
-        }
-    }
-    return $values
-}
-
 proc nearest_code {table} {
     set order [lsort -real -indices [lmap value $table {expr {abs($value)}}]]
     set best [lindex $order 0]
@@ -80,11 +67,7 @@ case search_zero_before_first_code {
 }
 
 case search_real_cell_inverts {
-    set text [read_text [project_file benches/cell_trim.sp]]
-    set text [point_include $text [project_file cells/si_memory_cell.spice]]
-    set folder [run_folder]
-    lassign [ngspice $folder [write_deck $folder bench.sp $text]] status log
-    expect {$status == 0} "the bench failed on the cell at tt (exit $status):\n[log_tail $log]"
+    set log [run_cell_deck cell_trim]
     expect_code [dict get [figures $log {code}] code]
 
     # the first step transient ends on plus 10 uA and the second on minus 10 uA
