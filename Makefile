@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: build unit test characterise clean
+.PHONY: build flow unit test characterise clean
 
 build: build/gds/si_memory_cell.gds build/lef/si_memory_cell.lef
 
@@ -20,6 +20,9 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	rm -f $@
 	CELL=$* $(MAGIC) layout/lef.tcl </dev/null
 	@test -s $@ || { echo "build: layout/lef.tcl wrote no $@" >&2; exit 1; }
+
+flow:
+	bin/arbtrim all designs/si_memory_cell.tcl
 
 unit:
 	tclsh tests/run.tcl

@@ -1,0 +1,95 @@
+namespace eval arbtrim::deck {}
+
+proc arbtrim::deck::folder {design step corner} {
+    set name [file rootname [file tail [dict get $design file]]]
+    file join runs $name $step $corner
+}
+
+# a fresh run folder with the kit's own .spiceinit
+proc arbtrim::deck::prepare {design folder} {
+    set kit [dict get $design process kit]
+    set init [file join [arbtrim::pdk_root] $kit libs.tech ngspice .spiceinit]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $init [file join $folder .spiceinit]
+    return $folder
+}
+
+proc arbtrim::deck::write {folder name text} {
+    set handle [open [file join $folder $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc arbtrim::deck::ns {value} {
+    return "[format %.6g $value]n"
+}
+
+proc arbtrim::deck::models {design corner} {
+    set entry [dict get $design corners $corner]
+    list \
+        ".lib cornerMOSlv.lib [dict get $entry models]" \
+        ".lib cornerCAP.lib [dict get $entry capacitor]" \
+        ".include cell.spice" \
+        ".temp [dict get $entry temp]" \
+        ".param vdd=[dict get $design process vdd]" \
+        ".param vtrack=[dict get $design bias track_v]" \
+        ".param wd=[arbtrim::netlist::size [dict get $design sweep from]]"
+}
+
+proc arbtrim::deck::cell_instance {design} {
+    set ports [lsearch -all -inline -not -regexp [dict get $design ports] {^trim\d+$}]
+    list \
+        "vvdd vdd 0 {vdd}" \
+        "vvss vss 0 0" \
+        "xdut [join $ports] [dict get $design name]_swept" \
+        "ibias ibias 0 [dict get $design bias reference_ua]u"
+}
+
+proc arbtrim::deck::load {design} {
+    set load [dict get $design load]
+    list \
+        "vout iout load 0" \
+        "iload vload load [dict get $load current_ua]u" \
+        "vload vload 0 {vdd}" \
+        "xload load load vss vss [dict get $design process nmos] w=[arbtrim::netlist::size [dict get $load w]] l=[arbtrim::netlist::size [dict get $load l]] ng=1"
+}
+
+# phases that hold the storage switch closed start high, so the operating point is a tracked state
+proc arbtrim::deck::clocks {design} {
+    set clock [dict get $design clock]
+    set period [dict get $clock period_ns]
+    set edge [dict get $clock edge_ns]
+    lassign [dict get $clock phi1a] track_rise track_fall
+    set lines {}
+    foreach phase {phi1 phi1a phi2} {
+        lassign [dict get $clock $phase] rise fall
+        set high [expr {$fall - $rise}]
+        if {$rise <= $track_rise && $fall >= $track_fall} {
+            set delay [expr {$fall - $edge / 2.0}]
+            set width [expr {$period - $high - $edge}]
+            lappend lines "v$phase $phase 0 pulse({vdd} 0 [ns $delay] [ns $edge] [ns $edge] [ns $width] [ns $period])"
+        } else {
+            set delay [expr {$rise - $edge / 2.0}]
+            set width [expr {$high - $edge}]
+            lappend lines "v$phase $phase 0 pulse(0 {vdd} [ns $delay] [ns $edge] [ns $edge] [ns $width] [ns $period])"
+        }
+    }
+    return $lines
+}
+
+# the input is switched to a source at the track voltage while phi1 is low
+proc arbtrim::deck::steering {source} {
+    list \
+        "iin 0 src $source" \
+        "csrc src 0 50f" \
+        "sin src iin phi1 0 steer_in" \
+        "sdump src dump phi1 0 steer_dump" \
+        "vdump dump 0 {vtrack}" \
+        ".model steer_in sw vt={0.25*vdd} vh=0 ron=10 roff=1e12" \
+        ".model steer_dump sw vt={0.9*vdd} vh=0 ron=1e12 roff=10"
+}
+
+proc arbtrim::deck::options {} {
+    return ".options method=gear klu reltol=1e-4"
+}

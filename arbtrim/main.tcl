@@ -1,0 +1,110 @@
+namespace eval arbtrim {
+    variable steps {estimate sweep all}
+    variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]\nsteps: estimate sweep all"
+}
+
+proc arbtrim::fail {message} {
+    return -code error -errorcode ARBTRIM $message
+}
+
+proc arbtrim::pdk_root {} {
+    global env
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        return $env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+proc arbtrim::say {line} {
+    puts stdout $line
+    flush stdout
+}
+
+proc arbtrim::core_count {} {
+    if {[catch {exec nproc} count] || ![string is entier -strict $count] || $count < 1} {
+        fail "cannot tell the number of cores (nproc gave '$count'), give -j N"
+    }
+    return $count
+}
+
+proc arbtrim::parse_arguments {arguments} {
+    variable steps
+    variable usage
+    if {[llength $arguments] < 2} {
+        fail $usage
+    }
+    lassign $arguments step design
+    if {$step ni $steps} {
+        fail "no step '$step'\n$usage"
+    }
+    if {[llength $arguments] % 2} {
+        fail "option [lindex $arguments end] has no value\n$usage"
+    }
+    set options [dict create step $step design $design jobs "" corner ""]
+    foreach {option value} [lrange $arguments 2 end] {
+        switch -- $option {
+            -j {
+                if {![string is entier -strict $value] || $value < 1} {
+                    fail "-j takes a whole number of runs of 1 or more, got '$value'"
+                }
+                dict set options jobs $value
+            }
+            -corner {
+                if {$value eq ""} {
+                    fail "-corner takes a corner name"
+                }
+                dict set options corner $value
+            }
+            default {
+                fail "no option '$option'\n$usage"
+            }
+        }
+    }
+    return $options
+}
+
+proc arbtrim::run {arguments} {
+    set options [parse_arguments $arguments]
+    set design [design::read [dict get $options design]]
+    set corner [dict get $options corner]
+    if {$corner eq ""} {
+        set corner [dict get $design sweep corner]
+    } elseif {![dict exists $design corners $corner]} {
+        fail "[dict get $options design]: no corner $corner in corners"
+    }
+    set jobs [dict get $options jobs]
+    if {$jobs eq ""} {
+        set jobs [core_count]
+    }
+    set context [dict create design $design corner $corner jobs $jobs]
+
+    switch -- [dict get $options step] {
+        estimate {
+            estimate::report [estimate::run $context]
+        }
+        sweep {
+            sweep::report [sweep::run $context]
+        }
+        all {
+            set estimate [estimate::run $context]
+            estimate::report $estimate
+            set sweep [sweep::run $context]
+            sweep::report $sweep
+            say [format "all %s: estimate %.4f um, swept crossing %.4f um" \
+                $corner [dict get $estimate width] [dict get $sweep crossing]]
+            say "corners, bank, emit and check are not written yet"
+        }
+    }
+}
+
+proc arbtrim::main {arguments} {
+    if {[catch {run $arguments} message options]} {
+        if {[dict get $options -errorcode] eq "ARBTRIM"} {
+            puts stderr "arbtrim: $message"
+            exit 1
+        }
+        puts stderr "arbtrim: internal error: [dict get $options -errorinfo]"
+        exit 2
+    }
+    exit 0
+}

@@ -1,0 +1,137 @@
+namespace eval arbtrim::pool {
+    variable finished ""
+}
+
+# a job is a dict with step, corner, folder and deck; the result maps each folder to its log
+proc arbtrim::pool::run {design jobs limit} {
+    if {![llength $jobs]} {
+        arbtrim::fail "no runs to start"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        arbtrim::fail "ngspice is not on PATH, so no run started in [dict get [lindex $jobs 0] folder]"
+    }
+    global env
+    set env(PDK_ROOT) [arbtrim::pdk_root]
+    set env(PDK) [dict get $design process kit]
+    set env(OMP_NUM_THREADS) 1
+
+    variable finished
+    set queue $jobs
+    set total [llength $jobs]
+    set running [dict create]
+    set count 0
+    set failures {}
+    set logs [dict create]
+    while {[llength $queue] || [dict size $running]} {
+        while {[dict size $running] < $limit && [llength $queue] && ![llength $failures]} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set channel [start $job]
+            dict set running $channel [dict merge $job [dict create started [clock milliseconds]]]
+        }
+        if {![dict size $running]} {
+            break
+        }
+        vwait arbtrim::pool::finished
+        lassign $finished channel status
+        set job [dict get $running $channel]
+        dict unset running $channel
+        incr count
+        set folder [dict get $job folder]
+        set log [read_log $folder]
+        set problem [judge $status $log]
+        set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
+        if {$problem ne ""} {
+            lappend failures "[dict get $job step] [dict get $job corner] failed in $folder: $problem"
+            arbtrim::say [format "%s %s: run %d of %d failed (%.1f s)" [dict get $job step] [dict get $job corner] $count $total $seconds]
+            continue
+        }
+        dict set logs $folder $log
+        arbtrim::say [format "%s %s: run %d of %d finished (%.1f s)" [dict get $job step] [dict get $job corner] $count $total $seconds]
+    }
+    if {[llength $failures]} {
+        if {[llength $queue]} {
+            lappend failures "[llength $queue] runs were not started"
+        }
+        arbtrim::fail [join $failures \n]
+    }
+    return $logs
+}
+
+proc arbtrim::pool::start {job} {
+    set here [pwd]
+    cd [dict get $job folder]
+    set code [catch {open |[list ngspice -b [dict get $job deck] 2>@1] r} channel]
+    cd $here
+    if {$code} {
+        arbtrim::fail "[dict get $job step] [dict get $job corner] could not start in [dict get $job folder]: $channel"
+    }
+    set log [open [file join [dict get $job folder] run.log] w]
+    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $log -translation binary
+    fileevent $channel readable [list arbtrim::pool::drain $channel $log]
+    return $channel
+}
+
+proc arbtrim::pool::drain {channel log} {
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    fconfigure $channel -blocking 1
+    set status [list exit 0]
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                set status [list exit [lindex $code 2]]
+            }
+            CHILDKILLED {
+                set status [list killed [lindex $code 2]]
+            }
+            NONE {
+                set status [list exit 0]
+            }
+            default {
+                set status [list broken $message]
+            }
+        }
+    }
+    variable finished [list $channel $status]
+}
+
+proc arbtrim::pool::read_log {folder} {
+    set path [file join $folder run.log]
+    if {![file isfile $path]} {
+        return ""
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# what went wrong with a run, or nothing
+proc arbtrim::pool::judge {status log} {
+    lassign $status kind value
+    switch -- $kind {
+        killed {
+            return "ngspice was killed by $value"
+        }
+        broken {
+            return "ngspice ended abnormally: $value"
+        }
+    }
+    set errors [regexp -all -inline -line {^\s*(?:[Ee]rror|ERROR|.*fatal error|arbtrim error:).*$} $log]
+    if {$value != 0} {
+        if {[llength $errors]} {
+            return "ngspice exited with status $value: [string trim [lindex $errors 0]]"
+        }
+        return "ngspice exited with status $value"
+    }
+    if {[llength $errors]} {
+        return "ngspice reported: [string trim [lindex $errors 0]]"
+    }
+    return ""
+}

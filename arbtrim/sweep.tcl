@@ -1,0 +1,206 @@
+namespace eval arbtrim::sweep {
+    variable inputs {0 -1 1}
+}
+
+# a lead-in period at zero input, then one period each at zero, minus and plus full scale
+proc arbtrim::sweep::deck {design corner widths} {
+    set clock [dict get $design clock]
+    set period [dict get $clock period_ns]
+    set full [dict get $design bias input_ua]
+    lassign [dict get $clock phi1] phi1_rise
+    lassign [dict get $clock read_ns] read_from read_to
+    variable inputs
+
+    set source "pwl(0 0"
+    set previous 0
+    foreach scale $inputs number {1 2 3} {
+        set at [expr {$number * $period + $phi1_rise - 3}]
+        set value [expr {$scale * $full}]
+        append source " [arbtrim::deck::ns [expr {$at - 0.1}]] ${previous}u [arbtrim::deck::ns [expr {$at + 0.1}]] ${value}u"
+        set previous $value
+    }
+    append source ")"
+    set stop [expr {([llength $inputs] + 1) * $period}]
+
+    set lines [list "* sweep of the dummy width, [dict get $design name] at $corner" ""]
+    lappend lines {*}[arbtrim::deck::models $design $corner] [arbtrim::deck::options] ""
+    lappend lines {*}[arbtrim::deck::cell_instance $design] ""
+    lappend lines "* clocks, starting in the track phase" {*}[arbtrim::deck::clocks $design] ""
+    lappend lines "* input, switched to the track voltage while phi1 is low" {*}[arbtrim::deck::steering $source] ""
+    lappend lines "* load, a diode of the memory transistor's size fed by J" {*}[arbtrim::deck::load $design] ""
+
+    lappend lines ".control" "set num_threads=1" "set rndseed=1"
+    lappend lines "foreach width [join [lmap width $widths {format %se-6 $width}]]"
+    lappend lines "  alterparam wd = \$width" "  reset"
+    lappend lines "  tran 0.1n [arbtrim::deck::ns $stop] 0 0.5n"
+    set names {}
+    foreach scale $inputs number {1 2 3} {
+        set name held$number
+        lappend names $name
+        set from [arbtrim::deck::ns [expr {$number * $period + $read_from}]]
+        set to [arbtrim::deck::ns [expr {$number * $period + $read_to}]]
+        lappend lines "  let $name = 1e99" "  meas tran $name avg i(vout) from=$from to=$to"
+    }
+    lappend lines "  let vin_min = 1e99" "  let vin_max = 1e99"
+    lappend lines "  meas tran vin_min min v(iin)" "  meas tran vin_max max v(iin)"
+    set tests [lmap name [concat $names vin_min vin_max] {format "%s > 1e98" $name}]
+    lappend lines "  if [join $tests { | }]"
+    lappend lines "    echo \"arbtrim error: a measure failed at width \$width\"" "    quit 1" "  end"
+    lappend lines "  if vin_min < 0 | vin_max > vdd"
+    lappend lines "    echo \"arbtrim error: iin left 0 to vdd at width \$width\"" "    quit 1" "  end"
+    foreach scale $inputs name $names {
+        set input [expr {$scale * $full}]
+        lappend lines "  let error = ($name + ${input}u) * 1e9"
+        lappend lines "  echo \"sweep_row \$width $input \$&error\""
+    }
+    lappend lines "  destroy \$curplot" "end" ".endc" ".end" ""
+    join $lines \n
+}
+
+proc arbtrim::sweep::run {context} {
+    dict with context {}
+    set widths [arbtrim::design::widths $design]
+    set folder [arbtrim::deck::prepare $design [arbtrim::deck::folder $design sweep $corner]]
+    arbtrim::deck::write $folder cell.spice [arbtrim::netlist::cell $design swept]
+    arbtrim::deck::write $folder sweep.sp [deck $design $corner $widths]
+    set logs [arbtrim::pool::run $design [list [dict create step sweep corner $corner folder $folder deck sweep.sp]] $jobs]
+
+    set inputs [lmap scale $arbtrim::sweep::inputs {expr {$scale * [dict get $design bias input_ua]}}]
+    set rows [read_rows [dict get $logs $folder] $folder $widths $inputs]
+    set rows [lsort -real -index 0 [lsort -real -index 1 $rows]]
+    set inputs [lsort -real $inputs]
+    write_table $folder $rows $inputs
+    set result [crossing $rows "sweep $corner in $folder"]
+    dict set result corner $corner
+    dict set result folder $folder
+    dict set result rows $rows
+    dict set result inputs $inputs
+    return $result
+}
+
+# rows are width in um, input in uA and output minus ideal output in nA
+proc arbtrim::sweep::read_rows {log where widths inputs} {
+    set rows {}
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        if {![regexp {^\s*sweep_row\M} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            arbtrim::fail "$where: line $number cannot be parsed: $line"
+        }
+        lassign $words -> width input error
+        foreach value [list $width $input $error] {
+            if {![string is double -strict $value]} {
+                arbtrim::fail "$where: line $number cannot be parsed: $line"
+            }
+        }
+        lappend rows [list [expr {$width * 1e6}] $input $error]
+    }
+
+    # every width with every input, once, in order
+    set expected {}
+    foreach width $widths {
+        foreach input $inputs {
+            lappend expected [list $width $input]
+        }
+    }
+    if {[llength $rows] != [llength $expected]} {
+        arbtrim::fail "$where: [llength $rows] rows, expected [llength $expected] ([llength $widths] widths at [llength $inputs] inputs)"
+    }
+    foreach row $rows want $expected {
+        lassign $row width input
+        lassign $want want_width want_input
+        if {abs($width - $want_width) > 1e-6 || abs($input - $want_input) > 1e-9} {
+            arbtrim::fail "$where: a row for width $width um at $input uA, expected width $want_width um at $want_input uA"
+        }
+    }
+    return $rows
+}
+
+# the zero-input column must be monotone with exactly one sign change
+proc arbtrim::sweep::crossing {rows where} {
+    set points {}
+    foreach row $rows {
+        lassign $row width input error
+        if {$input == 0} {
+            lappend points [list $width $error]
+        }
+    }
+    if {[llength $points] < 2} {
+        arbtrim::fail "$where: [llength $points] widths at zero input, at least 2 are needed"
+    }
+    set changes {}
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] left_width left
+        lassign [lindex $points $i] right_width right
+        if {($left < 0) != ($right < 0)} {
+            lappend changes [expr {$i - 1}]
+        }
+    }
+    if {![llength $changes]} {
+        lassign [lindex $points 0] first_width first
+        lassign [lindex $points end] last_width last
+        arbtrim::fail "$where: no sign change at zero input ($first nA at $first_width um, $last nA at $last_width um), widen the sweep"
+    }
+    if {[llength $changes] > 1} {
+        arbtrim::fail "$where: more than one sign change at zero input ([llength $changes] of them)"
+    }
+    set direction [expr {[lindex $points end 1] > [lindex $points 0 1] ? 1 : -1}]
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] left_width left
+        lassign [lindex $points $i] right_width right
+        if {($right - $left) * $direction <= 0} {
+            arbtrim::fail "$where: a reversal at zero input, $left nA at $left_width um and $right nA at $right_width um"
+        }
+    }
+    set at [lindex $changes 0]
+    lassign [lindex $points $at] left_width left
+    lassign [lindex $points [expr {$at + 1}]] right_width right
+    set width [expr {$left_width + (0.0 - $left) * ($right_width - $left_width) / ($right - $left)}]
+    set slope [expr {($right - $left) / ($right_width - $left_width)}]
+    dict create crossing $width slope $slope below $left_width above $right_width
+}
+
+proc arbtrim::sweep::write_table {folder rows inputs} {
+    set handle [open [file join $folder table.csv] w]
+    puts $handle "width_um,input_ua,error_na"
+    foreach row $rows {
+        puts $handle [join $row ,]
+    }
+    close $handle
+
+    set handle [open [file join $folder table.txt] w]
+    puts $handle [text_table $rows $inputs]
+    close $handle
+}
+
+proc arbtrim::sweep::text_table {rows inputs} {
+    set header [format "%10s" "width um"]
+    foreach input $inputs {
+        append header [format "%14s" "[format %g $input] uA"]
+    }
+    set lines [list $header]
+    set line ""
+    foreach row $rows {
+        lassign $row width input error
+        if {$input == [lindex $inputs 0]} {
+            set line [format "%10.4f" $width]
+        }
+        append line [format "%14.1f" $error]
+        if {$input == [lindex $inputs end]} {
+            lappend lines $line
+        }
+    }
+    join $lines \n
+}
+
+proc arbtrim::sweep::report {result} {
+    dict with result {}
+    arbtrim::say "output minus ideal output in nA, table.csv and table.txt in $folder"
+    arbtrim::say [text_table $rows $inputs]
+    arbtrim::say [format "sweep %s: slope %.1f nA/um between %.4f and %.4f um" $corner $slope $below $above]
+    arbtrim::say [format "sweep %s: crossing at %.4f um" $corner $crossing]
+}
