@@ -251,3 +251,176 @@ proc corner_deck {text corner} {
     }
     join $lines \n
 }
+
+# netlists
+
+set kit_models {sg13_lv_nmos 4 sg13_lv_pmos 4 sg13_hv_nmos 4 sg13_hv_pmos 4 cap_cmim 2}
+
+proc parse_instance {words} {
+    set positional {}
+    set parameters [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
+                fail "'$word' is no parameter"
+            }
+            dict set parameters [string tolower $key] [spice_number $value]
+        } elseif {[dict size $parameters]} {
+            fail "'$word' follows the parameters"
+        } else {
+            lappend positional $word
+        }
+    }
+    if {[llength $positional] < 2} {
+        fail "no nodes and model"
+    }
+    dict create nodes [lrange $positional 0 end-1] model [lindex $positional end] parameters $parameters
+}
+
+# names come back in lower case, since SPICE ignores case
+proc read_netlist {path} {
+    set lines {}
+    set number 0
+    foreach raw [split [fileutil::cat $path] \n] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                fail "$path:$number: a continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    set cells [dict create]
+    set current ""
+    foreach entry $lines {
+        lassign $entry number line
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                if {$current ne ""} {
+                    fail "$path:$number: .subckt inside $current"
+                }
+                set current [lindex $words 1]
+                if {$current eq "" || [dict exists $cells $current]} {
+                    fail "$path:$number: a .subckt with no name or a name used twice"
+                }
+                dict set cells $current ports [lrange $words 2 end]
+                dict set cells $current instances [dict create]
+            }
+            .ends {
+                if {$current eq ""} {
+                    fail "$path:$number: .ends with no .subckt"
+                }
+                set current ""
+            }
+            .end {
+            }
+            x* {
+                if {$current eq ""} {
+                    fail "$path:$number: an instance outside a subcircuit"
+                }
+                if {[catch {parse_instance $words} instance]} {
+                    fail "$path:$number: $instance"
+                }
+                set name [lindex $words 0]
+                if {[dict exists $cells $current instances $name]} {
+                    fail "$path:$number: $name is used twice"
+                }
+                dict set cells $current instances $name $instance
+            }
+            default {
+                fail "$path:$number: '$line' is neither a subcircuit line nor an instance"
+            }
+        }
+    }
+    if {$current ne ""} {
+        fail "$path: $current has no .ends"
+    }
+
+    # models and node counts
+    dict for {cell body} $cells {
+        dict for {name instance} [dict get $body instances] {
+            set model [dict get $instance model]
+            if {[dict exists $::kit_models $model]} {
+                set count [dict get $::kit_models $model]
+            } elseif {[dict exists $cells $model]} {
+                set count [llength [dict get $cells $model ports]]
+            } else {
+                fail "$path: $name in $cell is of an unknown model $model"
+            }
+            if {[llength [dict get $instance nodes]] != $count} {
+                fail "$path: $name in $cell has [llength [dict get $instance nodes]] nodes, $model has $count"
+            }
+        }
+    }
+    return $cells
+}
+
+# arbtrim
+
+proc load_arbtrim {} {
+    if {[catch {package present arbtrim}]} {
+        lappend ::auto_path [file join $::root arbtrim]
+        package require arbtrim
+    }
+}
+
+# bin/arbtrim started in a folder of its own, so that its runs/ lands there
+proc run_arbtrim {folder arguments {path ""}} {
+    set saved $::env(PATH)
+    if {$path ne ""} {
+        set ::env(PATH) $path
+    }
+    set out [file join $folder arbtrim.out]
+    set err [file join $folder arbtrim.err]
+    set here [pwd]
+    cd $folder
+    try {
+        set code [catch {exec [info nameofexecutable] [file join $::root bin arbtrim] {*}$arguments > $out 2> $err} message options]
+    } finally {
+        cd $here
+        set ::env(PATH) $saved
+    }
+    set status 0
+    if {$code} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            fail "bin/arbtrim did not finish: $message"
+        }
+        set status [lindex $errorcode 2]
+    }
+    dict create status $status stdout [fileutil::cat $out] stderr [fileutil::cat $err]
+}
+
+# the design file with each edit made exactly once, written as FOLDER/si_memory_cell.tcl
+proc design_variant {folder edits} {
+    set text [read_text [project_file designs/si_memory_cell.tcl]]
+    foreach {from to} $edits {
+        set first [string first $from $text]
+        if {$first < 0 || $first != [string last $from $text]} {
+            fail "the design file does not hold '$from' exactly once"
+        }
+        set text [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+    }
+    write_deck $folder si_memory_cell.tcl $text
+}
+
+# every file under a folder with its contents
+proc folder_state {folder} {
+    set state [dict create]
+    foreach path [lsort [fileutil::find $folder]] {
+        if {[file isfile $path]} {
+            dict set state $path [fileutil::cat $path]
+        } else {
+            dict set state $path folder
+        }
+    }
+    return $state
+}
