@@ -33,6 +33,7 @@ proc arbtrim::deck::models {design corner} {
         ".include cell.spice" \
         ".temp [dict get $entry temp]" \
         ".param vdd=[dict get $design process vdd]" \
+        ".csparam vsup={vdd}" \
         ".param vtrack=[dict get $design bias track_v]" \
         ".param wd=[arbtrim::netlist::size [dict get $design sweep from]]"
 }

@@ -93,7 +93,7 @@ proc arbtrim::design::check {path spec value where} {
     }
     set known {}
     dict for {key inner} $spec {
-        set optional [string match *? $key]
+        set optional [expr {[string index $key end] eq "?"}]
         set key [string trimright $key ?]
         lappend known $key
         if {![dict exists $value $key]} {
@@ -125,11 +125,11 @@ proc arbtrim::design::check_value {path kind value where} {
             set wanted "a name"
         }
         number {
-            set good [string is double -strict $value]
+            set good [arbtrim::is_number $value]
             set wanted "a number"
         }
         positive {
-            set good [expr {[string is double -strict $value] && $value > 0}]
+            set good [expr {[arbtrim::is_number $value] && $value > 0}]
             set wanted "a positive number"
         }
         count {
@@ -162,7 +162,7 @@ proc arbtrim::design::check_value {path kind value where} {
             set good [expr {![catch {llength $value} length] && $length == 2}]
             if {$good} {
                 foreach item $value {
-                    if {![string is double -strict $item]} {
+                    if {![arbtrim::is_number $item]} {
                         set good 0
                     }
                 }

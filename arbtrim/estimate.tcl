@@ -58,7 +58,7 @@ proc arbtrim::estimate::read_point {log folder} {
         if {[dict exists $point $name]} {
             arbtrim::fail "estimate in $folder: $name is printed twice"
         }
-        if {![string is double -strict $value]} {
+        if {![arbtrim::is_number $value]} {
             arbtrim::fail "estimate in $folder: $name is printed as '$value'"
         }
         dict set point $name $value

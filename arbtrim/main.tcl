@@ -7,6 +7,11 @@ proc arbtrim::fail {message} {
     return -code error -errorcode ARBTRIM $message
 }
 
+# a finite decimal number; Tcl's own test lets nan and inf through
+proc arbtrim::is_number {text} {
+    regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text
+}
+
 proc arbtrim::pdk_root {} {
     global env
     if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {

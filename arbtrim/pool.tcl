@@ -123,7 +123,8 @@ proc arbtrim::pool::judge {status log} {
             return "ngspice ended abnormally: $value"
         }
     }
-    set errors [regexp -all -inline -line {^\s*(?:[Ee]rror|ERROR|.*fatal error|arbtrim error:).*$} $log]
+    set errors [regexp -all -inline -line {^\s*arbtrim error:.*$} $log]
+    lappend errors {*}[regexp -all -inline -line {^\s*(?:[Ee]rror|ERROR|.*fatal error).*$} $log]
     if {$value != 0} {
         if {[llength $errors]} {
             return "ngspice exited with status $value: [string trim [lindex $errors 0]]"

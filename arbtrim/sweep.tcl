@@ -34,19 +34,27 @@ proc arbtrim::sweep::deck {design corner widths} {
     lappend lines "  alterparam wd = \$width" "  reset"
     lappend lines "  tran 0.1n [arbtrim::deck::ns $stop] 0 0.5n"
     set names {}
+    set ends {}
     foreach scale $inputs number {1 2 3} {
         set name held$number
         lappend names $name
+        lappend ends "run_end < \$to$number"
         set from [arbtrim::deck::ns [expr {$number * $period + $read_from}]]
         set to [arbtrim::deck::ns [expr {$number * $period + $read_to}]]
-        lappend lines "  let $name = 1e99" "  meas tran $name avg i(vout) from=$from to=$to"
+        lappend lines "  set from$number = $from" "  set to$number = $to"
+        lappend lines "  let $name = 1e99" "  meas tran $name avg i(vout) from=\$from$number to=\$to$number"
     }
     lappend lines "  let vin_min = 1e99" "  let vin_max = 1e99"
     lappend lines "  meas tran vin_min min v(iin)" "  meas tran vin_max max v(iin)"
     set tests [lmap name [concat $names vin_min vin_max] {format "%s > 1e98" $name}]
     lappend lines "  if [join $tests { | }]"
     lappend lines "    echo \"arbtrim error: a measure failed at width \$width\"" "    quit 1" "  end"
-    lappend lines "  if vin_min < 0 | vin_max > vdd"
+
+    # ngspice averages a window past the end of the run as zero and reports no failure
+    lappend lines "  let run_end = time\[length(time) - 1\]"
+    lappend lines "  if [join $ends { | }]"
+    lappend lines "    echo \"arbtrim error: a read window ends after the transient at width \$width\"" "    quit 1" "  end"
+    lappend lines "  if vin_min < 0 | vin_max > vsup"
     lappend lines "    echo \"arbtrim error: iin left 0 to vdd at width \$width\"" "    quit 1" "  end"
     foreach scale $inputs name $names {
         set input [expr {$scale * $full}]
@@ -93,7 +101,7 @@ proc arbtrim::sweep::read_rows {log where widths inputs} {
         }
         lassign $words -> width input error
         foreach value [list $width $input $error] {
-            if {![string is double -strict $value]} {
+            if {![arbtrim::is_number $value]} {
                 arbtrim::fail "$where: line $number cannot be parsed: $line"
             }
         }
@@ -114,7 +122,8 @@ proc arbtrim::sweep::read_rows {log where widths inputs} {
         lassign $row width input
         lassign $want want_width want_input
         if {abs($width - $want_width) > 1e-6 || abs($input - $want_input) > 1e-9} {
-            arbtrim::fail "$where: a row for width $width um at $input uA, expected width $want_width um at $want_input uA"
+            arbtrim::fail [format "%s: a row for width %.4f um at %g uA, expected width %.4f um at %g uA" \
+                $where $width $input $want_width $want_input]
         }
     }
     return $rows
@@ -143,7 +152,8 @@ proc arbtrim::sweep::crossing {rows where} {
     if {![llength $changes]} {
         lassign [lindex $points 0] first_width first
         lassign [lindex $points end] last_width last
-        arbtrim::fail "$where: no sign change at zero input ($first nA at $first_width um, $last nA at $last_width um), widen the sweep"
+        arbtrim::fail [format "%s: no sign change at zero input (%.1f nA at %.4f um, %.1f nA at %.4f um), widen the sweep" \
+            $where $first $first_width $last $last_width]
     }
     if {[llength $changes] > 1} {
         arbtrim::fail "$where: more than one sign change at zero input ([llength $changes] of them)"
@@ -153,7 +163,8 @@ proc arbtrim::sweep::crossing {rows where} {
         lassign [lindex $points [expr {$i - 1}]] left_width left
         lassign [lindex $points $i] right_width right
         if {($right - $left) * $direction <= 0} {
-            arbtrim::fail "$where: a reversal at zero input, $left nA at $left_width um and $right nA at $right_width um"
+            arbtrim::fail [format "%s: a reversal at zero input, %.1f nA at %.4f um and %.1f nA at %.4f um" \
+                $where $left $left_width $right $right_width]
         }
     }
     set at [lindex $changes 0]

@@ -9,6 +9,7 @@ foreach {name edits words} {
     missing_nested_key {{edge_ns 0.2 } {}} {missing key clock.edge_ns}
     number_as_word {{w 2.5 l 1.25 ng 1 pins} {w wide l 1.25 ng 1 pins}} {key devices.M1.w}
     fraction_as_count {{w 24 l 4 ng 4 pins} {w 24 l 4 ng 4.5 pins}} {key devices.M3.ng}
+    supply_not_a_number {{vdd 1.2} {vdd nan}} {key process.vdd}
     nokit {{kit ihp-sg13g2} {kit nokit}} {key process.kit: no kit 'nokit'}
 } {
     dict set faults $name [list $edits $words]
@@ -52,6 +53,10 @@ case arbtrim_design_number_as_word {
 
 case arbtrim_design_fraction_as_count {
     design_fault fraction_as_count
+}
+
+case arbtrim_design_supply_not_a_number {
+    design_fault supply_not_a_number
 }
 
 case arbtrim_design_nokit {

@@ -264,7 +264,12 @@ proc parse_instance {words} {
             if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
                 fail "'$word' is no parameter"
             }
-            dict set parameters [string tolower $key] [spice_number $value]
+            # a parameter expression such as {wd} is kept as written
+            if {[regexp {^\{\w+\}$} $value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                dict set parameters [string tolower $key] [spice_number $value]
+            }
         } elseif {[dict size $parameters]} {
             fail "'$word' follows the parameters"
         } else {

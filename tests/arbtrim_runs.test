@@ -1,0 +1,103 @@
+load_arbtrim
+
+proc stand_in {name} {
+    file join $::root tests cases runs $name
+}
+
+proc sweep_folder {folder} {
+    file join $folder runs si_memory_cell sweep tt
+}
+
+# an arbtrim failure: status 1, one message that names the run folder
+proc expect_run_failure {result folder words} {
+    expect {[dict get $result status] == 1} "arbtrim exits with [dict get $result status]:\n[dict get $result stderr]"
+    set message [dict get $result stderr]
+    expect {[string first $folder $message] >= 0} "the message does not name $folder: $message"
+    expect {[string first $words $message] >= 0} "the message does not say '$words': $message"
+}
+
+case arbtrim_ngspice_missing {
+    set folder [run_folder]
+    set empty [file join $folder empty]
+    file mkdir $empty
+    set result [run_arbtrim $folder [list sweep [project_file designs/si_memory_cell.tcl] -j 1] $empty]
+    expect_run_failure $result runs/si_memory_cell/sweep/tt "ngspice is not on PATH"
+}
+
+case arbtrim_run_killed {
+    set folder [run_folder]
+    set path "[stand_in killed]:$::env(PATH)"
+    set result [run_arbtrim $folder [list sweep [project_file designs/si_memory_cell.tcl] -j 1] $path]
+    expect_run_failure $result runs/si_memory_cell/sweep/tt "ngspice was killed by SIGKILL"
+}
+
+case arbtrim_run_exit_status {
+    set folder [run_folder]
+    set path "[stand_in failing]:$::env(PATH)"
+    set result [run_arbtrim $folder [list estimate [project_file designs/si_memory_cell.tcl] -j 1] $path]
+    expect_run_failure $result runs/si_memory_cell/estimate/tt "ngspice exited with status 3"
+}
+
+proc broken_sweep {folder from to words} {
+    set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
+    set run [arbtrim::deck::prepare $design [file join $folder sweep tt]]
+    arbtrim::deck::write $run cell.spice [arbtrim::netlist::cell $design swept]
+    set deck [arbtrim::sweep::deck $design tt {0.9}]
+    expect {[string first $from $deck] >= 0} "the deck has no '$from'"
+    arbtrim::deck::write $run sweep.sp [string map [list $from $to] $deck]
+    set job [dict create step sweep corner tt folder $run deck sweep.sp]
+    must_fail {arbtrim::pool::run $design [list $job] 1} "sweep tt failed in $run: ngspice exited with status 1: $words"
+}
+
+case arbtrim_measure_fails {
+    broken_sweep [run_folder] {held3 avg i(vout)} {held3 avg i(vnone)} "arbtrim error: a measure failed"
+}
+
+# ngspice itself reads such a window as zero without complaint
+case arbtrim_read_window_past_end {
+    broken_sweep [run_folder] {set to3 = 395n} {set to3 = 495n} "arbtrim error: a read window ends after the transient"
+}
+
+case arbtrim_pool_limit {
+    set folder [run_folder]
+    set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
+    set tally [file join $folder tally]
+    file mkdir $tally
+    set jobs {}
+    for {set i 0} {$i < 5} {incr i} {
+        set run [arbtrim::deck::prepare $design [file join $folder job$i]]
+        arbtrim::deck::write $run deck.sp "* stand-in\n"
+        lappend jobs [dict create step pool corner job$i folder $run deck deck.sp]
+    }
+    set saved $::env(PATH)
+    set ::env(PATH) "[stand_in tally]:$saved"
+    set ::env(ARBTRIM_TALLY) $tally
+    try {
+        set logs [arbtrim::pool::run $design $jobs 2]
+    } finally {
+        set ::env(PATH) $saved
+        unset ::env(ARBTRIM_TALLY)
+    }
+    expect {[dict size $logs] == 5} "[dict size $logs] of 5 runs came back"
+    set counts [split [string trim [read_text [file join $tally counts]]] \n]
+    expect {[llength $counts] == 5} "[llength $counts] of 5 runs started"
+    foreach count $counts {
+        expect {$count <= 2} "$count runs were going at once with a limit of 2"
+    }
+}
+
+case arbtrim_bad_arguments {
+    set folder [run_folder]
+    set design [project_file designs/si_memory_cell.tcl]
+    foreach {arguments words} [list \
+        [list polish $design] "no step 'polish'" \
+        [list sweep $design -j 0] "-j takes a whole number" \
+        [list sweep $design -corner nocorner] "no corner nocorner" \
+        [list sweep $design -j] "has no value" \
+        [list sweep] "usage: arbtrim STEP DESIGN" \
+        [list sweep [file join $folder absent.tcl]] "no such design file"] {
+        set result [run_arbtrim $folder $arguments]
+        expect {[dict get $result status] == 1} "'$arguments' exits with [dict get $result status]"
+        expect {[string first $words [dict get $result stderr]] >= 0} "'$arguments' says: [dict get $result stderr]"
+    }
+}
