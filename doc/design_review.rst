@@ -33,17 +33,19 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
      - Every bench and deck steers the input into a source at the track voltage while ``phi1`` is low, and the benches check that ``iin`` stays between 0 and 1.2 V.
      - - ``steering_removed``, ``steering_hold_minus_10ua``
        - the ``iin`` check of ``cell_trim`` and rows ``cell_iin_min`` and ``cell_iin_max``
-       - steering in the decks that arbtrim writes
+       - steering and the ``iin`` check in the decks that arbtrim writes, and ``arbtrim_steering_removed``
      - - yes
        - yes
-       - not yet
+       - yes
    * - R4
      - With both ports counted into the cell, a perfect cell read 200% gain error, and a search that assumed the sign of its slope walked to the wrong end.
      - ``iin`` counts positive into the cell and ``iout`` positive out of it, and every search takes its direction from the offsets at codes 0 and 15.
      - - ``search_sloping_down``, ``search_sloping_up``, ``search_zero_below_midpoint``, ``search_zero_above_midpoint``, ``search_zero_past_last_code``, ``search_zero_before_first_code`` on a stub cell
        - ``search_real_cell_inverts`` on the cell at tt
-       - arbtrim search tests and ``delay_trim`` at tt
+       - ``arbtrim_crossing_falling`` and ``arbtrim_crossing_rising``, arbtrim's crossing on tables that slope each way
+       - ``delay_trim`` at tt
      - - yes
+       - yes
        - yes
        - not yet
    * - R5
@@ -51,9 +53,11 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
      - S1 and the fixed dummy leave the held current low by two steps or more at code 0 on every corner, and ``bank`` and ``check`` stop on a corner without a positive crossing.
      - - ``cell_codes`` of ``signoff/characterise.toml`` on the schematic and the extracted cell at all seven corners (code 0 is 2.48 steps low or more after extraction)
        - ``arbtrim corners`` at nine points with its table
-       - arbtrim tests with no crossing and with a crossing at zero width
+       - ``arbtrim_table_no_sign_change``, a sweep with no crossing
+       - arbtrim ``bank`` tests with no crossing and with a crossing at zero width
      - - yes
        - not yet
+       - yes
        - not yet
    * - R6
      - A contacted unit gave up to twice the target step, and clock coupling to ``g`` could push the least corner off the bottom of the range.

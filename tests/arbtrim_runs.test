@@ -101,3 +101,9 @@ case arbtrim_bad_arguments {
         expect {[string first $words [dict get $result stderr]] >= 0} "'$arguments' says: [dict get $result stderr]"
     }
 }
+
+# the input source wired straight to iin, as if the deck did not steer it
+case arbtrim_steering_removed {
+    broken_sweep [run_folder] "sin src iin phi1 0 steer_in\nsdump src dump phi1 0 steer_dump" \
+        "rsteer src iin 10" "arbtrim error: iin left 0 to vdd"
+}

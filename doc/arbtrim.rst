@@ -1,0 +1,219 @@
+arbtrim
+=======
+
+arbtrim sizes the dummy switch of a switched-current memory cell. It reads a design file, writes SPICE decks and ngspice control scripts into run folders, runs them, and reads their results back. It follows the reference study "A Study on Width of Dummy Switch for Performance Improvement in Current Memory" (translated title), sections 3 and 4. The memory switch keeps its width, the dummy width is swept, the output minus the ideal output is tabulated, and the dummy width at which it crosses zero is interpolated.
+
+Command
+-------
+
+``bin/arbtrim STEP DESIGN [-j N] [-corner NAME]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks a corner of the design file and defaults to ``sweep.corner``. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at tt and is the main job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - Prints
+   * - ``estimate``
+     - an operating point of the cell and of two copies of the memory switch at the corner
+     - the dummy width from channel and overlap charge, with the numbers behind it
+   * - ``sweep``
+     - one ngspice process at the corner that loops over the dummy widths
+     - the table of output minus ideal output and its zero crossing
+   * - ``all``
+     - ``estimate`` and then ``sweep``
+     - both, and the estimate beside the swept crossing
+
+The steps ``corners``, ``bank``, ``emit`` and ``check`` are not written yet, and ``all`` says so when it ends. Their rows stay in ``signoff/pending``.
+
+A refused design file, a bad argument or a failed run ends the program with exit status 1 and one message on standard error that starts with ``arbtrim:``. An error inside arbtrim itself ends it with status 2 and the Tcl stack.
+
+Design file
+-----------
+
+A design file is a list of keys, each followed by one value, which is also a Tcl dictionary. arbtrim evaluates it in a safe interpreter in which every key is a command that records its value and no other command exists, so a value cannot run code. An unknown key, a missing key, a key given twice or a value of the wrong kind stops the program with one message that names the file and the key, as in ``designs/x.tcl: key devices.M1.w: expected positive (a positive number), got 'wide'``. Nested keys are named with dots. The kit must lie under ``$PDK_ROOT``, and the models, corner sections and devices that the file names must be in it. All of this is checked before any run folder is touched.
+
+Widths and lengths are in um, currents in uA and times in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Holds
+   * - ``name``
+     - the subcircuit name
+   * - ``process``
+     - ``kit``, the ``nmos`` and ``pmos`` devices, and ``vdd``
+   * - ``ports``
+     - the subcircuit's ports in order
+   * - ``bias``
+     - the reference current ``reference_ua``, the full-scale input ``input_ua``, and ``track_v``, the voltage to which the bench steers the input while ``phi1`` is low
+   * - ``load``
+     - the diode that loads ``iout``, its ``w`` and ``l``, and ``current_ua``, the current that feeds it
+   * - ``clock``
+     - ``period_ns``, ``edge_ns``, the rise and fall of ``phi1``, ``phi1a`` and ``phi2``, and ``read_ns``, the window in each period over which the held output is averaged, which must lie inside ``phi2``
+   * - ``corners``
+     - for each corner, the section of ``cornerMOSlv.lib`` (``models``), the section of ``cornerCAP.lib`` (``capacitor``) and ``temp``
+   * - ``sweep``
+     - the corner of ``sweep``, and the widths ``from``, ``to`` and ``step``, which must give 3 to 200 widths none narrower than the bank unit
+   * - ``storage``
+     - the storage ``node`` and the memory ``switch``, an NMOS device with its gate on ``phi1a`` and its source on the node
+   * - ``devices``
+     - each device's ``model``, ``w``, ``l``, ``ng`` where it has fingers, and ``pins``
+   * - ``logic``
+     - each gate instance's ``gate`` and ``pins``
+   * - ``gates``
+     - the NMOS and PMOS sizes of ``inverter`` and ``nor2``
+   * - ``bank``
+     - the unit width ``unit_w`` and length ``l``, ``fixed_units``, and the finger ``order`` of bits 0 to 3 along the strip
+
+Cell netlists
+-------------
+
+arbtrim types out the cell from the design file in two forms. The full cell adds the fixed dummy of ``fixed_units`` fingers with its inverter, one inverter per trim bit, and one unit and one NOR2 of ``phi1a`` and the inverted trim bit per unit of the binary bank. The test ``arbtrim_writes_the_cell`` holds it equal, instance by instance, to the committed ``cells/si_memory_cell.spice``. The swept cell, ``si_memory_cell_swept``, leaves out the bank and the trim ports and has one dummy finger of width ``{wd}`` in place of the fixed dummy, driven by the same inverter.
+
+Runs
+----
+
+Each ngspice run has its own folder ``runs/DESIGN/STEP/CORNER/``, where DESIGN is the design file's name without its extension. arbtrim empties the folder, copies the kit's ``.spiceinit`` into it, and writes the swept cell as ``cell.spice`` and the deck beside it. The deck loads the corner's section of ``cornerMOSlv.lib`` once, sets ``num_threads=1`` and ``rndseed=1``, and uses ``method=gear``, the KLU solver and ``reltol=1e-4``. It is plain SPICE with a control section, and ``ngspice -b sweep.sp`` in the folder runs it again by hand with ``PDK_ROOT`` and ``PDK`` set.
+
+A job pool starts at most ``-j`` runs at once and prints one line when each ends, such as ``sweep tt: run 1 of 1 finished (7.0 s)``. The output of ngspice goes to ``run.log``. A run fails when ngspice is missing from ``PATH``, is killed, exits with a non-zero status or prints an error line, and the message names the step, the corner and the run folder. The decks end with status 1 and a line starting ``arbtrim error:`` when a measure fails, when a read window ends after the transient, or when ``iin`` leaves the range from 0 V to the supply. The window check is needed because ngspice averages a window that lies past the end of the run, or whose ends are reversed, as zero without reporting a failure. When one run fails, the pool starts no further runs, lets the running ones finish and then stops.
+
+Estimate
+--------
+
+When the memory switch opens it releases its channel charge W L Cox (Vclk - Vg - Vt) and the charge W Cov Vclk of each overlap. Half of the channel charge and one overlap charge are taken to reach ``g``. A dummy with both ends on ``g`` takes back its whole channel charge and two overlap charges. Setting the two equal gives the dummy width.
+
+The deck first finds ``g`` in an operating point of the swept cell tracking zero input. It then biases two copies of the switch with both ends at that voltage, one with its gate at the supply and one with its gate at ground, and prints the model's operating point. Cox is the intrinsic gate capacitance of the copy that is on, over its effective width and length. Cov is the mean of the source overlap capacitance of the two copies, over the effective width. Vt is the threshold of the copy that is on. The charges use the effective width and length, and the printed dummy width is the drawn one.
+
+``make flow`` at tt gave these figures on commit 946c198.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - storage node ``g``
+     - 0.48872 V
+   * - threshold
+     - 0.50146 V
+   * - overdrive
+     - 0.20982 V
+   * - Cox
+     - 8.2303 fF/um2
+   * - Cov
+     - 0.59797 fF/um
+   * - switch effective width and length
+     - 1.82 um, 0.071154 um
+   * - switch charge to ``g``
+     - 0.11181 fC channel, 1.306 fC overlap
+   * - dummy charge per um of width
+     - 0.12287 fC channel, 1.4351 fC overlap
+   * - dummy width
+     - 0.8900 um
+
+The test ``arbtrim_estimate_by_hand`` runs the step, works the same formula from the operating point in ``run.log``, and requires the printed width to agree within 2%. It also holds the printed Cox and Cov to the values that it works out.
+
+Sweep
+-----
+
+The swept cell is driven as in the trim bench. The clocks start in the track phase, so that the operating point is a tracked state, the input is switched to a source at the track voltage while ``phi1`` is low, and ``iout`` is loaded by a diode of M1's size fed by J. For each width the control script runs ``alterparam wd`` and ``reset`` and one transient of four periods. The first period is a lead-in at zero input, and the next three hold zero, minus 10 and plus 10 uA. The held output is averaged over ``clock.read_ns`` of each of the three periods. The output is counted positive out of the cell, so the ideal output is the negative of the input.
+
+The table holds the width, the input and the output minus the ideal output in nA. It is written as ``table.csv`` and ``table.txt`` in the run folder and printed. At zero input it must be monotone in the width with exactly one sign change. Otherwise the step fails and names what it found, no sign change, more than one, or a reversal with the two widths on either side. The crossing is the linear interpolation between the two widths on either side of zero.
+
+``make flow`` at tt on commit 946c198 gave this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width (um)
+     - -10 uA (nA)
+     - 0 uA (nA)
+     - 10 uA (nA)
+   * - 0.15
+     - 340.4
+     - 492.3
+     - 594.8
+   * - 0.30
+     - 274.4
+     - 395.5
+     - 480.0
+   * - 0.45
+     - 208.8
+     - 300.2
+     - 365.1
+   * - 0.60
+     - 142.9
+     - 204.2
+     - 249.8
+   * - 0.75
+     - 76.6
+     - 108.3
+     - 133.9
+   * - 0.90
+     - 9.7
+     - 13.0
+     - 18.9
+   * - 1.05
+     - -58.2
+     - -82.6
+     - -96.7
+   * - 1.20
+     - -124.4
+     - -180.7
+     - -212.0
+   * - 1.35
+     - -192.1
+     - -275.6
+     - -328.0
+   * - 1.50
+     - -261.3
+     - -373.7
+     - -443.5
+   * - 1.65
+     - -329.1
+     - -469.8
+     - -559.5
+   * - 1.80
+     - -394.5
+     - -565.4
+     - -675.3
+
+The crossing lies at 0.9204 um, with a slope of -637.6 nA/um between 0.90 and 1.05 um. The estimate of 0.8900 um lies 3.3% below it. A single finger of 0.9204 um is 6.14 units of 0.15 um. The code sweep of the schematic cell with its bank of separate units crosses zero at code 4.24 at tt, that is at 6.24 units with the two fixed ones, as the memory cell document gives in its trim range table.
+
+The error grows with the input at every width, because the held current moves by the charge error times gm over the storage capacitance and gm rises with the current in M1. It is 340 nA at minus 10 uA and 595 nA at plus 10 uA at the narrowest dummy.
+
+Fine sweep
+----------
+
+``tests/cases/fine_sweep/fine_sweep.sp`` is a deck written by hand apart from arbtrim. It holds its own copy of the cell without the bank, ``tests/cases/fine_sweep/cell.spice``, and sweeps the dummy width at tt from 0.6 to 1.2 um in steps of 0.0375 um, a quarter of the unit. Each width runs one period at zero input from a tracked operating point. The test ``fine_cell_is_the_cell_without_bank`` holds the copy to the committed cell outside its bank, and ``fine_sweep_against_arbtrim`` requires arbtrim's crossing at tt to lie within one unit width of the fine one. The fine deck crossed zero at 0.9200 um when it was written, 0.0004 um from arbtrim's crossing.
+
+Cost
+----
+
+The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md`` compares one process per corner with one process per width.
+
+Tests
+-----
+
+The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_sweep.test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test file
+     - Covers
+   * - ``arbtrim_design.test``
+     - the design file as committed, an unknown key at the top and nested, a missing key at the top and nested, a word, a fraction and ``nan`` where numbers belong, the made-up kit ``nokit``, a key given twice, a command in a value, a read window outside ``phi2``, and run folders left as they were when ``estimate``, ``sweep`` or ``all`` refuses each of these
+   * - ``arbtrim_netlist.test``
+     - the full cell against ``cells/si_memory_cell.spice``, a netlist with one width changed, which the comparison must catch, and the swept cell against the full one
+   * - ``arbtrim_sweep.test``
+     - crossings on tables that slope down and up, a table just past monotone with one reversal of 1 nA, two sign changes, none, a missing row, a line that cannot be parsed, ``nan`` in a row, a width other than the design's, and the deck's corner, thread count, seed and width loop
+   * - ``arbtrim_runs.test``
+     - ngspice missing from ``PATH``, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the limit of the job pool, and bad arguments
+   * - ``arbtrim_estimate.test``
+     - the estimate worked by hand, and an operating point with a missing and with a garbled value
+   * - ``arbtrim_flow.test``
+     - ``all`` at tt, its progress lines, the summary and the table files
+   * - ``fine_sweep.test``
+     - the fine sweep against arbtrim, its cell copy, and its own table parser and interpolation

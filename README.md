@@ -1,8 +1,8 @@
 # arbtrim
 
-arbtrim sizes the dummy switch of a switched-current memory cell on the IHP SG13G2 process and gives the cell a 4-bit trim bank. The method follows "A Study on Width of Dummy Switch for Performance Improvement in Current Memory" (translated title), sections 3 and 4. It fixes the width of the memory switch, sweeps the width of the dummy, and takes the width at which the held output equals the ideal output. arbtrim repeats this at every process and temperature corner and sizes a fixed dummy and a binary bank that cover the spread. It is planned as a Tcl 8.6 program started as `bin/arbtrim`, and it is not written yet.
+arbtrim sizes the dummy switch of a switched-current memory cell on the IHP SG13G2 process and gives the cell a 4-bit trim bank. The method follows "A Study on Width of Dummy Switch for Performance Improvement in Current Memory" (translated title), sections 3 and 4. It fixes the width of the memory switch, sweeps the width of the dummy, and takes the width at which the held output equals the ideal output. arbtrim is a Tcl 8.6 program started as `bin/arbtrim`. It estimates the dummy width from the switch's charge and sweeps it at one corner. Repeating the sweep at every process and temperature corner and sizing a fixed dummy and a binary bank that cover the spread are not written yet.
 
-Two blocks prove the method. The memory cell `si_memory_cell` is a cascoded second-generation current memory. Its NMOS memory transistor carries the bias current plus the input current while `phi1a` is high, and the charge on its gate holds that current after the memory switch opens. While `phi2` is high the cell delivers the held current minus the bias at `iout`. Input current counts positive into `iin` and output current positive out of `iout`, so the ideal output is the negative of the input. Dummy transistors on the storage node, each driven by its own NOR2 of `phi1a` and the inverted trim bit, return the charge that the memory switch releases. The netlist is `cells/si_memory_cell.spice`, and its sizes are in `designs/si_memory_cell.tcl`.
+Two blocks prove the method. The memory cell `si_memory_cell` is a cascoded second-generation current memory. Its NMOS memory transistor carries the bias current plus the input current while `phi1a` is high, and the charge on its gate holds that current after the memory switch opens. While `phi2` is high the cell delivers the held current minus the bias at `iout`. Input current counts positive into `iin` and output current positive out of `iout`, so the ideal output is the negative of the input. Dummy transistors on the storage node, each driven by its own NOR2 of `phi1a` and the inverted trim bit, return the charge that the memory switch releases. The netlist is `cells/si_memory_cell.spice`, and its devices, sizes and connections are in the design file `designs/si_memory_cell.tcl`, from which arbtrim types out the same cell.
 
 The one-clock delay element `si_delay_element` will hold two memory cells. The first tracks on `phi1` and drives the second during `phi2`, which drives the output during the next `phi1`. Each cell inverts, so the element does not, and the offsets of the two cells largely cancel. The delay element is not designed yet.
 
@@ -21,13 +21,25 @@ The one-clock delay element `si_delay_element` will hold two memory cells. The f
 
 The cell does not steer its input. While `phi1` is low the input switch is open, and a source left on `iin` pulls the pin below ground or above the supply, turns the switch on backwards and takes current from the held output. The source must therefore be switched to a node at the track voltage, about 0.45 V, whenever `phi1` is low, as every bench here does. The delay element will take its input in the same way and carry the same rule in its port table.
 
+## arbtrim
+
+`bin/arbtrim STEP DESIGN [-j N] [-corner NAME]` runs one step on a design file. Each ngspice run has its own folder under `runs/DESIGN/STEP/CORNER/`, and at most `-j` of them go at once (the default is the core count).
+
+| Step | What it does |
+|---|---|
+| `estimate` | the dummy width from the switch's channel and overlap charge, with Cox, Cov and Vt from an ngspice operating point at the corner |
+| `sweep` | the reference method at one corner: the dummy width swept, the output minus the ideal output tabulated at minus 10, 0 and plus 10 uA, and the zero crossing interpolated |
+| `all` | `estimate` and then `sweep`, and the estimate beside the swept crossing |
+
+`make flow` runs `all` on `designs/si_memory_cell.tcl` at tt and is the main job. `doc/arbtrim.rst` describes the design file, the decks, the method and the results.
+
 ## Set-up
 
 The project needs these tools on `PATH`, and the kit under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`).
 
 | Tool | Use |
 |---|---|
-| `tclsh` 8.6 with tcllib | the unit tests, and later arbtrim |
+| `tclsh` 8.6 with tcllib | arbtrim and the unit tests |
 | `ngspice` | the benches and the simulation tests |
 | `magic` | the layout scripts, extraction and LEF |
 | `klayout` | the kit's DRC and LVS decks, run by `signoff` |
@@ -40,6 +52,7 @@ On Debian, `apt-get install tcl tcllib make` brings the first and the last. ngsp
 
 | Command | What it does |
 |---|---|
+| `make flow` | arbtrim `all` at tt on the memory cell, the main job |
 | `make test` | the unit tests, then `make build`, then `signoff run signoff/si_memory.toml` with its wall time |
 | `make build` | `build/gds/si_memory_cell.gds` from `layout/si_memory_cell.tcl`, and `build/lef/si_memory_cell.lef` from that GDS |
 | `make unit` | the unit tests alone |
@@ -50,7 +63,7 @@ Magic exits 0 even when its script fails, so each build rule checks that its fil
 
 ## Documents
 
-`doc/memory_cell.rst` describes the memory cell as built, the hand calculation of its dummy and unit sizes, its trim range, the trim bench, its signed-off figures and the cost of a run. `doc/design_review.rst` lists the findings of the plan's reviews and the tests and runs that cover them.
+`doc/arbtrim.rst` describes arbtrim, its design file, its decks and runs, the estimate and the sweep at tt, and its tests. `doc/memory_cell.rst` describes the memory cell as built, the hand calculation of its dummy and unit sizes, its trim range, the trim bench, its signed-off figures and the cost of a run. `doc/design_review.rst` lists the findings of the plan's reviews and the tests and runs that cover them.
 
 ## Sign-off
 
