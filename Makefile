@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: build flow unit test characterise clean
+.PHONY: build flow unit test characterise benchmark clean
 
 build: build/gds/si_memory_cell.gds build/lef/si_memory_cell.lef
 
@@ -40,6 +40,9 @@ characterise: build
 	signoff sim signoff/characterise.toml cell_codes --schematic --samples 0
 	signoff sim signoff/characterise.toml cell_codes --samples 0
 	signoff sim signoff/characterise.toml settling_reference --samples 0
+
+benchmark:
+	tclsh doc/reports/sweep_benchmark.tcl -j $$(nproc) -j 2
 
 clean:
 	rm -rf build runs
