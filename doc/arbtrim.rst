@@ -191,7 +191,7 @@ Fine sweep
 Cost
 ----
 
-The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md`` compares one process per corner with one process per width.
+The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md``, made by ``make benchmark``, runs the nine corners both ways with the same twelve widths. One process per corner loaded the models 9 times, and one process per width 108 times. At a pool limit of 2 the first took 40.3 s of wall time and 73.5 s of ngspice processor time, and the second 45.6 s and 89.1 s, about 0.16 s of processor time for each extra load. At a limit of 8 the nine processes of the first could not fill the pool evenly and it took 20.7 s against 14.3 s. Both ways gave the same table at every entry, so ``reset`` carries nothing from one width to the next.
 
 Tests
 -----
