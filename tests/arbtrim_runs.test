@@ -1,7 +1,8 @@
 load_arbtrim
 
+# a folder whose ngspice is a shell script standing in for the real one
 proc stand_in {name} {
-    file join $::root tests cases runs $name
+    file dirname [case_file stand_in/$name/ngspice]
 }
 
 proc sweep_folder {folder} {
