@@ -76,3 +76,15 @@ case arbtrim_sweep_deck {
     }
     expect {[regexp -all -line {^\s*tran\s} $deck] == 1} "the deck has more than one tran line"
 }
+
+# clocks, input steering and load as in the trim bench
+case arbtrim_sweep_deck_as_trim_bench {
+    set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
+    set deck [split [arbtrim::sweep::deck $design tt {0.9}] \n]
+    set bench [read_text [project_file benches/cell_trim.sp]]
+    set lines [regexp -all -inline -line {^(?:vphi1|vphi1a|vphi2|csrc|sin|sdump|vdump|\.model steer_\w+|vout|iload|vload|xload)\s.*$} $bench]
+    expect {[llength $lines] == 13} "found [llength $lines] of 13 lines in the trim bench"
+    foreach line $lines {
+        expect {[lsearch -exact $deck $line] >= 0} "the sweep deck lacks the trim bench's line '$line'"
+    }
+}
