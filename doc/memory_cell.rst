@@ -244,6 +244,8 @@ The input pin stays between 0.325 and 0.733 V. Every mismatch sample trims to co
 
 Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -32.0 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. Most of the move comes from the output switch, which drops about 80 mV at 20 uA, so ``d`` reaches 0.68 V and leaves M4 too little voltage. An output switch of 4 um instead of 2 um brings the move to -15.6 nA at ss_hot. The layout draws the input and output switches on one diffusion, and with both at 4 um the trim bench on the extracted cell read a settling error of 0.092% at ff_hot, so the change was not taken. The trim step exceeds the 120 nA target at the cold corners, as the trim range shows, and the row ``arbtrim:bank`` of ``signoff/pending`` carries that figure until the bank is sized by arbtrim.
 
+The locked specification has since grown to thirteen corners, adding 1.08 V on the slow process at both temperatures and on the fast process hot, 1.32 V on the fast process cold, and the MIM capacitor at its worst case hot and its best case cold. ``.ci/run`` on a clean clone of commit 6e24243, with the cell and bench unchanged since commit 758bf80, ran ``signoff run`` at all thirteen. Offset, supply and the Monte Carlo row hold there, the worst offset being -53.7 nA at ss_cold_cap_bcs. Three rows fail at 1.08 V. The gain error reads 19.25% at ss_cold_low and 5.50% at ss_hot_low, the settling error 18.93% and 6.96% at the same corners, and the droop 168.1 nA at ss_hot_low. At ss_cold_low the memory switch, its gate at 1.08 V, hardly conducts once ``g`` must rise to 0.58 V for plus 10 uA. At ss_hot_low M4 falls into triode and the output is still settling when the droop window opens. The rows are back on ``signoff/pending`` until the cell is mended for these corners.
+
 Layout
 ------
 
@@ -254,4 +256,4 @@ Run cost
 
 A trim run is eight transients, six of 100 ns and two of 165 ns, and the budget for one transient of the extracted cell is 1.5 s. The deck that ``signoff run`` wrote for tt was run alone with ``ngspice -b`` seven times, with ``rusage`` after each transient and with other runs on the machine beside it. With the KLU solver a search transient took 0.85 to 1.66 s and a step transient 1.54 to 2.87 s, and the whole run took 8.1 to 15.0 s. The step transients therefore miss the budget, and the search transients meet it only on a quiet machine. The search already runs one period per code, and the step transients cannot lose their 60 ns output phase or their 40 ns track. Without KLU a 100 ns transient of the first layout took 4.3 s, against 1.45 s with it.
 
-The whole ``signoff run`` with the planted faults took 183 s of wall time on eight cores and 13 minutes of processor time. The two faults on ``cell_offset`` run the seven corners again each. ``.ci/run`` on a clean clone of commit 481ac25, held to two cores with ``taskset``, took 400 s, of which ``signoff run`` took 370 s, the rows 272 s and the faults 97 s.
+The whole ``signoff run`` with the planted faults took 183 s of wall time on eight cores and 13 minutes of processor time. The two faults on ``cell_offset`` run the seven corners again each. ``.ci/run`` on a clean clone of commit 481ac25, held to two cores with ``taskset``, took 400 s, of which ``signoff run`` took 370 s, the rows 272 s and the faults 97 s. With the thirteen corners, ``.ci/run`` on a clean clone of commit 6e24243, held to two cores in the same way, took 353 s, of which ``signoff run`` took 299 s, the rows 197 s and the faults 102 s.
