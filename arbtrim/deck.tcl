@@ -39,7 +39,7 @@ proc arbtrim::deck::models {design corner} {
 }
 
 proc arbtrim::deck::cell_instance {design} {
-    set ports [lsearch -all -inline -not -regexp [dict get $design ports] {^trim\d+$}]
+    set ports [arbtrim::netlist::ports $design swept]
     list \
         "vvdd vdd 0 {vdd}" \
         "vvss vss 0 0" \

@@ -44,7 +44,6 @@ proc arbtrim::design::evaluate {path text} {
     foreach command [$interpreter eval {info commands}] {
         $interpreter hide $command
     }
-    set values [dict create]
     foreach key [dict keys $schema] {
         $interpreter alias $key arbtrim::design::record $key
     }

@@ -5,6 +5,15 @@ proc arbtrim::netlist::size {value} {
     return "[format %g $value]u"
 }
 
+# the swept cell has no trim ports
+proc arbtrim::netlist::ports {design form} {
+    set ports [dict get $design ports]
+    if {$form eq "swept"} {
+        set ports [lsearch -all -inline -not -regexp $ports {^trim\d+$}]
+    }
+    return $ports
+}
+
 proc arbtrim::netlist::device_line {name device} {
     set line "X$name [join [dict get $device pins]] [dict get $device model]"
     append line " w=[size [dict get $device w]] l=[size [dict get $device l]]"
@@ -42,10 +51,9 @@ proc arbtrim::netlist::cell {design {form full}} {
     set bank [dict get $design bank]
     set unit [dict get $bank unit_w]
     set length [dict get $bank l]
-    set ports [dict get $design ports]
+    set ports [ports $design $form]
     if {$form eq "swept"} {
         set name ${name}_swept
-        set ports [lsearch -all -inline -not -regexp $ports {^trim\d+$}]
     }
 
     set lines [list "* $name" "" ".subckt $name [join $ports]"]

@@ -13,7 +13,9 @@ proc arbtrim::sweep::deck {design corner widths} {
 
     set source "pwl(0 0"
     set previous 0
-    foreach scale $inputs number {1 2 3} {
+    set number 0
+    foreach scale $inputs {
+        incr number
         set at [expr {$number * $period + $phi1_rise - 3}]
         set value [expr {$scale * $full}]
         append source " [arbtrim::deck::ns [expr {$at - 0.1}]] ${previous}u [arbtrim::deck::ns [expr {$at + 0.1}]] ${value}u"
@@ -35,7 +37,7 @@ proc arbtrim::sweep::deck {design corner widths} {
     lappend lines "  tran 0.1n [arbtrim::deck::ns $stop] 0 0.5n"
     set names {}
     set ends {}
-    foreach scale $inputs number {1 2 3} {
+    for {set number 1} {$number <= [llength $inputs]} {incr number} {
         set name held$number
         lappend names $name
         lappend ends "run_end < \$to$number"

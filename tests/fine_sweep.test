@@ -193,21 +193,6 @@ proc arbtrim_crossing {output} {
     return $width
 }
 
-proc run_arbtrim_sweep {folder} {
-    project_file bin/arbtrim
-    set errors [file join $folder arbtrim.err]
-    set script {cd "$1" && PDK_ROOT="$2" PDK=ihp-sg13g2 exec tclsh bin/arbtrim sweep designs/si_memory_cell.tcl -j 1 2> "$3"}
-    if {[catch {exec /bin/sh -c $script sh $::root $::env(PDK_ROOT) $errors} output options]} {
-        set code [dict get $options -errorcode]
-        set messages [expr {[file isfile $errors] ? [log_tail [read_text $errors]] : ""}]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            fail "arbtrim sweep exited with status [lindex $code 2]:\n$messages"
-        }
-        fail "arbtrim sweep did not finish: $output"
-    }
-    return $output
-}
-
 case fine_cell_is_the_cell_without_bank {
     compare_fine_cell [project_file cells/si_memory_cell.spice] [case_file fine_sweep/cell.spice]
     must_fail {
@@ -254,7 +239,9 @@ case fine_sweep_against_arbtrim {
     expect {$status == 0} "the fine sweep failed at tt (exit $status):\n[log_tail $log]"
     set fine [zero_crossing [sweep_rows $log $widths]]
 
-    set coarse [arbtrim_crossing [run_arbtrim_sweep $folder]]
+    set result [run_arbtrim $folder [list sweep [project_file designs/si_memory_cell.tcl] -j 1]]
+    expect {[dict get $result status] == 0} "arbtrim sweep failed:\n[log_tail [dict get $result stderr]]"
+    set coarse [arbtrim_crossing [dict get $result stdout]]
     expect {abs($fine - $coarse) <= $unit} \
         "arbtrim crosses at $coarse um and the fine sweep at [format %.4f $fine] um, more than $unit um apart"
 }
