@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: build flow unit test characterise benchmark clean
+.PHONY: build flow unit checks test characterise benchmark clean
 
 build: build/gds/si_memory_cell.gds build/lef/si_memory_cell.lef
 
@@ -27,12 +27,19 @@ flow:
 unit:
 	tclsh tests/run.tcl
 
+# the solver tolerance check and the recompute deck, against the last sign-off run
+checks:
+	tclsh tests/run.tcl tests/checks
+
 test:
 	$(MAKE) unit
 	$(MAKE) build
 	@start=$$(date +%s); \
 	signoff run signoff/si_memory.toml; status=$$?; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	$(MAKE) checks || status=1; \
+	echo "project checks wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 characterise: build

@@ -46,14 +46,14 @@ let offs = vector(16)
 let code = 0
 while code < 16
   set ci = "$&code"
-  let bit = code - 2 * floor(code / 2)
-  set v0 = "$&bit"
-  let bit = floor(code / 2) - 2 * floor(code / 4)
-  set v1 = "$&bit"
-  let bit = floor(code / 4) - 2 * floor(code / 8)
-  set v2 = "$&bit"
-  let bit = floor(code / 8)
-  set v3 = "$&bit"
+  let level = (code - 2 * floor(code / 2)) * vsup
+  set v0 = "$&level"
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * vsup
+  set v1 = "$&level"
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * vsup
+  set v2 = "$&level"
+  let level = floor(code / 8) * vsup
+  set v3 = "$&level"
   alter vtrim0 $v0
   alter vtrim1 $v1
   alter vtrim2 $v2

@@ -40,17 +40,12 @@ xload load load vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
 
 .control
 set num_threads=1
-save i(vout) v(iin) i(vvdd)
+save i(vout) v(iin) v(phi2) i(vvdd)
 
 * stretched output phase and droop window, from the rise of phi2
 let output_long = 60n
 let droop_from = 5n
 let droop_length = 50n
-
-if droop_from < 0 | droop_from + droop_length > output_long
-  echo "bench error: the droop window does not lie inside its output phase"
-  quit 1
-end
 
 let offs = vector(16)
 let supp = vector(16)
@@ -74,14 +69,14 @@ while step < 6
     let code = floor((lo + hi) / 2)
   end
   set ci = "$&code"
-  let bit = code - 2 * floor(code / 2)
-  set v0 = "$&bit"
-  let bit = floor(code / 2) - 2 * floor(code / 4)
-  set v1 = "$&bit"
-  let bit = floor(code / 4) - 2 * floor(code / 8)
-  set v2 = "$&bit"
-  let bit = floor(code / 8)
-  set v3 = "$&bit"
+  let level = (code - 2 * floor(code / 2)) * vsup
+  set v0 = "$&level"
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * vsup
+  set v1 = "$&level"
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * vsup
+  set v2 = "$&level"
+  let level = floor(code / 8) * vsup
+  set v3 = "$&level"
   alter vtrim0 $v0
   alter vtrim1 $v1
   alter vtrim2 $v2
@@ -130,14 +125,14 @@ else
   let code = hi
 end
 set ci = "$&code"
-let bit = code - 2 * floor(code / 2)
-set v0 = "$&bit"
-let bit = floor(code / 2) - 2 * floor(code / 4)
-set v1 = "$&bit"
-let bit = floor(code / 4) - 2 * floor(code / 8)
-set v2 = "$&bit"
-let bit = floor(code / 8)
-set v3 = "$&bit"
+let level = (code - 2 * floor(code / 2)) * vsup
+set v0 = "$&level"
+let level = (floor(code / 2) - 2 * floor(code / 4)) * vsup
+set v1 = "$&level"
+let level = (floor(code / 4) - 2 * floor(code / 8)) * vsup
+set v2 = "$&level"
+let level = floor(code / 8) * vsup
+set v3 = "$&level"
 alter vtrim0 $v0
 alter vtrim1 $v1
 alter vtrim2 $v2
@@ -180,6 +175,8 @@ set s_held_from = "$&read_held"
 set s_droop_start = "$&droop_start"
 set s_droop_end = "$&droop_end"
 set s_stop = "$&stop"
+let a = vsup / 2
+set s_half = "$&a"
 
 let refs = vector(2)
 let helds = vector(2)
@@ -198,14 +195,24 @@ while direction < 2
   let out_end = 1e99
   let vin_min = 1e99
   let vin_max = 1e99
+  let phase_start = 1e99
+  let phase_end = 1e99
   meas tran ref avg i(vout) from=$s_ref_from to=$s_ref_to
   meas tran held avg i(vout) from=$s_held_from to=$s_held_to
   meas tran out_start find i(vout) at=$s_droop_start
   meas tran out_end find i(vout) at=$s_droop_end
   meas tran vin_min min v(iin)
   meas tran vin_max max v(iin)
-  if ref > 1e98 | held > 1e98 | out_start > 1e98 | out_end > 1e98 | vin_min > 1e98 | vin_max > 1e98
+  meas tran phase_start when v(phi2)=$s_half rise=1
+  meas tran phase_end when v(phi2)=$s_half fall=1
+  if ref > 1e98 | held > 1e98 | out_start > 1e98 | out_end > 1e98 | vin_min > 1e98 | vin_max > 1e98 | phase_start > 1e98 | phase_end > 1e98
     echo "bench error: a measure of a step transient failed"
+    quit 1
+  end
+
+  * the window is checked against the phase that the clock actually ran
+  if phase_start > droop_start | phase_end < droop_end
+    echo "bench error: the droop window does not lie inside the output phase"
     quit 1
   end
   set s_ref = "$&ref"
@@ -227,10 +234,6 @@ end
 
 let iin_min_v = inlo
 let iin_max_v = inhi
-if iin_min_v < 0 | iin_max_v > vsup
-  echo "bench error: iin left 0 to vdd"
-  quit 1
-end
 
 * direction 0 starts at minus 10 uA and ends at plus 10 uA, direction 1 the other way
 let ref_minus = refs[0]

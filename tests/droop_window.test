@@ -1,71 +1,142 @@
-proc bench_text {} {
+set stub_parameters {
+    v_mid 0.45 r_in 1e3 gain 0.97 tau_rise 16e-9 tau_fall 10e-9 drift_plus 0.2 drift_minus -0.08
+    wander_plus -3e6 wander_minus 5e6 wander_zero 0 supply_base 40e-6 supply_step 2e-6
+}
+
+set printed_names {
+    offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct
+    droop_na supply_ua code iin_min_v iin_max_v
+}
+
+set window_error "bench error: the droop window does not lie inside the output phase"
+
+proc stub_bench {} {
+    set lines [dict values [dict map {name value} $::stub_parameters {string cat ".param $name=$value"}]]
+    foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        lappend lines [format ".param offset%d=%.6g" $code [expr {80 * (6.1 - $code)}]]
+    }
     set text [read_text [project_file benches/cell_trim.sp]]
-    point_include $text [project_file cells/si_memory_cell.spice]
+    set text [point_include $text [case_file picks/stub_cell.spice]]
+    insert_after_include $text [join $lines \n]
 }
 
-proc last_window_start {text} {
-    expr {[let_value $text output_long] - [let_value $text droop_length]}
-}
-
-proc stop_after_guard {text} {
-    set lines [split $text \n]
-    set guard [lsearch -regexp $lines {bench error:.*droop}]
-    if {$guard < 0} {
-        fail "the bench has no droop window guard"
-    }
-    set end [lsearch -start $guard -regexp $lines {^\s*end\s*$}]
-    if {$end < 0} {
-        fail "the droop window guard has no end"
-    }
-    set first_transient [lsearch -regexp $lines {^\s*tran\s}]
-    if {$first_transient >= 0 && $first_transient < $end} {
-        fail "a transient runs before the droop window guard"
-    }
-    join [linsert $lines [expr {$end + 1}] {echo "guard passed"} {quit 0}] \n
-}
-
-proc expect_refused {text} {
+proc run_bench {text} {
     set folder [run_folder]
-    lassign [ngspice $folder [write_deck $folder bench.sp $text]] status log
-    expect {$status != 0} "ngspice exited 0 on a droop window past the output phase"
-    set errors [bench_errors $log]
-    expect {[llength $errors] == 1 && [string match -nocase "*droop*" [lindex $errors 0]]} \
-        "no droop window error was printed:\n[log_tail $log]"
-    expect {[string first "Initial Transient Solution" $log] < 0} "a transient ran before the guard"
+    ngspice $folder [write_deck $folder bench.sp $text]
+}
+
+proc window_start {text} {
+    expr {[let_value $text phi2_rise] + [let_value $text droop_from]}
+}
+
+proc window_ending {text end} {
+    set length [expr {$end - [window_start $text]}]
+    replace_let $text droop_length [format %.6gn [expr {$length * 1e9}]]
+}
+
+proc window_end {text} {
+    expr {[window_start $text] + [let_value $text droop_length]}
+}
+
+# the deck with its output phase ending a given time past the droop window
+proc phase_cut {text end past} {
+    if {![regexp -line {^\s*let\s+w2\s*=\s*(\S.*?)\s*$} $text -> width]} {
+        fail "the bench has no 'let w2'"
+    }
+    set cut [expr {$end - [window_end $text] - $past}]
+    replace_let $text w2 [format "%s - %.6gn" $width [expr {$cut * 1e9}]]
+}
+
+proc window_starting {text start} {
+    set from [expr {$start - [let_value $text phi2_rise]}]
+    replace_let $text droop_from [format %.6gn [expr {$from * 1e9}]]
+}
+
+# both step transients must report the same phase edge
+proc measured_phase {log name} {
+    set times [measures $log $name]
+    expect {[llength $times] == 2} "$name is measured [llength $times] times, not twice"
+    lassign $times first second
+    expect {abs($first - $second) < 1e-12} "the two step transients measure $name at $first and $second s"
+    return $first
+}
+
+proc measured_phase_end {log} {
+    measured_phase $log phase_end
 }
 
 proc expect_accepted {text} {
-    set folder [run_folder]
-    lassign [ngspice $folder [write_deck $folder bench.sp [stop_after_guard $text]]] status log
-    expect {![llength [bench_errors $log]]} "the guard refused the window: [bench_errors $log]"
-    expect {$status == 0 && [string first "guard passed" $log] >= 0} \
-        "ngspice did not reach the end of the guard (exit $status):\n[log_tail $log]"
+    lassign [run_bench $text] status log
+    expect {![llength [bench_errors $log]]} "the bench refused the window: [bench_errors $log]"
+    expect {$status == 0} "the bench failed (exit $status):\n[log_tail $log]"
+    figures $log $::printed_names
+    return $log
 }
 
-case droop_window_past_output_phase {
-    set text [bench_text]
-    set start [expr {[last_window_start $text] + 1e-9}]
-    expect_refused [replace_let $text droop_from [format %.4gn [expr {$start * 1e9}]]]
-}
-
-case droop_window_just_inside_output_phase {
-    set text [bench_text]
-    set start [expr {[last_window_start $text] - 0.1e-9}]
-    expect_accepted [replace_let $text droop_from [format %.4gn [expr {$start * 1e9}]]]
+proc expect_refused {text} {
+    lassign [run_bench $text] status log
+    expect {$status != 0} "ngspice exited 0 on a droop window past the output phase"
+    set errors [bench_errors $log]
+    expect {$errors eq [list $::window_error]} "no droop window error was printed:\n[log_tail $log]"
+    expect {[string first "droop_na =" $log] < 0} "the bench printed its figures after refusing the window"
+    return $log
 }
 
 case droop_window_as_written {
-    expect_accepted [bench_text]
+    set text [stub_bench]
+    set end [measured_phase_end [expect_accepted $text]]
+    expect {$end >= [window_end $text]} "the output phase ends at $end s, inside the droop window"
+}
+
+case droop_window_past_phase_end {
+    set text [stub_bench]
+    set end [measured_phase_end [expect_accepted $text]]
+    expect_refused [window_ending $text [expr {$end + 1e-9}]]
+}
+
+case droop_window_just_inside_phase_end {
+    set text [stub_bench]
+    set end [measured_phase_end [expect_accepted $text]]
+    expect_accepted [window_ending $text [expr {$end - 0.1e-9}]]
+}
+
+# the lets still fit the window to output_long, so only the measured phase can refuse it
+case droop_window_short_output_phase {
+    set text [stub_bench]
+    set end [measured_phase_end [expect_accepted $text]]
+    set reach [expr {[let_value $text droop_from] + [let_value $text droop_length]}]
+    expect {$reach <= [let_value $text output_long]} "the window already overruns output_long as written"
+
+    set log [expect_refused [phase_cut $text $end -1e-9]]
+    set cut_end [lindex [measures $log phase_end] 0]
+    expect {abs($cut_end - ([window_end $text] - 1e-9)) < 1e-12} \
+        "the shortened output phase ends at $cut_end s, not 1 ns before the window ends"
+}
+
+case droop_window_short_output_phase_still_covering {
+    set text [stub_bench]
+    set end [measured_phase_end [expect_accepted $text]]
+    set end [measured_phase_end [expect_accepted [phase_cut $text $end 0.1e-9]]]
+    expect {abs($end - ([window_end $text] + 0.1e-9)) < 1e-12} \
+        "the shortened output phase ends at $end s, not 0.1 ns after the window ends"
+}
+
+case droop_window_before_phase_start {
+    set text [stub_bench]
+    set start [measured_phase [expect_accepted $text] phase_start]
+    expect_refused [window_starting $text [expr {$start - 1e-9}]]
+}
+
+case droop_window_just_after_phase_start {
+    set text [stub_bench]
+    set start [measured_phase [expect_accepted $text] phase_start]
+    expect_accepted [window_starting $text [expr {$start + 0.1e-9}]]
 }
 
 case droop_window_bench_without_window {
-    must_fail {
-        last_window_start [read_text [case_file droop/no_window.sp]]
-    } "expected one 'let droop_length' with a plain value"
-}
-
-case droop_window_bench_without_guard {
-    must_fail {
-        stop_after_guard [read_text [case_file droop/no_window.sp]]
-    } "the bench has no droop window guard"
+    set text [read_text [case_file droop/no_window.sp]]
+    must_fail {window_start $text} "expected one 'let droop_from' with a plain value"
+    must_fail {window_ending $text 60e-9} "expected one 'let droop_from' with a plain value"
+    must_fail {window_starting $text 7e-9} "expected one 'let droop_from', found 0"
+    must_fail {phase_cut $text 67e-9 1e-9} "expected one 'let droop_from' with a plain value"
 }

@@ -429,3 +429,125 @@ proc folder_state {folder} {
     }
     return $state
 }
+
+# sign-off report
+
+proc report_folder {} {
+    file join $::root build signoff si_memory
+}
+
+# the report must have been made from the files now in the tree
+proc expect_report_current {folder paths} {
+    package require json
+    package require sha256
+    set path [file join $folder report.json]
+    if {![file isfile $path]} {
+        fail "there is no sign-off report at $path; run signoff run signoff/si_memory.toml first"
+    }
+    if {[catch {json::json2dict [read_text $path]} report]} {
+        fail "$path is no JSON: $report"
+    }
+    if {![dict exists $report inputs]} {
+        fail "$path lists no inputs"
+    }
+    set inputs [dict get $report inputs]
+    foreach name $paths {
+        if {![dict exists $inputs $name]} {
+            fail "$path does not list $name among its inputs"
+        }
+        set now [sha2::sha256 -hex -file [project_file $name]]
+        if {[dict get $inputs $name] ne $now} {
+            fail "$name has changed since the sign-off run of $path"
+        }
+    }
+}
+
+# rows of spec/values.csv as a list of {row where value}
+proc read_values {path} {
+    package require csv
+    if {![file isfile $path]} {
+        fail "there is no $path"
+    }
+    set lines [split [string trimright [read_text $path] \n] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path begins with '[lindex $lines 0]', not the header row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            fail "line $number of $path has [llength $fields] fields, not 5"
+        }
+        lassign $fields row where value
+        if {![is_number $value]} {
+            fail "line $number of $path holds '$value', which is no number"
+        }
+        lappend values [list $row $where $value]
+    }
+    return $values
+}
+
+proc row_values {values row} {
+    set found {}
+    foreach entry $values {
+        lassign $entry name where value
+        if {$name eq $row} {
+            lappend found $where $value
+        }
+    }
+    if {![llength $found]} {
+        fail "the report has no value of row $row"
+    }
+    return $found
+}
+
+# the greatest value and where, the first listed on a tie
+proc greatest {pairs} {
+    if {![llength $pairs] || [llength $pairs] % 2} {
+        fail "no values to pick the greatest from"
+    }
+    lassign $pairs best_where best_value
+    foreach {where value} [lrange $pairs 2 end] {
+        if {$value > $best_value} {
+            set best_where $where
+            set best_value $value
+        }
+    }
+    list $best_where $best_value
+}
+
+# signoff sim of one bench on the extracted cell, one core per corner
+proc signoff_sim {folder config bench corners} {
+    if {[auto_execok signoff] eq ""} {
+        fail "signoff is not on PATH"
+    }
+    set out [file join $folder sim]
+    set log [file join $folder sim.log]
+    set command [list signoff sim $config $bench --corner [join $corners ,] --samples 0 \
+        -j [llength $corners] --out $out]
+    set status 0
+    if {[catch {exec /bin/sh -c {"$@" > "$0" 2>&1} $log {*}$command} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "[join $command] did not finish: $message"
+        }
+        set status [lindex $code 2]
+    }
+
+    # exit 1 also stands for a missed row, which is no fault of the run
+    set text [read_text $log]
+    if {$status > 1 || [regexp -line {^\S+ \S+: ngspice:} $text]} {
+        fail "[join $command] failed (exit $status):\n[log_tail $text]"
+    }
+    return $out
+}
+
+proc bench_log {folder bench corner} {
+    set path [file join $folder spec $bench $corner run.log]
+    if {![file isfile $path]} {
+        fail "$bench left no log at $corner in $folder"
+    }
+    read_text $path
+}

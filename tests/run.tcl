@@ -52,19 +52,34 @@ set missed 0
 set cases [dict create]
 set interpreters [dict create]
 
-if {[catch {read_misses [file join tests misses]} misses]} {
-    puts "FAIL  tests/misses: $misses"
-    set misses [dict create]
-    incr failed
+# a folder runs whole, with its own misses list, and named files run alone
+set whole 0
+if {![llength $argv]} {
+    set argv [list tests]
 }
-
-set files $argv
-if {![llength $files]} {
-    set files [lsort [glob -nocomplain [file join tests *.test]]]
+if {[llength $argv] == 1 && [file isdirectory [lindex $argv 0]]} {
+    set folder [string trimright [lindex $argv 0] /]
+    set whole 1
+    set files [lsort [glob -nocomplain [file join $folder *.test]]]
     if {![llength $files]} {
-        puts "FAIL  tests: no test file"
+        puts "FAIL  $folder: no test file"
         incr failed
     }
+    set folders [list $folder]
+} else {
+    set files $argv
+    set folders [lsort -unique [lmap file $files {file dirname $file}]]
+}
+
+set misses [dict create]
+foreach folder $folders {
+    set path [file join $folder misses]
+    if {[catch {read_misses $path} listed]} {
+        puts "FAIL  $path: $listed"
+        incr failed
+        continue
+    }
+    set misses [dict merge $misses $listed]
 }
 
 # test files
@@ -107,7 +122,7 @@ dict for {name entry} $cases {
         report pass $name $seconds
         incr passed
     } elseif {$code == 0} {
-        report pass $name $seconds "listed in tests/misses but passes now, so its row can go"
+        report pass $name $seconds "listed as a miss but passes now, so its row can go"
         incr passed
     } elseif {$listed} {
         report miss $name $seconds "$message\nlisted: [dict get $misses $name]"
@@ -119,17 +134,17 @@ dict for {name entry} $cases {
 }
 
 # stale misses
-if {![llength $argv]} {
+if {$whole} {
     dict for {name reason} $misses {
         if {![dict exists $cases $name]} {
-            puts "FAIL  tests/misses: $name is listed, but no test defines it"
+            puts "FAIL  [file join $folder misses]: $name is listed, but no test defines it"
             incr failed
         }
     }
 }
 
 if {$missed} {
-    puts "$missed listed in tests/misses ran and missed"
+    puts "$missed listed as misses ran and missed"
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,6 +1,6 @@
-proc run_runner {tests misses} {
+proc run_runner {tests misses {checks {}} {arguments {}}} {
     set folder [file join [run_folder] project]
-    file mkdir [file join $folder tests]
+    file mkdir [file join $folder tests checks]
     foreach file {run.tcl lib.tcl} {
         file copy [project_file tests/$file] [file join $folder tests $file]
     }
@@ -10,9 +10,17 @@ proc run_runner {tests misses} {
     if {$misses ne ""} {
         file copy [case_file runner/$misses] [file join $folder tests misses]
     }
+    foreach test $checks {
+        set name $test
+        if {[file extension $test] eq ".misses"} {
+            set name misses
+        }
+        file copy [case_file runner/$test] [file join $folder tests checks $name]
+    }
     set log [file join $folder runner.log]
     set status 0
-    if {[catch {exec /bin/sh -c {tclsh "$1" > "$2" 2>&1} sh [file join $folder tests run.tcl] $log} message options]} {
+    set command [list tclsh [file join $folder tests run.tcl] {*}$arguments]
+    if {[catch {exec /bin/sh -c {"$@" > "$0" 2>&1} $log {*}$command} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             fail "the runner did not finish: $message"
@@ -33,7 +41,7 @@ case runner_mixed_results {
     expect_line $lines {^FAIL\s+plain_fail\s}
     expect_line $lines {^miss\s+listed_fail\s}
     expect_line $lines {^pass\s+listed_pass\s}
-    expect_line $lines {listed in tests/misses but passes now}
+    expect_line $lines {listed as a miss but passes now}
     expect_line $lines {^FAIL\s+\S*broken\.test\s}
 }
 
@@ -60,4 +68,36 @@ case runner_stale_miss {
     lassign [run_runner {clean.test} mixed.misses] status lines
     expect {$status != 0} "the runner exited 0 with misses that no test defines"
     expect_line $lines {^FAIL\s+tests/misses: listed_fail is listed, but no test defines it}
+}
+
+case runner_file_without_case {
+    lassign [run_runner {clean.test no_case.test} clean.misses] status lines
+    expect {$status != 0} "the runner exited 0 on a test file that defines no case"
+    set at [lsearch -regexp $lines {^FAIL\s+\S*no_case\.test\s}]
+    expect {$at >= 0 && [string match *defines\ no\ case* [lindex $lines $at+1]]} \
+        "no_case.test is not failed for defining no case:\n[join $lines \n]"
+}
+
+case runner_case_ending_in_break {
+    lassign [run_runner {loose_ends.test} ""] status lines
+    expect {$status != 0} "the runner exited 0 on cases that end in break or continue"
+    expect {[lindex $lines end] eq "1 passed, 4 failed"} "the last line is '[lindex $lines end]'"
+    foreach name {ends_in_break ends_in_continue returns_break returns_continue} {
+        expect_line $lines "^FAIL\\s+$name\\s"
+    }
+}
+
+case runner_checks_folder {
+    lassign [run_runner {clean.test} clean.misses {loose_ends.test checks.misses}] status lines
+    expect {$status == 0} "the runner exited $status, and the checks folder is not part of a plain run"
+    expect {[lindex $lines end] eq "1 passed, 0 failed"} "the last line is '[lindex $lines end]'"
+
+    lassign [run_runner {} "" {loose_ends.test checks.misses} tests/checks] status lines
+    expect {$status != 0} "the runner exited 0 on a folder with unlisted failures"
+    expect {[lindex $lines end] eq "1 passed, 3 failed"} "the last line is '[lindex $lines end]'"
+    expect_line $lines {^miss\s+ends_in_break\s}
+
+    lassign [run_runner {} "" {clean.test checks.misses} tests/checks] status lines
+    expect {$status != 0} "the runner exited 0 with a stale row in the folder's misses"
+    expect_line $lines {^FAIL\s+tests/checks/misses: ends_in_break is listed, but no test defines it}
 }

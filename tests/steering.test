@@ -56,9 +56,11 @@ case steering_removed {
     set text [point_include $text [project_file cells/si_memory_cell.spice]]
     set folder [run_folder]
     lassign [ngspice $folder [write_deck $folder bench.sp [remove_steering $text]]] status log
-    expect {$status != 0} "ngspice exited 0 with the input source left on an open switch"
-    expect {"bench error: iin left 0 to vdd" in [bench_errors $log]} \
-        "the bench did not report iin leaving 0 to vdd:\n[log_tail $log]"
+    expect {$status == 0} "the bench failed without its steering (exit $status):\n[log_tail $log]"
+
+    # the bench prints the range, and the rows cell_iin_min and cell_iin_max judge it
+    set values [figures $log {iin_min_v iin_max_v}]
+    must_fail {expect_input_range [dict get $values iin_min_v] [dict get $values iin_max_v]} "outside 0 to 1.2 V"
 }
 
 case steering_hold_minus_10ua {

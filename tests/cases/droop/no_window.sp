@@ -2,8 +2,9 @@
 
 .control
 set num_threads=1
-let track_long = 400n
 let output_long = 60n
-tran 0.1n 400n 0 0.5n
+let phi2_rise = 6.9n
+let w2 = output_long - 0.2n
+tran 0.1n 165n 0 0.5n
 .endc
 .end

@@ -5,6 +5,7 @@
 .include si_memory_cell.spice
 .param vdd=1.2
 .param vtrack=0.45
+.csparam vsup={vdd}
 .param load_w=5u
 .param load_l=2.5u
 
@@ -46,14 +47,14 @@ let code = 0
 * offset at every code
 while code < 16
   set ci = "$&code"
-  let bit = code - 2 * floor(code / 2)
-  set v0 = "$&bit"
-  let bit = floor(code / 2) - 2 * floor(code / 4)
-  set v1 = "$&bit"
-  let bit = floor(code / 4) - 2 * floor(code / 8)
-  set v2 = "$&bit"
-  let bit = floor(code / 8)
-  set v3 = "$&bit"
+  let level = (code - 2 * floor(code / 2)) * vsup
+  set v0 = "$&level"
+  let level = (floor(code / 2) - 2 * floor(code / 4)) * vsup
+  set v1 = "$&level"
+  let level = (floor(code / 4) - 2 * floor(code / 8)) * vsup
+  set v2 = "$&level"
+  let level = floor(code / 8) * vsup
+  set v3 = "$&level"
   alter vtrim0 $v0
   alter vtrim1 $v1
   alter vtrim2 $v2
@@ -84,14 +85,14 @@ end
 * hold at the best code
 let code = best
 set ci = "$&code"
-let bit = code - 2 * floor(code / 2)
-set v0 = "$&bit"
-let bit = floor(code / 2) - 2 * floor(code / 4)
-set v1 = "$&bit"
-let bit = floor(code / 4) - 2 * floor(code / 8)
-set v2 = "$&bit"
-let bit = floor(code / 8)
-set v3 = "$&bit"
+let level = (code - 2 * floor(code / 2)) * vsup
+set v0 = "$&level"
+let level = (floor(code / 2) - 2 * floor(code / 4)) * vsup
+set v1 = "$&level"
+let level = (floor(code / 4) - 2 * floor(code / 8)) * vsup
+set v2 = "$&level"
+let level = floor(code / 8) * vsup
+set v3 = "$&level"
 alter vtrim0 $v0
 alter vtrim1 $v1
 alter vtrim2 $v2

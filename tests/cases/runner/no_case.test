@@ -1,0 +1,3 @@
+proc helper {} {
+    return 1
+}

@@ -1,0 +1,66 @@
+set tolerance_pct 0.005
+
+proc expect_agreement {signed_off tight} {
+    expect {abs($signed_off - $tight) <= $::tolerance_pct} \
+        "settling reads $signed_off % at reltol=1e-4 and $tight % at reltol=1e-5, more than $::tolerance_pct % apart"
+}
+
+# the tight run must be the sign-off bench with nothing changed but the tolerance
+proc expect_same_bench {} {
+    set signed_off [read_text [project_file signoff/si_memory.toml]]
+    set tight [read_text [project_file signoff/tolerance.toml]]
+    expect {[regexp -line {^options = "reltol=1e-4"$} $signed_off]} "signoff/si_memory.toml does not set reltol=1e-4"
+    expect {[regexp -line {^options = "reltol=1e-5"$} $tight]} "signoff/tolerance.toml does not set reltol=1e-5"
+    foreach pattern {
+        {^deck = "benches/cell_trim.sp"$}
+        {^parasitics = "rc"$}
+        {^include = "signoff/si_memory.limits.toml"$}
+    } {
+        expect {[regexp -line $pattern $tight]} "signoff/tolerance.toml has no line matching $pattern"
+    }
+}
+
+case tolerance_worst_settling_corner {
+    expect_same_bench
+    set report [report_folder]
+    expect_report_current $report {benches/cell_trim.sp cells/si_memory_cell.spice}
+    set values [read_values [file join $report spec values.csv]]
+    lassign [greatest [row_values $values cell_settling]] corner signed_off
+
+    set folder [run_folder]
+    set out [signoff_sim $folder signoff/tolerance.toml cell_trim [list $corner]]
+    set tight [dict get [figures [bench_log $out cell_trim $corner] settling_pct] settling_pct]
+    puts "      $corner: [format %.5f $signed_off] % at reltol=1e-4, [format %.5f $tight] % at reltol=1e-5"
+    expect_agreement $signed_off $tight
+}
+
+case tolerance_agreement_limits {
+    expect_agreement 0.0831 0.0880
+    expect_agreement 0.0831 0.0782
+    must_fail {expect_agreement 0.0831 0.0882} "more than 0.005 % apart"
+    must_fail {expect_agreement 0.0831 0.0780} "more than 0.005 % apart"
+}
+
+case tolerance_worst_corner_pick {
+    expect {[greatest {tt 0.02135 ff_hot 0.0831}] eq {ff_hot 0.0831}} "the later, greater value was not picked"
+    expect {[greatest {ff_hot 0.0831 tt 0.02135}] eq {ff_hot 0.0831}} "the earlier, greater value was not picked"
+    expect {[greatest {tt 0.05 ff_hot 0.05}] eq {tt 0.05}} "a tie did not go to the first corner"
+    must_fail {greatest {}} "no values"
+    set values [read_values [case_file report/two_corners.csv]]
+    expect {[greatest [row_values $values cell_settling]] eq {ff_hot 0.0831}} "the pick from the table is not ff_hot"
+    must_fail {row_values $values cell_droop} "no value of row cell_droop"
+}
+
+case tolerance_garbled_report {
+    must_fail {read_values [file join [run_folder] values.csv]} "there is no"
+    must_fail {read_values [case_file report/wrong_header.csv]} "not the header"
+    must_fail {read_values [case_file report/short_line.csv]} "not 5"
+    must_fail {read_values [case_file report/garbled_value.csv]} "no number"
+    must_fail {expect_report_current [run_folder] {benches/cell_trim.sp}} "no sign-off report"
+    must_fail {expect_report_current [file dirname [case_file report/no_json/report.json]] {benches/cell_trim.sp}} "no JSON"
+    must_fail {expect_report_current [file dirname [case_file report/no_inputs/report.json]] {benches/cell_trim.sp}} "lists no inputs"
+    must_fail {expect_report_current [file dirname [case_file report/stale/report.json]] {benches/cell_trim.sp}} "has changed"
+    must_fail {expect_report_current [file dirname [case_file report/stale/report.json]] {cells/si_memory_cell.spice}} "does not list"
+    must_fail {signoff_sim [run_folder] signoff/missing.toml cell_trim {tt}} "failed (exit 2)"
+    must_fail {bench_log [run_folder] cell_trim tt} "left no log"
+}
