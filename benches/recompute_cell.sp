@@ -163,7 +163,7 @@ end
 
 * nearer of the two codes around zero, or the nearer end when there is no crossing
 if pair_low < 0
-  if abs(offs[0]) < abs(offs[15])
+  if abs(offs[0]) <= abs(offs[15])
     let code = 0
   else
     let code = 15

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan raised ten findings, R1 to R10. Each was fixed in the plan, and each needs a test or a run in this project. The table gives every finding's case and fix, the tests and runs that cover it, and whether each of them exists yet. Test names are cases of ``make unit``. Rows such as ``cell_droop`` are rows of ``signoff run signoff/si_memory.toml``.
+The design review of the plan raised seventeen findings, R1 to R17, the last seven after measurements of the memory cell. Each was fixed in the plan, and each needs a test or a run in this project. The table gives every finding's case and fix, the tests and runs that cover it, and whether each of them exists yet. Test names are cases of ``make unit`` or, where marked, of ``make checks``. Rows such as ``cell_droop`` are rows of ``signoff run signoff/si_memory.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
    * - R1
      - The droop window ran from 52 to 102 ns while ``phi2`` falls at 97 ns, so the droop row read the output falling to zero.
      - Droop is read in its own transient with the output phase stretched to 60 ns, at plus and minus 10 uA, on the cell and on cell B of the delay element.
-     - - ``droop_window_past_output_phase``, ``droop_window_just_inside_output_phase``, ``droop_window_as_written``
+     - - ``droop_window_as_written``, ``droop_window_past_phase_end``, ``droop_window_just_inside_phase_end``, ``droop_window_short_output_phase``, ``droop_window_before_phase_start``, on a stub cell, against the output phase that the bench measures
        - the droop transient of ``cell_trim`` (row ``cell_droop``)
        - the droop transient of ``delay_trim`` (row ``delay_droop``)
      - - yes
@@ -32,7 +32,7 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
      - An input current source left on the open input switch drove ``iin`` below ground or far above the supply, and SI conducted backwards.
      - Every bench and deck steers the input into a source at the track voltage while ``phi1`` is low, and the benches check that ``iin`` stays between 0 and 1.2 V.
      - - ``steering_removed``, ``steering_hold_minus_10ua``
-       - the ``iin`` check of ``cell_trim`` and rows ``cell_iin_min`` and ``cell_iin_max``
+       - rows ``cell_iin_min`` and ``cell_iin_max`` on the range that ``cell_trim`` prints
        - steering and the ``iin`` check in the decks that arbtrim writes, and ``arbtrim_steering_removed``
      - - yes
        - yes
@@ -51,7 +51,7 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
    * - R5
      - At the starting sizes the hot corners held too much current at zero dummy width, so a bank that only adds charge had no crossing to reach.
      - S1 and the fixed dummy leave the held current low by two steps or more at code 0 on every corner, and ``bank`` and ``check`` stop on a corner without a positive crossing.
-     - - ``cell_codes`` of ``signoff/characterise.toml`` on the schematic and the extracted cell at all seven corners (code 0 is 2.48 steps low or more after extraction)
+     - - ``cell_codes`` of ``signoff/characterise.toml`` on the schematic and the extracted cell at all thirteen corners (code 0 is 2.42 steps low or more after extraction)
        - ``arbtrim corners`` at nine points with its table
        - ``arbtrim_table_no_sign_change``, a sweep with no crossing
        - arbtrim ``bank`` tests with no crossing and with a crossing at zero width
@@ -85,7 +85,7 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
        - the crossing run with the capacitor at both ends of its range
      - - yes
        - not yet
-       - not yet
+       - in part, as the corners ff_hot_cap_wcs and ss_cold_cap_bcs
    * - R9
      - An active ring clear of the poly and an exchange of bank fingers both gave netlists that LVS could not tell from the good one.
      - ``dummy_drain_source_short`` paints active over a finger's end cap, and ``bank_weights_reversed`` moves the trim signals at the drivers.
@@ -98,6 +98,57 @@ The design review of the first plan raised ten findings, R1 to R10. Each was fix
        - the measured cost in the run cost section of the memory cell document, and later in the datasheet
      - - yes
        - yes, for the memory cell
+   * - R11
+     - Cell B of the delay element held at code 8 added the gain errors of two cells trimmed far from their crossing, and the pattern misread values at tt and ff_cold.
+     - The delay bench searches a lone cell first, sets B to its code and then searches A.
+     - - ``delay_trim`` and ``delay_pattern`` at every corner
+       - a test that B's code in the delay bench equals the lone cell's at tt
+     - - not yet
+       - not yet
+   * - R12
+     - The first periods after the operating point are not steady, and droop read in them came out several times too large.
+     - No delay figure is read in the first four periods after the operating point.
+     - - the recompute deck, which reads each figure in the fourth period or later and shows that ``cell_trim``'s step in its second period reads settling up to 0.008 points high
+       - a run in the delay element's document that prints the droop of ten periods at ss_hot
+     - - yes, for the memory cell
+       - not yet
+   * - R13
+     - At ngspice's default tolerance the settling figure at ff_hot read 0.0127%, where the same bench at ``reltol=1e-4`` read 0.083%.
+     - Every configuration that runs a bench sets ``reltol=1e-4``.
+     - - ``tolerance_worst_settling_corner`` of ``make checks``, the worst settling corner again at ``reltol=1e-5`` within 0.005%
+       - ``tolerance_agreement_limits``, ``tolerance_worst_corner_pick`` and ``tolerance_garbled_report``
+     - - yes
+       - yes
+   * - R14
+     - The cell fails at 1.08 V on the slow process, where the memory switch hardly conducts for plus 10 uA.
+     - The supply and capacitor crossings are corners of the specification, and the cell is mended until every row holds there.
+     - - every cell row of ``signoff run`` at the thirteen corners
+     - - yes, and the rows that fail are on ``signoff/pending``
+   * - R15
+     - The trim pins were driven at 1.0 V, so the trim inverters drew current and the supply figure read high, most at 1.32 V.
+     - Every bench drives a set trim bit at ``vdd``.
+     - - ``recompute_supply`` of ``make checks`` at tt and ff_hot
+       - the supply figure of ``tests/bench_picks.test`` on a stub whose supply current is set per code
+     - - yes
+       - yes
+   * - R16
+     - After a ramp of ``vdd`` the held output took six to ten periods to come within 20 nA.
+     - The datasheet gives the start-up time, and no row is set.
+     - - a power-up bench whose result the datasheet quotes
+     - - not yet, carried by the row ``doc:datasheet`` of ``signoff/pending``
+   * - R17
+     - Twelve of 28 small changes to the bench's arithmetic and picks passed every unit test and the bench at tt.
+     - A recompute deck and bench pick tests check every figure a second way.
+     - - ``recompute_offset``, ``recompute_gain_error``, ``recompute_settling``, ``recompute_droop``, ``recompute_supply``, ``recompute_input_range`` and ``recompute_code`` of ``make checks``, on the extracted cell at tt and ff_hot
+       - ``bench_picks_rise_slower``, ``bench_picks_fall_slower``, ``bench_picks_search_highest`` and ``bench_picks_search_lowest`` on a stub cell, with every figure worked out by hand
+       - the ``recompute_picks_*`` cases, the recompute deck on the same stub
+       - ``runner_file_without_case`` and ``runner_case_ending_in_break``
+       - the same checks for the delay element
+     - - yes
+       - yes
+       - yes
+       - yes
+       - not yet
 
 Second review
 -------------

@@ -83,6 +83,7 @@ proc compare_figures {names} {
         set ours [signed_off $corner]
         set theirs [recomputed $corner]
         foreach name $names {
+            puts "      $name at $corner: [dict get $ours $name] in the sign-off run, [dict get $theirs $name] recomputed"
             if {[catch {compare $name $corner [dict get $ours $name] [dict get $theirs $name]} message]} {
                 lappend misses $message
             }

@@ -53,9 +53,10 @@ On Debian, `apt-get install tcl tcllib make` brings the first and the last. ngsp
 | Command | What it does |
 |---|---|
 | `make flow` | arbtrim `all` at tt on the memory cell, the main job |
-| `make test` | the unit tests, then `make build`, then `signoff run signoff/si_memory.toml` with its wall time |
+| `make test` | the unit tests, then `make build`, then `signoff run signoff/si_memory.toml` and `make checks`, each with its wall time |
 | `make build` | `build/gds/si_memory_cell.gds` from `layout/si_memory_cell.tcl`, and `build/lef/si_memory_cell.lef` from that GDS |
 | `make unit` | the unit tests alone |
+| `make checks` | the project checks that need a sign-off report: the solver tolerance check and the recompute deck against the last `signoff run` |
 | `make characterise` | the switch charge estimate, the code sweep on the schematic and on the extracted cell, and the check of the settling reference, from `signoff/characterise.toml` |
 | `make benchmark` | the reference sweep at every corner, once with one ngspice process per corner and once with one per width, at pool limits of `nproc` and 2, written to `doc/reports/sweep_benchmark.md`, with `strace` counting the model loads |
 | `make clean` | removes `build/` and `runs/` |
@@ -70,9 +71,11 @@ Magic exits 0 even when its script fails, so each build rule checks that its fil
 
 `signoff` judges the built project against the specification in `signoff/si_memory.toml`, which includes the locked limits in `signoff/si_memory.limits.toml`. The last line of its output is the verdict. A block is signed off only when that line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off. The pending list may only lose rows, or gain rows whose reason begins with `tool:`.
 
+Every simulation that `signoff` runs for this project sets `reltol=1e-4` through the `[spice]` options of its configuration. `signoff/tolerance.toml` runs the same trim bench at `reltol=1e-5`, and `signoff/recompute.toml` runs the recompute deck `benches/recompute_cell.sp`. Both serve `make checks` and sign nothing off.
+
 ## Unit tests
 
-`tclsh tests/run.tcl` runs every `tests/*.test` file and ends with the line `N passed, N failed`. A file may also be named on the command line to run it alone. Each test is a named case. A case listed in `tests/misses`, one line with its name and then the reason, still runs and is printed as a miss, but does not count as failed. A listed case that passes is reported so that its row can be removed. Any other failure, or a test file that cannot be loaded, makes the runner exit non-zero.
+`tclsh tests/run.tcl` runs every `tests/*.test` file and ends with the line `N passed, N failed`. `tclsh tests/run.tcl tests/checks` runs the project checks in the same way, and a file may also be named on the command line to run it alone. Each test is a named case. A case listed in the `misses` file of its folder, one line with its name and then the reason, still runs and is printed as a miss, but does not count as failed. A listed case that passes is reported so that its row can be removed. Any other failure, a test file that cannot be loaded or defines no case, or a case that ends in `break` or `continue`, makes the runner exit non-zero.
 
 Simulation cases run ngspice under `runs/tests/CASE/`, one thread each. Inputs that the tests write by hand are in `tests/cases/`.
 
