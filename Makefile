@@ -42,11 +42,12 @@ test:
 	echo "project checks wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
+# signoff sim empties its output folder first, so each run keeps one of its own
 characterise: build
-	signoff sim signoff/characterise.toml switch_charge --schematic --samples 0
-	signoff sim signoff/characterise.toml cell_codes --schematic --samples 0
-	signoff sim signoff/characterise.toml cell_codes --samples 0
-	signoff sim signoff/characterise.toml settling_reference --samples 0
+	signoff sim signoff/characterise.toml switch_charge --schematic --samples 0 --out build/characterise/switch_charge
+	signoff sim signoff/characterise.toml cell_codes --schematic --samples 0 --out build/characterise/cell_codes_schematic
+	signoff sim signoff/characterise.toml cell_codes --samples 0 --out build/characterise/cell_codes
+	signoff sim signoff/characterise.toml settling_reference --samples 0 --out build/characterise/settling_reference
 
 benchmark:
 	tclsh doc/reports/sweep_benchmark.tcl -j $$(nproc) -j 2

@@ -13,7 +13,7 @@ vvss vss 0 0
 xdut vdd vss iin iout phi1 phi1a phi2 trim0 trim1 trim2 trim3 ibias si_memory_cell
 ibias ibias 0 5u
 
-* clocks, retimed before each transient
+* clocks, retimed by the control block
 vphi1a phi1a 0 pulse({vdd} 0 39.9n 0.2n 0.2n 59.8n 100n)
 vphi1 phi1 0 pulse({vdd} 0 41.9n 0.2n 0.2n 57.8n 100n)
 vphi2 phi2 0 pulse(0 {vdd} 44.9n 0.2n 0.2n 49.8n 100n)
@@ -59,7 +59,29 @@ let supp = vector(16)
 let inlo = 10
 let inhi = -10
 
+* normal clocks from the first fall, shared by the code and step runs
+let a = first_fall - 0.1n
+set s_a = "$&a"
+let a = first_fall + 1.9n
+set s_b = "$&a"
+let a = first_fall + 4.9n
+set s_c = "$&a"
+alter @vphi1a[pulse] = [ $s_vdd 0 $s_a 0.2n 0.2n 59.8n 100n ]
+alter @vphi1[pulse] = [ $s_vdd 0 $s_b 0.2n 0.2n 57.8n 100n ]
+alter @vphi2[pulse] = [ 0 $s_vdd $s_c 0.2n 0.2n 49.8n 100n ]
+
 * offsets: codes 0 and 15, then a walk from the interpolated crossing until the sign turns
+alter @iin[pwl] = [ 0 0 1u 0 ]
+let last_fall = first_fall + quiet_periods * 100n
+let a = last_fall + 5n + read_from
+set s_from = "$&a"
+let a = last_fall + 5n + read_to
+set s_to = "$&a"
+let a = last_fall - 100n
+set s_period_from = "$&a"
+set s_period_to = "$&last_fall"
+let a = last_fall + 56n
+set s_stop = "$&a"
 let next = 0
 let done = 0
 let pair_low = -1
@@ -82,26 +104,6 @@ while done = 0
   alter vtrim1 $v1
   alter vtrim2 $v2
   alter vtrim3 $v3
-  alter @iin[pwl] = [ 0 0 1u 0 ]
-  let a = first_fall - 0.1n
-  set s_a = "$&a"
-  let a = first_fall + 1.9n
-  set s_b = "$&a"
-  let a = first_fall + 4.9n
-  set s_c = "$&a"
-  alter @vphi1a[pulse] = [ $s_vdd 0 $s_a 0.2n 0.2n 59.8n 100n ]
-  alter @vphi1[pulse] = [ $s_vdd 0 $s_b 0.2n 0.2n 57.8n 100n ]
-  alter @vphi2[pulse] = [ 0 $s_vdd $s_c 0.2n 0.2n 49.8n 100n ]
-  let last_fall = first_fall + quiet_periods * 100n
-  let a = last_fall + 5n + read_from
-  set s_from = "$&a"
-  let a = last_fall + 5n + read_to
-  set s_to = "$&a"
-  let a = last_fall - 100n
-  set s_period_from = "$&a"
-  set s_period_to = "$&last_fall"
-  let a = last_fall + 56n
-  set s_stop = "$&a"
 
   tran 0.1n $s_stop 0 0.5n
   let zero_out = 1e99
@@ -202,12 +204,6 @@ alter vtrim3 $v3
 
 * step runs: each start value for five periods, then the step on a normal track
 let step_fall = first_fall + step_period * 100n
-let a = first_fall - 0.1n
-set s_a = "$&a"
-let a = first_fall + 1.9n
-set s_b = "$&a"
-let a = first_fall + 4.9n
-set s_c = "$&a"
 let a = step_fall - 70n
 set s_e1 = "$&a"
 let a = step_fall - 69.9n
@@ -228,9 +224,6 @@ while a < 2
   else
     alter @iin[pwl] = [ 0 10u $s_e1 10u $s_e2 -10u ]
   end
-  alter @vphi1a[pulse] = [ $s_vdd 0 $s_a 0.2n 0.2n 59.8n 100n ]
-  alter @vphi1[pulse] = [ $s_vdd 0 $s_b 0.2n 0.2n 57.8n 100n ]
-  alter @vphi2[pulse] = [ 0 $s_vdd $s_c 0.2n 0.2n 49.8n 100n ]
   tran 0.1n $s_stop 0 0.5n
   let stepped = 1e99
   let low = 1e99
@@ -267,6 +260,10 @@ set s_to = "$&a"
 let a = ref_fall + 70n
 set s_stop = "$&a"
 
+alter @vphi1a[pulse] = [ $s_vdd 0 $s_a 0.2n 0.2n 2u 4u ]
+alter @vphi1[pulse] = [ $s_vdd 0 $s_b 0.2n 0.2n 2u 4u ]
+alter @vphi2[pulse] = [ 0 $s_vdd $s_c 0.2n 0.2n 59.8n 4u ]
+
 let reference = vector(2)
 let droop = vector(2)
 let a = 0
@@ -277,9 +274,6 @@ while a < 2
   else
     alter @iin[pwl] = [ 0 10u 20n 10u 20.1n -10u ]
   end
-  alter @vphi1a[pulse] = [ $s_vdd 0 $s_a 0.2n 0.2n 2u 4u ]
-  alter @vphi1[pulse] = [ $s_vdd 0 $s_b 0.2n 0.2n 2u 4u ]
-  alter @vphi2[pulse] = [ 0 $s_vdd $s_c 0.2n 0.2n 59.8n 4u ]
   tran 0.1n $s_stop 0 0.5n
   let settled = 1e99
   let rise_at = 1e99

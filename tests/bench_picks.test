@@ -43,35 +43,6 @@ proc bench_clock {} {
         search_phase_peak [expr {49.8e-9 + $edge / 2}]
 }
 
-# offsets in nA that fall or rise through zero between codes
-proc offsets_through {zero slope} {
-    lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        format %.6g [expr {$slope * ($code - $zero)}]
-    }
-}
-
-proc nearest_code {offsets} {
-    set order [lsort -real -indices [lmap value $offsets {expr {abs($value)}}]]
-    set best [lindex $order 0]
-    if {abs([lindex $offsets $best]) == abs([lindex $offsets [lindex $order 1]])} {
-        fail "two codes lie equally near zero"
-    }
-    return $best
-}
-
-proc stub_parameters {overrides} {
-    set parameters [dict create v_mid 0.45 r_in 1e3 gain 0.97 tau_rise 16e-9 tau_fall 10e-9 \
-        drift_plus 0.2 drift_minus -0.08 wander_plus -3e6 wander_minus 5e6 wander_zero 0 \
-        supply_base 40e-6 supply_step 2e-6 offsets [offsets_through 6.1 -80]]
-    dict for {name value} $overrides {
-        if {![dict exists $parameters $name]} {
-            fail "the stub has no parameter $name"
-        }
-        dict set parameters $name $value
-    }
-    return $parameters
-}
-
 # figures from the stub parameters
 # direction 0 holds minus 10 uA in the first output phase and has tracked plus 10 uA for the
 # second, direction 1 the other way, and the drift and the input wander follow the held sign
@@ -133,18 +104,7 @@ proc expect_figures {log expected} {
 
 proc run_picks {overrides} {
     set parameters [stub_parameters $overrides]
-    set lines {}
-    dict for {name value} $parameters {
-        if {$name ne "offsets"} {
-            lappend lines ".param $name=$value"
-        }
-    }
-    foreach value [dict get $parameters offsets] code [lsearch -all [dict get $parameters offsets] *] {
-        lappend lines ".param offset$code=$value"
-    }
-    set text [read_text [project_file benches/cell_trim.sp]]
-    set text [point_include $text [case_file picks/stub_cell.spice]]
-    set text [insert_after_include $text [join $lines \n]]
+    set text [stub_deck cell_trim stub_cell.spice $parameters]
     set folder [run_folder]
     lassign [ngspice $folder [write_deck $folder bench.sp $text]] status log
     expect {$status == 0} "the bench failed on the stub (exit $status):\n[log_tail $log]"

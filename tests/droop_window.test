@@ -1,8 +1,3 @@
-set stub_parameters {
-    v_mid 0.45 r_in 1e3 gain 0.97 tau_rise 16e-9 tau_fall 10e-9 drift_plus 0.2 drift_minus -0.08
-    wander_plus -3e6 wander_minus 5e6 wander_zero 0 supply_base 40e-6 supply_step 2e-6
-}
-
 set printed_names {
     offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct
     droop_na supply_ua code iin_min_v iin_max_v
@@ -11,13 +6,7 @@ set printed_names {
 set window_error "bench error: the droop window does not lie inside the output phase"
 
 proc stub_bench {} {
-    set lines [dict values [dict map {name value} $::stub_parameters {string cat ".param $name=$value"}]]
-    foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        lappend lines [format ".param offset%d=%.6g" $code [expr {80 * (6.1 - $code)}]]
-    }
-    set text [read_text [project_file benches/cell_trim.sp]]
-    set text [point_include $text [case_file picks/stub_cell.spice]]
-    insert_after_include $text [join $lines \n]
+    stub_deck cell_trim stub_cell.spice [stub_parameters {}]
 }
 
 proc run_bench {text} {

@@ -551,3 +551,55 @@ proc bench_log {folder bench corner} {
     }
     read_text $path
 }
+
+# behavioural stub cells of tests/cases/picks
+
+# offsets in nA that fall or rise through zero between codes
+proc offsets_through {zero slope} {
+    lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        format %.6g [expr {$slope * ($code - $zero)}]
+    }
+}
+
+proc nearest_code {offsets} {
+    set order [lsort -real -indices [lmap value $offsets {expr {abs($value)}}]]
+    set best [lindex $order 0]
+    if {abs([lindex $offsets $best]) == abs([lindex $offsets [lindex $order 1]])} {
+        fail "two codes lie equally near zero"
+    }
+    return $best
+}
+
+proc stub_parameters {overrides} {
+    set parameters [dict create v_mid 0.45 r_in 1e3 gain 0.97 tau_rise 16e-9 tau_fall 10e-9 \
+        drift_plus 0.2 drift_minus -0.08 wander_plus -3e6 wander_minus 5e6 wander_zero 0 creep 0 \
+        supply_base 40e-6 supply_step 2e-6 offsets [offsets_through 6.1 -80]]
+    dict for {name value} $overrides {
+        if {![dict exists $parameters $name]} {
+            fail "the stub has no parameter $name"
+        }
+        dict set parameters $name $value
+    }
+    if {[llength [dict get $parameters offsets]] != 16} {
+        fail "the stub takes 16 offsets, not [llength [dict get $parameters offsets]]"
+    }
+    return $parameters
+}
+
+# a bench of benches/ on a stub, with the stub's parameters after the include
+proc stub_deck {bench stub parameters} {
+    set lines {}
+    dict for {name value} $parameters {
+        if {$name ne "offsets"} {
+            lappend lines ".param $name=$value"
+        }
+    }
+    set code 0
+    foreach value [dict get $parameters offsets] {
+        lappend lines ".param offset$code=$value"
+        incr code
+    }
+    set text [read_text [project_file benches/$bench.sp]]
+    set text [point_include $text [case_file picks/$stub]]
+    insert_after_include $text [join $lines \n]
+}

@@ -52,13 +52,6 @@ proc recompute_clock {} {
         code_phases 5 step_phases 6
 }
 
-# offsets in nA that fall or rise through zero between codes
-proc offsets_through {zero slope} {
-    lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        format %.6g [expr {$slope * ($code - $zero)}]
-    }
-}
-
 # codes in the order the search reads them
 # after both ends it reads the rounded linear crossing and steps up while the offset keeps the
 # sign of code 0, or down otherwise, until the next code has been read already
@@ -100,22 +93,6 @@ proc trim_code {offsets walk} {
         fail "codes $low and $high lie equally near zero"
     }
     expr {$low_offset < $high_offset ? $low : $high}
-}
-
-proc stub_parameters {overrides} {
-    set parameters [dict create v_mid 0.45 r_in 1e3 gain 0.97 tau_rise 16e-9 tau_fall 10e-9 \
-        drift_plus 0.2 drift_minus -0.08 wander_plus -3e6 wander_minus 5e6 wander_zero 0 creep 0 \
-        supply_base 40e-6 supply_step 2e-6 offsets [offsets_through 6.1 -80]]
-    dict for {name value} $overrides {
-        if {![dict exists $parameters $name]} {
-            fail "the stub has no parameter $name"
-        }
-        dict set parameters $name $value
-    }
-    if {[llength [dict get $parameters offsets]] != 16} {
-        fail "the stub takes 16 offsets, not [llength [dict get $parameters offsets]]"
-    }
-    return $parameters
 }
 
 # input over v_mid at the extremes of one held phase
@@ -316,24 +293,10 @@ proc expect_case {parameters statements} {
 }
 
 proc recompute_deck {stub parameters} {
-    set cell [case_file picks/$stub]
-    if {[dict get $parameters creep] != 0 && [string first "{creep}" [read_text $cell]] < 0} {
+    if {[dict get $parameters creep] != 0 && [string first "{creep}" [read_text [case_file picks/$stub]]] < 0} {
         fail "$stub has no creep"
     }
-    set lines {}
-    dict for {name value} $parameters {
-        if {$name ne "offsets"} {
-            lappend lines ".param $name=$value"
-        }
-    }
-    set code 0
-    foreach value [dict get $parameters offsets] {
-        lappend lines ".param offset$code=$value"
-        incr code
-    }
-    set text [read_text [project_file benches/recompute_cell.sp]]
-    set text [point_include $text $cell]
-    insert_after_include $text [join $lines \n]
+    stub_deck recompute_cell $stub $parameters
 }
 
 proc run_recompute {stub overrides statements} {

@@ -1,12 +1,3 @@
-proc nearest_code {table} {
-    set order [lsort -real -indices [lmap value $table {expr {abs($value)}}]]
-    set best [lindex $order 0]
-    if {abs([lindex $table $best]) == abs([lindex $table [lindex $order 1]])} {
-        fail "two codes lie equally near zero"
-    }
-    return $best
-}
-
 proc expect_code {printed} {
     expect {$printed == round($printed)} "code $printed is no whole number"
     set code [expr {round($printed)}]
