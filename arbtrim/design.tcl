@@ -12,7 +12,7 @@ namespace eval arbtrim::design {
         devices {each {model word w positive l positive ng? count pins words}}
         logic {each {gate word pins words}}
         gates {each {nmos {w positive l positive} pmos {w positive l positive}}}
-        bank {unit_w positive l positive fixed_units count order counts}
+        bank {unit_w positive l positive fixed_units count rail word order counts}
     }
 
     # gate subcircuits that the netlist writer knows, with their pins

@@ -83,9 +83,11 @@ proc arbtrim::netlist::cell {design {form full}} {
             lassign $entry bit label
             lappend lines [mos MB$label [list $node dg$label $node vss] $nmos $unit $length]
         }
+        # the static bit drives the pmos at the rail, so that the phi1a edge
+        # couples into the output node only and not into the rail
         foreach entry [bank_units $bank] {
             lassign $entry bit label
-            lappend lines "XNB$label dg$label phi1a trimb$bit vdd vss nor2"
+            lappend lines "XNB$label dg$label trimb$bit phi1a [dict get $bank rail] vss nor2"
         }
     }
     lappend lines ".ends" ""

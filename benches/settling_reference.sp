@@ -36,7 +36,7 @@ vdump dump 0 {vtrack}
 vout iout load 0
 iload vload load 20u
 vload vload 0 {vdd}
-xload load load vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
+xload load load vss vss sg13_lv_nmos w=4.4u l=1.25u ng=1
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ iin 0 iin 0
 vout iout load 0
 iload vload load 20u
 vload vload 0 {vdd}
-xload load load vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
+xload load load vss vss sg13_lv_nmos w=4.4u l=1.25u ng=1
 
 * copies of S1 and of one unit with both ends at the storage node, gate on and gate off
 vnode node 0 {vtrack}

@@ -3,7 +3,7 @@
 .subckt si_memory_cell vdd vss iin iout phi1 phi1a phi2 trim0 trim1 trim2 trim3 ibias
 
 * memory transistor and storage
-XM1 n1 g vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
+XM1 n1 g vss vss sg13_lv_nmos w=4.4u l=1.25u ng=1
 XCS g vss cap_cmim w=15u l=15u
 
 * cascodes and current source
@@ -21,8 +21,8 @@ XMB4 vcp vcp vdd vdd sg13_lv_pmos w=0.6u l=4u ng=1
 XCP vdd vcp vdd vdd sg13_lv_pmos w=8u l=6u ng=1
 
 * cascode regulation
-XMA vcn n1 vss vss sg13_lv_nmos w=5u l=1u ng=1
-XMAP vcn ibias vdd vdd sg13_lv_pmos w=12u l=4u ng=1
+XMA vcn n1 vss vss sg13_lv_nmos w=8u l=1u ng=1
+XMAP vcn ibias vdd vdd sg13_lv_pmos w=6u l=4u ng=1
 
 * dead-time keeper
 XMKP vmid ibias vdd vdd sg13_lv_pmos w=3u l=4u ng=1
@@ -46,6 +46,10 @@ XIQ phi2b phi2 vdd vss inverter
 XMD g dfix g vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 XND dfix phi1a vdd vss inverter
 
+* bank rail
+XMRD vrail vrail vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
+XMRS vrail vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
+
 * trim bank
 XIT0 trimb0 trim0 vdd vss inverter
 XIT1 trimb1 trim1 vdd vss inverter
@@ -66,21 +70,21 @@ XMB3e g dg3e g vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMB3f g dg3f g vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMB3g g dg3g g vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMB3h g dg3h g vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB0 dg0 phi1a trimb0 vdd vss nor2
-XNB1a dg1a phi1a trimb1 vdd vss nor2
-XNB1b dg1b phi1a trimb1 vdd vss nor2
-XNB2a dg2a phi1a trimb2 vdd vss nor2
-XNB2b dg2b phi1a trimb2 vdd vss nor2
-XNB2c dg2c phi1a trimb2 vdd vss nor2
-XNB2d dg2d phi1a trimb2 vdd vss nor2
-XNB3a dg3a phi1a trimb3 vdd vss nor2
-XNB3b dg3b phi1a trimb3 vdd vss nor2
-XNB3c dg3c phi1a trimb3 vdd vss nor2
-XNB3d dg3d phi1a trimb3 vdd vss nor2
-XNB3e dg3e phi1a trimb3 vdd vss nor2
-XNB3f dg3f phi1a trimb3 vdd vss nor2
-XNB3g dg3g phi1a trimb3 vdd vss nor2
-XNB3h dg3h phi1a trimb3 vdd vss nor2
+XNB0 dg0 trimb0 phi1a vrail vss nor2
+XNB1a dg1a trimb1 phi1a vrail vss nor2
+XNB1b dg1b trimb1 phi1a vrail vss nor2
+XNB2a dg2a trimb2 phi1a vrail vss nor2
+XNB2b dg2b trimb2 phi1a vrail vss nor2
+XNB2c dg2c trimb2 phi1a vrail vss nor2
+XNB2d dg2d trimb2 phi1a vrail vss nor2
+XNB3a dg3a trimb3 phi1a vrail vss nor2
+XNB3b dg3b trimb3 phi1a vrail vss nor2
+XNB3c dg3c trimb3 phi1a vrail vss nor2
+XNB3d dg3d trimb3 phi1a vrail vss nor2
+XNB3e dg3e trimb3 phi1a vrail vss nor2
+XNB3f dg3f trimb3 phi1a vrail vss nor2
+XNB3g dg3g trimb3 phi1a vrail vss nor2
+XNB3h dg3h trimb3 phi1a vrail vss nor2
 .ends
 
 .subckt inverter y a vdd vss

@@ -2,7 +2,7 @@ name si_memory_cell
 process {kit ihp-sg13g2 nmos sg13_lv_nmos pmos sg13_lv_pmos vdd 1.2}
 ports {vdd vss iin iout phi1 phi1a phi2 trim0 trim1 trim2 trim3 ibias}
 bias {reference_ua 5 input_ua 10 track_v 0.45}
-load {w 2.5 l 1.25 current_ua 20}
+load {w 4.4 l 1.25 current_ua 20}
 clock {period_ns 100 edge_ns 0.2 phi1 {2 44} phi1a {2 42} phi2 {47 97} read_ns {85 95}}
 corners {
     tt {models mos_tt capacitor cap_typ temp 27}
@@ -18,7 +18,7 @@ corners {
 sweep {corner tt from 0.15 to 1.8 step 0.15}
 storage {node g switch S1}
 devices {
-    M1 {model sg13_lv_nmos w 2.5 l 1.25 ng 1 pins {n1 g vss vss}}
+    M1 {model sg13_lv_nmos w 4.4 l 1.25 ng 1 pins {n1 g vss vss}}
     CS {model cap_cmim w 15 l 15 pins {g vss}}
     M2 {model sg13_lv_nmos w 8 l 0.3 ng 1 pins {d vcn n1 vss}}
     M4 {model sg13_lv_pmos w 16 l 0.5 ng 1 pins {d vcp n3 vdd}}
@@ -30,8 +30,10 @@ devices {
     MB3 {model sg13_lv_nmos w 1 l 4 ng 1 pins {vcp vbn vss vss}}
     MB4 {model sg13_lv_pmos w 0.6 l 4 ng 1 pins {vcp vcp vdd vdd}}
     CP {model sg13_lv_pmos w 8 l 6 ng 1 pins {vdd vcp vdd vdd}}
-    MA {model sg13_lv_nmos w 5 l 1 ng 1 pins {vcn n1 vss vss}}
-    MAP {model sg13_lv_pmos w 12 l 4 ng 1 pins {vcn ibias vdd vdd}}
+    MA {model sg13_lv_nmos w 8 l 1 ng 1 pins {vcn n1 vss vss}}
+    MAP {model sg13_lv_pmos w 6 l 4 ng 1 pins {vcn ibias vdd vdd}}
+    MRD {model sg13_lv_pmos w 6 l 0.5 ng 1 pins {vrail vrail vdd vdd}}
+    MRS {model sg13_lv_nmos w 2 l 4 ng 1 pins {vrail vbn vss vss}}
     MKP {model sg13_lv_pmos w 3 l 4 ng 1 pins {vmid ibias vdd vdd}}
     MK {model sg13_lv_nmos w 1.05 l 2.5 ng 1 pins {vmid vmid vss vss}}
     CK {model sg13_lv_nmos w 10 l 9 ng 1 pins {vss vmid vss vss}}
@@ -53,4 +55,4 @@ gates {
     inverter {nmos {w 0.5 l 0.13} pmos {w 1 l 0.13}}
     nor2 {nmos {w 0.5 l 0.13} pmos {w 1 l 0.13}}
 }
-bank {unit_w 0.15 l 0.13 fixed_units 2 order {3 2 3 2 3 1 3 0 3 1 3 2 3 2 3}}
+bank {unit_w 0.15 l 0.13 fixed_units 2 rail vrail order {3 2 3 2 3 1 3 0 3 1 3 2 3 2 3}}

@@ -7,7 +7,7 @@ foreach {name edits words} {
     unknown_nested_key {{period_ns 100} {period_ns 100 duty 50}} {unknown key clock.duty}
     missing_key {"sweep {corner tt from 0.15 to 1.8 step 0.15}\n" ""} {missing key sweep}
     missing_nested_key {{edge_ns 0.2 } {}} {missing key clock.edge_ns}
-    number_as_word {{w 2.5 l 1.25 ng 1 pins} {w wide l 1.25 ng 1 pins}} {key devices.M1.w}
+    number_as_word {{w 4.4 l 1.25 ng 1 pins} {w wide l 1.25 ng 1 pins}} {key devices.M1.w}
     fraction_as_count {{w 24 l 4 ng 4 pins} {w 24 l 4 ng 4.5 pins}} {key devices.M3.ng}
     supply_not_a_number {{vdd 1.2} {vdd nan}} {key process.vdd}
     nokit {{kit ihp-sg13g2} {kit nokit}} {key process.kit: no kit 'nokit'}

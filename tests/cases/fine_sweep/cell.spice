@@ -3,7 +3,7 @@
 .subckt si_memory_cell_no_bank vdd vss iin iout phi1 phi1a phi2 ibias
 
 * memory transistor and storage
-XM1 n1 g vss vss sg13_lv_nmos w=2.5u l=1.25u ng=1
+XM1 n1 g vss vss sg13_lv_nmos w=4.4u l=1.25u ng=1
 XCS g vss cap_cmim w=15u l=15u
 
 * cascodes and current source
@@ -21,8 +21,8 @@ XMB4 vcp vcp vdd vdd sg13_lv_pmos w=0.6u l=4u ng=1
 XCP vdd vcp vdd vdd sg13_lv_pmos w=8u l=6u ng=1
 
 * cascode regulation
-XMA vcn n1 vss vss sg13_lv_nmos w=5u l=1u ng=1
-XMAP vcn ibias vdd vdd sg13_lv_pmos w=12u l=4u ng=1
+XMA vcn n1 vss vss sg13_lv_nmos w=8u l=1u ng=1
+XMAP vcn ibias vdd vdd sg13_lv_pmos w=6u l=4u ng=1
 
 * dead-time keeper
 XMKP vmid ibias vdd vdd sg13_lv_pmos w=3u l=4u ng=1
@@ -41,6 +41,10 @@ XSON d phi2 iout vss sg13_lv_nmos w=2u l=0.13u ng=1
 XSOP d phi2b iout vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XIP phi1b phi1 vdd vss inverter
 XIQ phi2b phi2 vdd vss inverter
+
+* bank rail
+XMRD vrail vrail vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
+XMRS vrail vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
 
 * swept dummy
 XMD g dfix g vss sg13_lv_nmos w={wd} l=0.13u ng=1
