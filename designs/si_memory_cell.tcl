@@ -32,7 +32,7 @@ devices {
     CP {model sg13_lv_pmos w 8 l 6 ng 1 pins {vdd vcp vdd vdd}}
     MA {model sg13_lv_nmos w 8 l 1 ng 1 pins {vcn n1 vss vss}}
     MAP {model sg13_lv_pmos w 6 l 4 ng 1 pins {vcn ibias vdd vdd}}
-    MRD {model sg13_lv_pmos w 6 l 0.5 ng 1 pins {vrail vrail vdd vdd}}
+    MRD {model sg13_lv_pmos w 6 l 0.5 ng 3 pins {vrail vrail vdd vdd}}
     MRS {model sg13_lv_nmos w 2 l 4 ng 1 pins {vrail vbn vss vss}}
     MKP {model sg13_lv_pmos w 3 l 4 ng 1 pins {vmid ibias vdd vdd}}
     MK {model sg13_lv_nmos w 1.05 l 2.5 ng 1 pins {vmid vmid vss vss}}

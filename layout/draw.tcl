@@ -294,8 +294,10 @@ proc draw::gate {type x levels wn wp l} {
     return $pins
 }
 
-# a row of gates on shared ties and rails; returns the pins of each gate
-proc draw::gate_row {x y types sizes} {
+# a row of gates on shared ties and rails; returns the pins of each gate.
+# A gate index in breaks starts a new well with its own tie and rail, far
+# enough from the last one for wells on different nets.
+proc draw::gate_row {x y types sizes {breaks {}}} {
     set wn 0
     set wp 0
     foreach type [lsort -unique $types] {
@@ -305,7 +307,14 @@ proc draw::gate_row {x y types sizes} {
     set levels [row_levels $y $wn $wp]
     set gates {}
     set left $x
-    foreach type $types {
+    set segments {}
+    set start $x
+    foreach type $types index [lsearch -all $types *] {
+        if {$index in $breaks} {
+            lappend segments [list $start [expr {$x - 0.21}]]
+            set x [expr {$x - 0.21 + 1.80 + 2 * 0.31}]
+            set start $x
+        }
         set size [dict get $sizes $type]
         set pins [gate $type $x $levels [dict get $size nmos w] [dict get $size pmos w] \
             [dict get $size nmos l]]
@@ -313,13 +322,17 @@ proc draw::gate_row {x y types sizes} {
         set x [expr {[dict get $pins x1] + 0.21}]
     }
     set right [expr {$x - 0.21}]
+    lappend segments [list $start $right]
     tie p $left [dict get $levels vss0] $right [dict get $levels vss1]
-    tie n $left [dict get $levels tap0] $right [dict get $levels tap1]
     rect m1 $left [dict get $levels vss0] $right [dict get $levels vss1]
-    rect m1 $left [dict get $levels tap0] $right [dict get $levels tap1]
-    rect nwell [expr {$left - 0.31}] [dict get $levels well0] [expr {$right + 0.31}] \
-        [dict get $levels well1]
-    return [dict create gates $gates levels $levels x0 $left x1 $right]
+    foreach segment $segments {
+        lassign $segment x0 x1
+        tie n $x0 [dict get $levels tap0] $x1 [dict get $levels tap1]
+        rect m1 $x0 [dict get $levels tap0] $x1 [dict get $levels tap1]
+        rect nwell [expr {$x0 - 0.31}] [dict get $levels well0] [expr {$x1 + 0.31}] \
+            [dict get $levels well1]
+    }
+    return [dict create gates $gates levels $levels x0 $left x1 $right segments $segments]
 }
 
 # one diffusion strip of single fingers along the centre line y, with every

@@ -78,17 +78,23 @@ foreach kind $kinds side $sides index [lsearch -all $kinds *] {
     if {$side eq "top"} {lappend top_units $index} else {lappend bottom_units $index}
 }
 
-set bottom_types [list inverter]
+# the unit drivers sit in wells on vrail, the other gates in wells on vdd
+set bottom_types {}
 foreach index $bottom_units {lappend bottom_types nor2}
-lappend bottom_types inverter inverter inverter inverter
+lappend bottom_types inverter inverter inverter inverter inverter
 set top_types {}
 foreach index $top_units {lappend top_types nor2}
 lappend top_types nor2 inverter inverter inverter
+set bottom_count [llength $bottom_units]
+set top_count [llength $top_units]
 
 set row_wn [expr {max([dict get $gate_sizes nor2 nmos w], [dict get $gate_sizes inverter nmos w])}]
 set pin_offset [expr {[dict get [draw::row_levels 0 $row_wn 1] pin]}]
 set bottom_row_y [expr {0.35 + 4 * $bus_pitch + 0.45 - $pin_offset}]
-set bottom_row [draw::gate_row $bank_x $bottom_row_y $bottom_types $gate_sizes]
+# the bottom drivers start one inverter in, where the fixed dummy's driver
+# stood, so that they stay under their units
+set inverter_pitch [expr {2 * 0.34 + [dict get $gate_sizes inverter nmos l] + 0.21}]
+set bottom_row [draw::gate_row [expr {$bank_x + $inverter_pitch}] $bottom_row_y $bottom_types $gate_sizes $bottom_count]
 set bottom_gates [dict get $bottom_row gates]
 set bottom_levels [dict get $bottom_row levels]
 set bottom_pin [dict get $bottom_levels pin]
@@ -100,12 +106,13 @@ set strip_y [expr {max($strip_y, [dict get $bottom_levels well1] + 0.31 + 0.15, 
     [dict get $bottom_levels tap1] + 1.25)}]
 
 set top_row_y [expr {$strip_y + 0.465 + 0.60 + 0.41 * ($strip_levels - 1) + 0.60 - $pin_offset}]
-set top_row [draw::gate_row $bank_x $top_row_y $top_types $gate_sizes]
+set top_row [draw::gate_row $bank_x $top_row_y $top_types $gate_sizes $top_count]
 set top_gates [dict get $top_row gates]
 set top_levels [dict get $top_row levels]
 set top_pin [dict get $top_levels pin]
-set top_drivers [lrange $top_gates 0 [expr {[llength $top_units] - 1}]]
-set bottom_drivers [lrange $bottom_gates 1 [llength $bottom_units]]
+set top_drivers [lrange $top_gates 0 [expr {$top_count - 1}]]
+set bottom_drivers [lrange $bottom_gates 0 [expr {$bottom_count - 1}]]
+set dfix_gate [lindex $bottom_gates $bottom_count]
 
 # centre the top units under their drivers
 set pitch [expr {$unit_l + 0.44}]
@@ -176,7 +183,7 @@ foreach units [list $top_units $bottom_units] drivers [list $top_drivers $bottom
 
 # fixed dummy driver; dfix runs on metal3 over the bottom row and rises
 # beside the strip end, because a wire along the strip couples onto g
-set dfix_x [lindex [dict get [lindex $bottom_gates 0] y] 0]
+set dfix_x [lindex [dict get $dfix_gate y] 0]
 set dfix_track [expr {($bottom_pin + [dict get $bottom_levels tap0]) / 2.0}]
 draw::via 1 $dfix_x $bottom_pin v
 draw::vwire m2 $dfix_x $bottom_pin $dfix_track
@@ -210,16 +217,17 @@ proc bus_stub {x y_pin y_bus} {
     draw::vwire m2 $x $y_pin $y_bus
     draw::via 2 $x $y_bus vh
 }
+# input a of a unit driver takes the trim bit, b takes phi1a
 foreach index $bottom_units gate $bottom_drivers {
     set bit [lindex $kinds $index]
-    bus_stub [lindex [dict get $gate a] 0] $bottom_pin [lindex $bottom_bus 0]
-    bus_stub [lindex [dict get $gate b] 0] $bottom_pin [lindex $bottom_bus [expr {$bit + 1}]]
+    bus_stub [lindex [dict get $gate a] 0] $bottom_pin [lindex $bottom_bus [expr {$bit + 1}]]
+    bus_stub [lindex [dict get $gate b] 0] $bottom_pin [lindex $bottom_bus 0]
 }
-bus_stub [lindex [dict get [lindex $bottom_gates 0] a] 0] $bottom_pin [lindex $bottom_bus 0]
+bus_stub [lindex [dict get $dfix_gate a] 0] $bottom_pin [lindex $bottom_bus 0]
 foreach index $top_units gate $top_drivers {
     set bit [lindex $kinds $index]
-    bus_stub [lindex [dict get $gate a] 0] $top_pin [lindex $top_bus 0]
-    bus_stub [lindex [dict get $gate b] 0] $top_pin [lindex $top_bus [expr {$bit + 1}]]
+    bus_stub [lindex [dict get $gate a] 0] $top_pin [lindex $top_bus [expr {$bit + 1}]]
+    bus_stub [lindex [dict get $gate b] 0] $top_pin [lindex $top_bus 0]
 }
 
 # trim inverters drive the buses; their inputs go down to the cell edge
@@ -333,7 +341,8 @@ same_width SIN SON
 same_width SIP SOP
 set mb2 [draw::mos n $band_x $small_y [finger MB2] [list [size MB2 l] [size MB3 l]] 2 -strap 1]
 set mk [draw::mos n [expr {[dict get $mb2 x1] + 0.40}] $small_y [finger MK] [size MK l] 1]
-set s1 [draw::mos n [expr {max([dict get $mk x1] + 0.90, $analog_x + 6.0)}] $small_y [finger S1] \
+set mrs [draw::mos n [expr {[dict get $mk x1] + 0.60}] $small_y [finger MRS] [size MRS l] [fingers MRS]]
+set s1 [draw::mos n [expr {max([dict get $mrs x1] + 0.90, $analog_x + 6.0)}] $small_y [finger S1] \
     [list [size S1 l] [size SKN l]] 2 -top none -bottom none]
 set sin [draw::mos n [expr {[dict get $s1 x1] + 2.20}] $small_y [finger SIN] \
     [list [size SIN l] [size SON l]] 2 -top none -bottom none]
@@ -343,6 +352,7 @@ draw::tie p $band_x $band_y $band_right [expr {$band_y + 0.30}]
 draw::rect m1 $band_x $band_y $band_right [expr {$band_y + 0.30}]
 to_rail $mb2 {1} [expr {$band_y + 0.30}]
 to_rail $mk {1} [expr {$band_y + 0.30}]
+to_rail $mrs {1} [expr {$band_y + 0.30}]
 
 # diode connections
 proc diode {device index side} {
@@ -367,7 +377,16 @@ set skp [draw::mos p [expr {[lindex [dict get $s1 sd] 1] - 0.15}] $pmos_y [finge
     -top none -bottom none]
 set mb4 [draw::mos p [dict get $mb2 x0] $pmos_y [finger MB4] [size MB4 l] 1]
 diode $mb4 0 top
-set pmos_top [expr {$pmos_y + max([finger SIP], [finger SKP], [finger MB4])}]
+
+# the rail diode stands right of the vdd riser of the bank rows, its gates
+# strapped below so that its sources rise to the rail above
+set vdd_riser [expr {$bank_right + 0.75}]
+set mrd [draw::mos p [expr {$vdd_riser + 0.60}] $pmos_y [finger MRD] [size MRD l] [fingers MRD] \
+    -top none -bottom all -strap 1]
+for {set index 0} {$index < [llength [dict get $mrd sd]]} {incr index 2} {
+    diode $mrd $index bottom
+}
+set pmos_top [expr {$pmos_y + max([finger SIP], [finger SKP], [finger MB4], [finger MRD])}]
 
 # the switch pairs share their columns through the well edge
 foreach index {0 1 2} {
@@ -418,6 +437,7 @@ pin d [lindex [dict get $s1 sd] 1] $link_y
 pin vmid [lindex [dict get $s1 sd] 2] $link_y
 column_pin g $s1 0 bottom
 pad_pin vbn $mb2 0
+pad_pin vbn $mrs 0
 column_pin vcp $mb2 2 top
 column_pin vcp $mb4 0 bottom
 pin vmid [expr {[lindex [dict get $mk g] 0] + 0.30}] [expr {[dict get $mk top] + 0.09}]
@@ -435,8 +455,11 @@ proc to_top_rail {device regions rail {shift 0}} {
 
 set rail_y [expr {$pmos_top + 0.70}]
 to_top_rail $mb4 {1} $rail_y 0.10
+set mrd_sources {}
+for {set index 1} {$index < [llength [dict get $mrd sd]]} {incr index 2} {lappend mrd_sources $index}
+to_top_rail $mrd $mrd_sources $rail_y
 set column_top [expr {$rail_y + 0.30 + 0.33 + max([finger MR], [finger M3], [finger MAP], \
-    [finger MB1] + 0.92 + [finger CP], [finger MKP] + 0.92 + [finger CP])}]
+    [finger MB1] + 1.00 + [finger CP], [finger MKP] + 1.00 + [finger CP])}]
 proc top_aligned {name x {nf 1} {l {}}} {
     if {$l eq ""} {set l [size $name l]}
     return [draw::mos p $x [expr {$::column_top - [finger $name]}] [finger $name] $l $nf -strap 1]
@@ -491,7 +514,7 @@ set m4 [draw::mos p $m4_x $m4_y [finger M4] [size M4 l] [fingers M4] \
 pad_pin vcp $m4 0 bottom
 column_pin n3 $m4 0 top
 column_pin d $m4 1 bottom
-set right_x [expr {[dict get $m4 x1] + 0.40}]
+set right_x [expr {max([dict get $m4 x1] + 0.40, [dict get $ma x1] + 1.10)}]
 
 draw::tie n $left_x $rail_y [expr {$m4_x - 0.50}] [expr {$rail_y + 0.30}]
 draw::rect m1 $left_x $rail_y [expr {$m4_x - 0.50}] [expr {$rail_y + 0.30}]
@@ -586,6 +609,25 @@ foreach gate [concat [lrange $top_gates 0 end-4] $bottom_gates] {
 }
 claim vss [expr {$bank_right + 0.30}] 0 [expr {$band_y + 0.30}]
 
+# vrail runs on metal3 under the nmos band, from the rail devices to a riser
+# at the left edge that feeds the unit driver wells of both rows
+set low_tap [expr {([dict get $bottom_levels tap0] + [dict get $bottom_levels tap1]) / 2.0}]
+set vrail_x [expr {$left_x + 0.09}]
+set vrail_y [expr {$band_y + 0.45}]
+set mrs_drain [lindex [dict get $mrs sd] 0]
+set mrd_drain [lindex [dict get $mrd sd] 0]
+draw::vwire m2 $vrail_x $low_tap $vrail_y
+draw::via 2 $vrail_x $vrail_y vh
+draw::hwire m3 $vrail_y $vrail_x $mrd_drain
+foreach x [list $mrs_drain $mrd_drain] y [list [expr {[dict get $mrs y1] - 0.22}] [expr {[dict get $mrd y0] + 0.22}]] {
+    draw::via 2 $x $vrail_y vh
+    draw::vwire m2 $x $vrail_y $y
+    draw::via 1 $x $y v
+    claim vrail $x $vrail_y $y
+}
+lappend tracks [list vrail $vrail_y $vrail_x $mrd_drain]
+claim vdd $vdd_riser $low_tap [expr {$rail_y + 0.15}]
+
 # top buses; phi1a runs on to the memory switch
 for {set i 1} {$i < 5} {incr i} {
     draw::hwire m3 [lindex $top_bus $i] [lindex $phi1a_edge 0] [lindex [dict get [lindex $top_gates [expr {[llength $top_units] - 1}]] b] 0]
@@ -621,7 +663,7 @@ foreach point [pins vcn] {
         continue
     }
     draw::via 1 $px $py v
-    draw::vwire m2 $px [expr {min($py, $y - 0.52)}] $y
+    draw::vwire m2 $px [expr {min($py, $y - 0.52)}] [expr {max($py, $y)}]
     draw::via 2 $px $y vh
     draw::hwire m3 $y $x $px
     claim vcn $px $py $y
@@ -678,8 +720,14 @@ draw::vwire m4 $switch_x $strip_y $switch_y
 # source columns of CK
 set shield_left [expr {$g_stack + 0.60}]
 set shield_right [expr {$gate_x + $slot}]
-draw::rect m3 $shield_left [expr {$strip_y - $slot}] $shield_right [expr {$strip_y + $slot}]
-draw::rect m3 [expr {$gate_x - $slot}] [expr {$gate_y + 0.45}] $shield_right $strip_y
+if {$strip_y - $gate_y > 1.0} {
+    draw::rect m3 $shield_left [expr {$strip_y - $slot}] $shield_right [expr {$strip_y + $slot}]
+    draw::rect m3 [expr {$gate_x - $slot}] [expr {$gate_y + 0.45}] $shield_right $strip_y
+} else {
+    # M1's gate contact lies level with the strip, so the run has no drop
+    # and the shield stops short of the stack down to M1
+    draw::rect m3 $shield_left [expr {$strip_y - $slot}] [expr {$gate_x - 0.70}] [expr {$strip_y + $slot}]
+}
 foreach x [dict get $ck sd] {
     draw::stack $x $strip_y 1 3 v
 }
@@ -718,10 +766,13 @@ foreach row [list $bottom_row $top_row] {
     draw::hwire m1 $y [dict get $row x1] [expr {$vss_x + 0.15}] 0.30
     draw::via 1 $vss_x $y v
     set y [expr {([dict get $levels tap0] + [dict get $levels tap1]) / 2.0}]
-    draw::hwire m1 $y [expr {$left_x - 0.05}] [dict get $row x0] 0.30
-    draw::via 1 [expr {$left_x + 0.09}] $y v
-    set vdd_low $y
+    draw::hwire m1 $y [expr {$left_x - 0.05}] [lindex [dict get $row segments] 0 1] 0.30
+    draw::via 1 $vrail_x $y v
+    draw::hwire m1 $y [lindex [dict get $row segments] end 0] [expr {$vdd_riser + 0.15}] 0.30
+    draw::via 1 $vdd_riser $y v
 }
+draw::vwire m2 $vdd_riser $low_tap [expr {$rail_y + 0.15}]
+draw::via 1 $vdd_riser [expr {$rail_y + 0.15}] v
 draw::hwire m1 0.50 [expr {$vss_x - 0.15}] $analog_x 0.30
 draw::via 1 $vss_x 0.50 v
 draw::hwire m1 [expr {$band_y + 0.15}] [expr {$vss_x - 0.15}] $band_x 0.30
@@ -729,8 +780,7 @@ draw::via 1 $vss_x [expr {$band_y + 0.15}] v
 draw::vwire m2 $vss_x 0.50 [expr {$band_y + 0.15}]
 
 set vdd_x [expr {$left_x + 0.09}]
-set low [expr {([dict get $bottom_levels tap0] + [dict get $bottom_levels tap1]) / 2.0}]
-draw::vwire m2 $vdd_x $low [expr {$top_rail + 0.15}]
+draw::vwire m2 $vdd_x [expr {$rail_y + 0.15}] [expr {$top_rail + 0.15}]
 draw::via 1 $vdd_x [expr {$rail_y + 0.15}] v
 draw::via 1 $vdd_x [expr {$top_rail + 0.15}] v
 

@@ -47,7 +47,7 @@ XMD g dfix g vss sg13_lv_nmos w=0.3u l=0.13u ng=2
 XND dfix phi1a vdd vss inverter
 
 * bank rail
-XMRD vrail vrail vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
+XMRD vrail vrail vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
 XMRS vrail vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
 
 * trim bank

@@ -43,7 +43,7 @@ XIP phi1b phi1 vdd vss inverter
 XIQ phi2b phi2 vdd vss inverter
 
 * bank rail
-XMRD vrail vrail vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
+XMRD vrail vrail vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
 XMRS vrail vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
 
 * swept dummy
