@@ -106,6 +106,25 @@ case charge_estimate_against_code_sweep {
     expect {![llength $misses]} [join $misses \n]
 }
 
+# the fast hot corner on the schematic, where the estimate lies furthest below the sweep
+case charge_estimate_against_code_sweep_ff_hot {
+    set folder [run_folder]
+    set logs {}
+    foreach bench {switch_charge cell_codes} {
+        set out [file join $folder $bench]
+        set command [list signoff sim signoff/characterise.toml $bench --schematic --corner ff_hot \
+            --samples 0 -j 1 --out $out]
+        if {[catch {exec {*}$command 2>@1} message]} {
+            fail "[join $command] failed: $message"
+        }
+        dict set logs $bench [bench_log $out $bench ff_hot]
+    }
+    set estimate [figures [dict get $logs switch_charge] $::charge_names]
+    set sweep [figures [dict get $logs cell_codes] {step_mean_na code0_steps}]
+    set misses [estimate_misses $estimate $sweep]
+    expect {![llength $misses]} [join $misses \n]
+}
+
 case charge_comparison_limits {
     set sweep {code0_steps 7.0 step_mean_na 100.0}
     foreach {code step count} {
