@@ -79,7 +79,40 @@ let steps = offs[0,14] - offs[1,15]
 let step_min_na = vecmin(steps)
 let step_max_na = vecmax(steps)
 let step_mean_na = (offs[0] - offs[15]) / 15
+if step_mean_na = 0
+  echo "bench error: codes 0 and 15 hold the same offset"
+  quit 1
+end
 let code0_steps = offs[0] / step_mean_na
-print step_min_na step_max_na step_mean_na code0_steps
+
+* bank weight
+let bank_weight = -1
+let bank_weight_bit = -1
+let bit = 0
+while bit < 4
+  let weight = 2^bit
+  let bit_step = 0
+  let code = 0
+  while code < 16
+    let clear = floor(code / weight) - 2 * floor(code / (2 * weight)) = 0
+    if clear
+      let bit_step = bit_step + (offs[code] - offs[code + weight]) / 8
+    end
+    let code = code + 1
+  end
+  let deviation = abs(bit_step / step_mean_na - weight)
+
+  * a later bit takes the pick only when it lies more than 1e-9 steps above, so that
+  * deviations equal by hand but apart by rounding keep the first bit
+  if deviation > bank_weight + 1e-9
+    let bank_weight = deviation
+    let bank_weight_bit = bit
+  end
+  let bit = bit + 1
+end
+
+* print gives a negative number only six digits, and the stub tests read these figures to 1e-6
+set numdgt=10
+print step_min_na step_max_na step_mean_na code0_steps bank_weight bank_weight_bit
 .endc
 .end
