@@ -57,7 +57,7 @@ On Debian, `apt-get install tcl tcllib make` brings the first and the last. ngsp
 | `make build` | `build/gds/si_memory_cell.gds` from `layout/si_memory_cell.tcl`, and `build/lef/si_memory_cell.lef` from that GDS |
 | `make unit` | the unit tests alone |
 | `make checks` | the project checks that need a sign-off report: the solver tolerance check and the recompute deck against the last `signoff run` |
-| `make characterise` | the switch charge estimate, the code sweep on the schematic and on the extracted cell, and the check of the settling reference, from `signoff/characterise.toml`, each into its own folder under `build/characterise/` |
+| `make characterise` | the switch charge estimate, the code sweep on the schematic and on the extracted cell, the check of the settling reference, and the power-up deck on the schematic at tt and ff_hot, from `signoff/characterise.toml`, each into its own folder under `build/characterise/` |
 | `make benchmark` | the reference sweep at every corner, once with one ngspice process per corner and once with one per width, at pool limits of `nproc` and 2, written to `doc/reports/sweep_benchmark.md`, with `strace` counting the model loads |
 | `make clean` | removes `build/` and `runs/` |
 
