@@ -48,7 +48,7 @@ characterise: build
 	signoff sim signoff/characterise.toml cell_codes --schematic --samples 0 --out build/characterise/cell_codes_schematic
 	signoff sim signoff/characterise.toml cell_codes --samples 0 --out build/characterise/cell_codes
 	signoff sim signoff/characterise.toml settling_reference --samples 0 --out build/characterise/settling_reference
-	signoff sim signoff/characterise.toml power_up --schematic --corner tt,ff_hot --samples 0 --out build/characterise/power_up
+	signoff sim signoff/characterise.toml power_up --corner tt,ff_hot --samples 0 --out build/characterise/power_up
 
 benchmark:
 	tclsh doc/reports/sweep_benchmark.tcl -j $$(nproc) -j 2
