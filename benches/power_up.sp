@@ -6,7 +6,7 @@
 .param vdd=1.2
 .param vtrack=0.45
 .param ramp=1u
-.param code=5
+.param code=8
 .param bit0={code - 2 * floor(code / 2)}
 .param bit1={floor(code / 2) - 2 * floor(code / 4)}
 .param bit2={floor(code / 4) - 2 * floor(code / 8)}

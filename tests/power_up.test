@@ -26,11 +26,14 @@ proc power_up_deck {startup {code 8}} {
         lappend lines ".param startup[incr period]=$value"
     }
     set text [insert_after_include $text [join $lines \n]]
-    set from ".param code=5\n"
-    if {[string first $from $text] < 0 || [string first $from $text] != [string last $from $text]} {
-        fail "the deck does not set .param code=5 exactly once"
+    if {$code != 8} {
+        set from ".param code=8\n"
+        if {[string first $from $text] < 0 || [string first $from $text] != [string last $from $text]} {
+            fail "the deck does not set .param code=8 exactly once"
+        }
+        set text [string map [list $from ".param code=$code\n"] $text]
     }
-    return [string map [list $from ".param code=$code\n"] $text]
+    return $text
 }
 
 proc run_deck {text} {
