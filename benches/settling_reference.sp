@@ -19,8 +19,8 @@ vphi1a phi1a 0 pulse({vdd} 0 41.9n 0.2n 0.2n 59.8n 100n)
 vphi2 phi2 0 pulse(0 {vdd} 46.9n 0.2n 0.2n 49.8n 100n)
 
 vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 {vdd}
-vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
 
 * input: full-scale steps
@@ -42,7 +42,7 @@ xload load load vss vss sg13_lv_nmos w=4.4u l=1.25u ng=1
 set num_threads=1
 save i(vout) v(iin)
 
-* code 3, steps up and down from a tracked operating point
+* code 5, steps up and down from a tracked operating point
 * the operating point reference reads at 44.9 ns in a 60 ns output phase; the
 * 400 ns reference tracks the step from 71.9 ns and reads 38 ns into the next output phase
 set s_vdd = "$&vsup"

@@ -2,15 +2,15 @@ set tolerance_pct 0.005
 
 proc expect_agreement {signed_off tight} {
     expect {abs($signed_off - $tight) <= $::tolerance_pct} \
-        "settling reads $signed_off % at reltol=1e-4 and $tight % at reltol=1e-5, more than $::tolerance_pct % apart"
+        "settling reads $signed_off % at reltol=1e-5 and $tight % at reltol=1e-6, more than $::tolerance_pct % apart"
 }
 
 # the tight run must be the sign-off bench with nothing changed but the tolerance
 proc expect_same_bench {} {
     set signed_off [read_text [project_file signoff/si_memory.toml]]
     set tight [read_text [project_file signoff/tolerance.toml]]
-    expect {[regexp -line {^options = "reltol=1e-4"$} $signed_off]} "signoff/si_memory.toml does not set reltol=1e-4"
-    expect {[regexp -line {^options = "reltol=1e-5"$} $tight]} "signoff/tolerance.toml does not set reltol=1e-5"
+    expect {[regexp -line {^options = "reltol=1e-5"$} $signed_off]} "signoff/si_memory.toml does not set reltol=1e-5"
+    expect {[regexp -line {^options = "reltol=1e-6"$} $tight]} "signoff/tolerance.toml does not set reltol=1e-6"
     foreach pattern {
         {^deck = "benches/cell_trim.sp"$}
         {^parasitics = "rc"$}
@@ -30,7 +30,7 @@ case tolerance_worst_settling_corner {
     set folder [run_folder]
     set out [signoff_sim $folder signoff/tolerance.toml cell_trim [list $corner]]
     set tight [dict get [figures [bench_log $out cell_trim $corner] settling_pct] settling_pct]
-    puts "      $corner: [format %.5f $signed_off] % at reltol=1e-4, [format %.5f $tight] % at reltol=1e-5"
+    puts "      $corner: [format %.5f $signed_off] % at reltol=1e-5, [format %.5f $tight] % at reltol=1e-6"
     expect_agreement $signed_off $tight
 }
 
