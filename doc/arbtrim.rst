@@ -86,7 +86,7 @@ When the memory switch opens it releases its channel charge W L Cox (Vclk - Vg -
 
 The deck first finds ``g`` in an operating point of the swept cell tracking zero input. It then biases two copies of the switch with both ends at that voltage, one with its gate at the supply and one with its gate at ground, and prints the model's operating point. Cox is the intrinsic gate capacitance of the copy that is on, over its effective width and length. Cov is the mean of the source overlap capacitance of the two copies, over the effective width. Vt is the threshold of the copy that is on. The charges use the effective width and length, and the printed dummy width is the drawn one.
 
-``make flow`` at tt gave these figures on commit 946c198.
+``make flow`` at tt gave these figures on commit 9229d0d.
 
 .. list-table::
    :header-rows: 1
@@ -94,21 +94,21 @@ The deck first finds ``g`` in an operating point of the swept cell tracking zero
    * - Quantity
      - Value
    * - storage node ``g``
-     - 0.48872 V
+     - 0.41704 V
    * - threshold
-     - 0.50146 V
+     - 0.49489 V
    * - overdrive
-     - 0.20982 V
+     - 0.28806 V
    * - Cox
-     - 8.2303 fF/um2
+     - 8.7506 fF/um2
    * - Cov
-     - 0.59797 fF/um
+     - 0.60132 fF/um
    * - switch effective width and length
      - 1.82 um, 0.071154 um
    * - switch charge to ``g``
-     - 0.11181 fC channel, 1.306 fC overlap
+     - 0.16322 fC channel, 1.3133 fC overlap
    * - dummy charge per um of width
-     - 0.12287 fC channel, 1.4351 fC overlap
+     - 0.17936 fC channel, 1.4432 fC overlap
    * - dummy width
      - 0.8900 um
 
@@ -121,7 +121,7 @@ The swept cell is driven as in the trim bench. The clocks start in the track pha
 
 The table holds the width, the input and the output minus the ideal output in nA. It is written as ``table.csv`` and ``table.txt`` in the run folder and printed. At zero input it must be monotone in the width with exactly one sign change. Otherwise the step fails and names what it found, no sign change, more than one, or a reversal with the two widths on either side. The crossing is the linear interpolation between the two widths on either side of zero.
 
-``make flow`` at tt on commit 946c198 gave this table.
+``make flow`` at tt on commit 9229d0d gave this table.
 
 .. list-table::
    :header-rows: 1
@@ -131,67 +131,67 @@ The table holds the width, the input and the output minus the ideal output in nA
      - 0 uA (nA)
      - 10 uA (nA)
    * - 0.15
-     - 340.4
-     - 492.3
-     - 594.8
+     - 429.6
+     - 626.9
+     - 769.2
    * - 0.30
-     - 274.4
-     - 395.5
-     - 480.0
+     - 349.4
+     - 511.0
+     - 623.1
    * - 0.45
-     - 208.8
-     - 300.2
-     - 365.1
+     - 268.7
+     - 391.6
+     - 477.3
    * - 0.60
-     - 142.9
-     - 204.2
-     - 249.8
+     - 187.7
+     - 271.4
+     - 330.3
    * - 0.75
-     - 76.6
-     - 108.3
-     - 133.9
+     - 106.3
+     - 151.1
+     - 182.9
    * - 0.90
-     - 9.7
-     - 13.0
-     - 18.9
+     - 24.4
+     - 29.1
+     - 34.8
    * - 1.05
-     - -58.2
-     - -82.6
-     - -96.7
+     - -57.8
+     - -89.8
+     - -113.0
    * - 1.20
-     - -124.4
-     - -180.7
-     - -212.0
+     - -140.3
+     - -211.0
+     - -259.9
    * - 1.35
-     - -192.1
-     - -275.6
-     - -328.0
+     - -223.0
+     - -332.5
+     - -407.5
    * - 1.50
-     - -261.3
-     - -373.7
-     - -443.5
+     - -307.1
+     - -454.4
+     - -555.0
    * - 1.65
-     - -329.1
-     - -469.8
-     - -559.5
+     - -389.9
+     - -576.3
+     - -702.9
    * - 1.80
-     - -394.5
-     - -565.4
-     - -675.3
+     - -473.2
+     - -698.5
+     - -852.0
 
-The crossing lies at 0.9204 um, with a slope of -637.6 nA/um between 0.90 and 1.05 um. The estimate of 0.8900 um lies 3.3% below it. A single finger of 0.9204 um is 6.14 units of 0.15 um. The code sweep of the schematic cell with its bank of separate units crosses zero at code 4.24 at tt, that is at 6.24 units with the two fixed ones, as the memory cell document gives in its trim range table.
+The crossing lies at 0.9367 um, with a slope of -792.8 nA/um between 0.90 and 1.05 um. The estimate of 0.8900 um lies 5.0% below it. A single finger of 0.9367 um is 6.24 units of 0.15 um. The bank of the full cell cannot be read against this width, because its units swing only to ``vrail`` and move less charge than a full-swing finger, as the memory cell document works out.
 
-The error grows with the input at every width, because the held current moves by the charge error times gm over the storage capacitance and gm rises with the current in M1. It is 340 nA at minus 10 uA and 595 nA at plus 10 uA at the narrowest dummy.
+The error grows with the input at every width, because the held current moves by the charge error times gm over the storage capacitance and gm rises with the current in M1. It is 430 nA at minus 10 uA and 769 nA at plus 10 uA at the narrowest dummy.
 
 Fine sweep
 ----------
 
-``tests/cases/fine_sweep/fine_sweep.sp`` is a deck written by hand apart from arbtrim. It holds its own copy of the cell without the bank, ``tests/cases/fine_sweep/cell.spice``, and sweeps the dummy width at tt from 0.6 to 1.2 um in steps of 0.0375 um, a quarter of the unit. Each width runs one period at zero input from a tracked operating point. The test ``fine_cell_is_the_cell_without_bank`` holds the copy to the committed cell outside its bank, and ``fine_sweep_against_arbtrim`` requires arbtrim's crossing at tt to lie within one unit width of the fine one. The fine deck crossed zero at 0.9200 um when it was written, 0.0004 um from arbtrim's crossing.
+``tests/cases/fine_sweep/fine_sweep.sp`` is a deck written by hand apart from arbtrim. It holds its own copy of the cell without the bank, ``tests/cases/fine_sweep/cell.spice``, and sweeps the dummy width at tt from 0.6 to 1.2 um in steps of 0.0375 um, a quarter of the unit. Each width runs one period at zero input from a tracked operating point. The test ``fine_cell_is_the_cell_without_bank`` holds the copy to the committed cell outside its bank, and ``fine_sweep_against_arbtrim`` requires arbtrim's crossing at tt to lie within one unit width of the fine one. The fine deck crossed zero at 0.9200 um when it was written, 0.0004 um from arbtrim's crossing, and at 0.9339 um in ``.ci/run`` on commit 9229d0d, 0.0028 um from arbtrim's 0.9367 um.
 
 Cost
 ----
 
-The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md``, made by ``make benchmark``, runs the nine corners both ways with the same twelve widths. One process per corner loaded the models 9 times, and one process per width 108 times. At a pool limit of 2 the first took 40.3 s of wall time and 73.5 s of ngspice processor time, and the second 45.6 s and 89.1 s, about 0.16 s of processor time for each extra load. At a limit of 8 the nine processes of the first could not fill the pool evenly and it took 20.7 s against 14.3 s. Both ways gave the same table at every entry, so ``reset`` carries nothing from one width to the next.
+The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198, and 11.1 s on commit 9229d0d for the resized cell while a sign-off run shared the machine. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md``, made by ``make benchmark``, runs the nine corners both ways with the same twelve widths. One process per corner loaded the models 9 times, and one process per width 108 times. At a pool limit of 2 the first took 40.3 s of wall time and 73.5 s of ngspice processor time, and the second 45.6 s and 89.1 s, about 0.16 s of processor time for each extra load. At a limit of 8 the nine processes of the first could not fill the pool evenly and it took 20.7 s against 14.3 s. Both ways gave the same table at every entry, so ``reset`` carries nothing from one width to the next.
 
 Tests
 -----

@@ -114,8 +114,8 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
        - not yet
    * - R13
      - At ngspice's default tolerance the settling figure at ff_hot read 0.0127%, where the same bench at ``reltol=1e-4`` read 0.083%.
-     - Every configuration that runs a bench sets ``reltol=1e-4``.
-     - - ``tolerance_worst_settling_corner`` of ``make checks``, the worst settling corner again at ``reltol=1e-5`` within 0.005%
+     - Every configuration that runs a bench sets ``reltol=1e-5``. It set ``reltol=1e-4`` until the resized cell read 0.0678% at ff_hot_cap_wcs there and 0.0765% at ``reltol=1e-5``.
+     - - ``tolerance_worst_settling_corner`` of ``make checks``, the worst settling corner again at ``reltol=1e-6`` within 0.005%
        - ``tolerance_agreement_limits``, ``tolerance_worst_corner_pick`` and ``tolerance_garbled_report``
      - - yes
        - yes
@@ -123,7 +123,7 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - The cell fails at 1.08 V on the slow process, where the memory switch hardly conducts for plus 10 uA.
      - The supply and capacitor crossings are corners of the specification, and the cell is mended until every row holds there.
      - - every cell row of ``signoff run`` at the thirteen corners
-     - - yes, and the rows that fail are on ``signoff/pending``
+     - - yes, and ``cell_droop``, which still fails at 125 C, is on ``signoff/pending``
    * - R15
      - The trim pins were driven at 1.0 V, so the trim inverters drew current and the supply figure read high, most at 1.32 V.
      - Every bench drives a set trim bit at ``vdd``.
@@ -134,8 +134,10 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
    * - R16
      - After a ramp of ``vdd`` the held output took six to ten periods to come within 20 nA.
      - The datasheet gives the start-up time, and no row is set.
-     - - a power-up bench whose result the datasheet quotes
-     - - not yet, carried by the row ``doc:datasheet`` of ``signoff/pending``
+     - - ``benches/power_up.sp``, run by ``make characterise``, and the ``power_up_*`` cases of ``tests/power_up.test`` on a stub cell
+       - the datasheet's start-up time
+     - - yes, on the schematic
+       - not yet, carried by the row ``doc:datasheet`` of ``signoff/pending``
    * - R17
      - Twelve of 28 small changes to the bench's arithmetic and picks passed every unit test and the bench at tt.
      - A recompute deck and bench pick tests check every figure a second way.
@@ -180,6 +182,48 @@ A second reading of the plan found two more cases. Both held for the plan.
      - - yes
        - yes
        - not yet
+
+Review of the resized cell
+--------------------------
+
+Before the layout was redrawn for the resized cell of commit 8a30553, a reviewer who had no part in the change ran the schematic against the specification and looked for faults. It ran ``cell_trim`` and ``cell_codes`` at the thirteen corners, 40 mismatch samples at tt, operating points of the tracking cell, and copies of the cell with single devices changed. It did not look at the extracted cell, at mismatch away from tt or at supply noise on ``vrail``. The table gives its findings, what was done, and the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 26 8
+
+   * - Case
+     - What was found
+     - What was done
+     - Covered by
+     - Exists
+   * - C1
+     - ``cell_droop`` still misses at ss_hot_low, 14.7 nA on the schematic, because the output for plus 10 uA is still settling when the window opens and M4 has 0.145 V against a saturation voltage of 0.200 V. A 100 pF capacitor on ``vcp``, 4 um output switches and a wider MB4 did not bring every hot corner inside the limit.
+     - Left to the part 2 issue on the output side, with the figures of the extracted cell on ``signoff/pending``.
+     - - row ``cell_droop``
+     - - yes, pending
+   * - C2
+     - At ff_hot with 30 uA M1 has 0.139 V against a saturation voltage of 0.327 V and M2 sits below saturation for minus 10 uA, so the regulated drain ``n1`` moves by 0.8 mV between track and hold and the gain error rises to 0.70%. The two saturation voltages add to 0.50 V while the low output sits at 0.27 V.
+     - Not mended. The gain error meets its row at every corner after extraction, and a lower saturation voltage for M2 is left for the part 2 issue, which reworks the output headroom.
+     - - row ``cell_gain_error``
+     - - yes
+   * - C3
+     - ``charge_estimate_against_code_sweep`` failed, because the estimate still drove the bank units to ``vdd``.
+     - ``benches/switch_charge.sp`` gives the unit's charge with its gate at ``vrail``.
+     - - ``charge_estimate_against_code_sweep``, ``charge_formulas_at_tt``, ``charge_rail_at_supply``
+       - ``charge_estimate_against_code_sweep_ff_hot``, listed in ``tests/misses`` with 1.26 codes against its one-code bound
+     - - yes
+       - yes, a listed miss
+   * - C4
+     - At ss_cold_low, with ``vrail`` at 0.557 V, a set unit's gate comes within 5 mV of the rail only 8.2 ns after ``phi1a`` falls, 3 ns into the output phase.
+     - Kept, since no figure misses and the droop window opens 2 ns later. With MRS at 3/4, which draws 7.5 uA through MRD and lowers the rail, the output drifted by 165 nA over the window at ss_cold_low on the schematic, which is why the rail sits where it does.
+     - - ``cell_trim`` at ss_cold_low, rows ``cell_offset``, ``cell_gain_error`` and ``cell_settling``
+     - - yes
+   * - C5
+     - The memory cell document and the pending list still gave the figures and devices of the earlier cell, and the swept cell of the fine sweep tests carries the rail devices with no bank on ``vrail``.
+     - The document and the pending list were brought up to date. The swept cell keeps the rail devices, whose 5 uA no sweep figure reads.
+     - - this document and ``signoff/pending``
+     - - yes
 
 Headroom run
 ------------

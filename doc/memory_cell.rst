@@ -1,7 +1,7 @@
 Memory cell
 ===========
 
-``si_memory_cell`` is a cascoded second-generation current memory. M1 carries the bias J of 20 uA plus the input current while ``phi1a`` is high, and the charge on its gate ``g`` holds that current once the memory switch S1 opens. While ``phi2`` is high the cell returns the held current minus J at ``iout``, so the ideal output is the negative of the input. A fixed dummy and a 4-bit bank of dummy units on ``g`` take back the charge that S1 releases. The netlist is ``cells/si_memory_cell.spice``, the sizes that the netlist and the layout script share are in ``designs/si_memory_cell.tcl``, and ``tests/sizes.test`` holds the two in agreement.
+``si_memory_cell`` is a cascoded second-generation current memory. M1 carries the bias J of 20 uA plus the input current while ``phi1a`` is high, and the charge on its gate ``g`` holds that current once the memory switch S1 opens. While ``phi2`` is high the cell returns the held current minus J at ``iout``, so the ideal output is the negative of the input. A fixed dummy and a 4-bit bank of dummy units on ``g`` take back the charge that S1 releases. The bank's drivers sit on a rail ``vrail`` that the cell makes below ``vdd``, so a set unit takes back less charge than a full-swing one and the trim step stays small. The netlist is ``cells/si_memory_cell.spice``, the sizes that the netlist and the layout script share are in ``designs/si_memory_cell.tcl``, and ``tests/sizes.test`` holds the two in agreement.
 
 Circuit
 -------
@@ -17,7 +17,7 @@ Circuit
    * - M1
      - sg13_lv_nmos
      - memory transistor, gate ``g``, drain ``n1``
-     - 2.5 / 1.25
+     - 4.4 / 1.25
    * - CS
      - cap_cmim
      - storage capacitance on ``g``
@@ -29,7 +29,7 @@ Circuit
    * - MA, MAP
      - nmos, pmos
      - regulation amplifier of the NMOS cascode, input ``n1``, output ``vcn``
-     - 5 / 1, 12 / 4
+     - 8 / 1, 6 / 4
    * - M3
      - sg13_lv_pmos
      - current source J, four equal fingers
@@ -72,25 +72,125 @@ Circuit
      - 2 / 0.13 each
    * - MD
      - sg13_lv_nmos
-     - fixed dummy, two units, source and drain on ``g``
+     - fixed dummy, two units, source and drain on ``g``, driven to ``vdd``
      - 2 x 0.15 / 0.13
    * - MB0 to MB3h
      - sg13_lv_nmos
-     - bank of 1, 2, 4 and 8 units, source and drain on ``g``
+     - bank of 1, 2, 4 and 8 units, source and drain on ``g``, driven to ``vrail``
      - 0.15 / 0.13 each
+   * - MRD, MRS
+     - pmos, nmos
+     - bank rail ``vrail``, a PMOS diode from ``vdd`` and its sink, mirrored from ``vbn``
+     - 6 / 0.5 in three fingers, 2 / 4
    * - gates
      - both
-     - one NOR2 of ``phi1a`` and the inverted bit per unit, inverters
+     - one NOR2 per unit on ``vrail``, of the inverted bit and ``phi1a``, and inverters on ``vdd``
      - 0.5 / 0.13 n, 1 / 0.13 p
 
-The cell departs from the plan's starting point in six places.
+The cell departs from the plan's starting point in seven places.
 
-* M1 is 2.5/1.25 with a 15 x 15 um MIM capacitor beside it. The capacitor does not tunnel, so most of the storage capacitance adds no gate leakage.
-* The NMOS cascode is regulated. When the cell returns minus 10 uA at ff_hot, ``d`` sits near 0.34 V, which leaves a plain cascode and M1 at 30 uA too little drain voltage, and the held current then follows the output voltage. MA holds ``n1`` at its own gate-source voltage and drives ``vcn``.
-* M2 is 0.3 um long rather than 0.5 um. With a 0.5 um M2 the regulation loop was still settling about 7 ns after ``phi2`` rose, ringing for one polarity and creeping for the other, and the droop window, which starts 5 ns into the output phase, read that tail. At ff_hot the extracted cell of commit 36345b7 gave 17.3 nA of droop in the present trim bench, and the same extracted netlist with only M2's length set to 0.3 um gave 6.0 nA.
+* M1 is 4.4/1.25 with a 15 x 15 um MIM capacitor beside it. The wide M1 holds ``g`` low enough for S1 to conduct at 1.08 V on the slow process, as the next section works out. The capacitor does not tunnel, so most of the storage capacitance adds no gate leakage.
+* The NMOS cascode is regulated. When the cell returns minus 10 uA at ff_hot, ``d`` sits near 0.27 V, which leaves a plain cascode and M1 at 30 uA too little drain voltage, and the held current then follows the output voltage. MA holds ``n1`` at its own gate-source voltage and drives ``vcn``. MA runs at 5 uA and 8/1, a current density low enough to put ``n1`` at 0.14 V at ff_hot and 0.33 V at ss_cold_low. At ff_hot this leaves M2 0.14 V while the cell tracks minus 10 uA, against a saturation voltage of 0.16 V, so M2 sits at the edge of saturation there, as case C2 of the design review document describes.
+* M2 is 0.3 um long rather than 0.5 um. With a 0.5 um M2 the regulation loop was still settling about 7 ns after ``phi2`` rose, ringing for one polarity and creeping for the other, and the droop window, which starts 5 ns into the output phase, read that tail. At ff_hot the extracted cell of commit 36345b7 gave 17.3 nA of droop in the trim bench of that time, and the same extracted netlist with only M2's length set to 0.3 um gave 6.0 nA.
 * A keeper ties ``d`` to ``vmid`` while neither ``phi1`` nor ``phi2`` is high. Left open in the dead times, ``d`` runs to a rail and the next phase starts from there, which spoils both the droop and the settling.
-* The input and output switches are transmission gates. An NMOS switch cannot pass the input while ``d`` sits high, as it does for plus 10 uA at ss_cold, where ``iin`` now reaches 0.73 V.
-* S1 is 1.8 um wide rather than 1 um, and the fixed dummy has a finger at each end of the strip. At 1 um and one fixed unit the extracted cell held its current at code 0 only 1.55 to 1.71 steps low (``cell_codes`` on commit c1e4bd4), because the wiring on ``g`` returns part of S1's charge. The wider switch brings that back above two steps.
+* The input and output switches are transmission gates. An NMOS switch cannot pass the input while ``d`` sits high, as it does for plus 10 uA at ss_cold_low, where ``iin`` reaches 0.85 V.
+* S1 is 1.8 um wide rather than 1 um, and the fixed dummy has a finger at each end of the strip. At 1 um and one fixed unit the extracted cell held its current at code 0 only 1.55 to 1.71 steps low (``cell_codes`` on commit c1e4bd4), because the wiring on ``g`` returns part of S1's charge. The wider switch gives the trim room on both sides of the crossing.
+* The bank's NOR2 drivers sit on ``vrail``, in n-wells of their own, with the static bit on the PMOS at the rail and ``phi1a`` on the PMOS at the output, so that the edge of ``phi1a`` couples into the output node and not into the rail. With full-swing units the extracted cell of commit baa76af stepped by up to 151 nA at ff_cold_high, and probes of that cell found no storage capacitance that gave both a step under 120 nA there and a settling error under 0.1% at ff_hot_cap_wcs.
+
+Sizing at the supply and capacitor corners
+------------------------------------------
+
+The cell must meet every row at 1.08 V on the slow process, where S1 has the least gate drive, and with the MIM capacitor at its worst case on the fast process, where the storage node settles slowest. The figures below come from operating points of the schematic on commit 0826c1e, taken with a deck outside the project that holds the cell in its track phase at the named input, and from ``signoff sim signoff/characterise.toml switch_charge --schematic --samples 0`` in ``make characterise`` on commit 9229d0d, which changed only the solver tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Corner and input
+     - Value
+   * - ``g`` while tracking
+     - ss_cold_low, plus 10 uA
+     - 0.508 V
+   * - threshold of S1, source at ``g``
+     - ss_cold_low, plus 10 uA
+     - 0.570 V
+   * - gate drive of S1, 1.08 V less ``g`` and the threshold
+     - ss_cold_low, plus 10 uA
+     - 0.002 V
+   * - on-resistance of S1
+     - ss_cold_low, plus 10 uA
+     - 32.8 kOhm
+   * - gm of M1 and storage capacitance
+     - ff_hot_cap_wcs, minus 10 uA
+     - 84.6 uS, 420 fF
+   * - C/gm
+     - ff_hot_cap_wcs, minus 10 uA
+     - 4.97 ns
+   * - ``vrail``
+     - ss_cold_low and ff_cold_high, zero input
+     - 0.560 V and 0.893 V
+   * - gate current of M1
+     - ff_hot, zero input
+     - 46 pA
+
+S1 conducts only while ``vdd`` exceeds ``g`` by its threshold. With M1 at 2.5/1.25, ``g`` had to rise to about 0.58 V for plus 10 uA at ss_cold_low, past the point where S1's channel forms, and the sign-off run on commit baa76af read a gain error of 19.2% there. M1 at 4.4/1.25 needs 0.508 V for the same 30 uA, so S1 keeps a gate drive of 2 mV and an on-resistance of 32.8 kOhm, and while the input steps up ``d`` rises to 0.85 V and drives the charge through S1 in saturation. The results below give the settling of that step. A wider M1 lowers ``g`` further but also lowers it at minus 10 uA on the fast process, where the window between ``n1`` and the lowest ``g`` closes, since ``n1`` cannot go below M1's own saturation voltage at 30 uA. With M1 at 5/1.25 and MA at 10/1 on 2.5 uA the gain error at ff_hot reached 1.6% in a schematic probe.
+
+The step to minus 10 uA ends with M1 at 10 uA, where gm is least. At ff_hot_cap_wcs C/gm is 4.97 ns, so the 40 ns track lasts eight time constants and a single pole would leave 0.03% of the step. The trim bench reads more than twice that after extraction, as the results show.
+
+A bank unit whose gate rises to ``vrail`` forms no channel where its overdrive is negative, at ten of the thirteen corners, and then moves only its two overlap charges.
+
+.. math::
+
+   Q_\mathrm{rail} = C_\mathrm{ch,unit} \max(0, V_\mathrm{rail} - V_g - V_t) + 2 C_\mathrm{ov,unit} V_\mathrm{rail}
+
+At ff_cold_high ``vrail`` is 0.893 V, the overdrive 0.075 V and the charge 0.169 fC, and M1 has 241.2 uS on 384.8 fF, so the step is 0.169 fC x 241.2 uS / 384.8 fF = 106.0 nA. The code sweep of the schematic reads 109.3 nA there and the extracted cell 113.8 nA.
+
+MRD carries twice MB2's current, 5 uA, and needs little more than its threshold for it, so ``vrail`` sits 0.34 to 0.52 V below ``vdd`` over the corners. The rail's lower bound is set at ss_cold_low, where the NOR2's PMOS, its source and well on ``vrail``, must still lift a set unit's gate within the dead time, and its upper bound at ff_cold_high, where the unit's charge sets the largest step. The rail dips by up to 0.25 V as ``phi1a`` falls and the set units' gates charge. At ss_cold_low a set unit's gate comes within 5 mV of the rail only 8.2 ns after ``phi1a`` falls, 3 ns into the output phase and about 2 ns before the droop window opens, as case C4 of the design review document describes. The rail's recovery counts in every figure of the trim bench.
+
+The held current at code 0 must lie at least two steps above zero at every corner, so that the bank reaches the crossing with mismatch and a change of layout. The estimate puts the crossing at codes 6.0 to 7.7 on the schematic, the code sweep at 7.3 to 8.4, and after extraction code 0 lies 4.37 to 4.87 steps above zero.
+
+The gate current of M1, 46 pA at ff_hot, moves ``g`` by 46 pA x 50 ns / 396 fF = 5.8 uV over the droop window, which is 0.6 nA of held current at M1's 107 uS. The droop that the trim bench reads at 125 C is therefore not leakage but the settling of the output phase, which the row ``cell_droop`` of ``signoff/pending`` carries.
+
+The cell measures 41.93 by 43.05 um, 1805.1 um2, against the 2500 um2 of the stretch row ``cell_area``. The larger M1, the rail devices and the separate wells of the bank rows widen it from 41.14 um.
+
+The largest single step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+After extraction the largest single step at ff_cold_high is 126.0 nA, from code 7 to 8, where bit 3, 0.054 units heavy, takes over from bits 0 to 2, 0.053 units light between them. It exceeds the 120 nA target while the mean step of 113.8 nA meets it. The variants in the table were run on the schematic with ``signoff sim signoff/si_memory.toml cell_trim`` and ``signoff sim signoff/characterise.toml cell_codes``, both with ``--schematic --samples 0``, at ``reltol=1e-4`` on copies of a netlist that differ from it only as the first column says, that of commit 8a30553 for the first, second and fifth row and that of commit 0826c1e, which gives MRD three fingers, for the third and fourth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Mean and largest step at ff_cold_high (nA)
+     - Settling at ff_hot_cap_wcs (%)
+     - Why it was not taken
+   * - MRD at 8/0.5 in one finger, a slightly higher rail
+     - 111.0, 113.2
+     - 0.064
+     - a larger step
+   * - the same with a 15.5 x 15.5 um capacitor
+     - 104.9, 106.8
+     - 0.084
+     - the settling margin gone before extraction
+   * - MRS at 3/4, which draws 7.5 uA through MRD and lowers the rail
+     - 104.7, 106.6
+     - 0.062
+     - at ss_cold_low the set units' gates rose so late that the output drifted by 165 nA over the droop window
+   * - the same with a 15.25 x 15.25 um capacitor
+     - 101.7, 103.6
+     - 0.073
+     - the same drift at ss_cold_low, 160 nA
+   * - MRD at 2/1 in one finger, a rail lower still
+     - 89.7, 91.4
+     - 0.060
+     - at ss_cold_low the bank reversed its step and the search stopped at code 0
+   * - the cell as drawn, MRD at 6/0.5 in three fingers, MRS at 2/4
+     - 109.3, 111.3 on the schematic, 113.8, 126.0 after extraction, both at ``reltol=1e-5``
+     - 0.061 on the schematic at ``reltol=1e-4``, 0.0765 at ``reltol=1e-5`` after extraction
+     -
+
+The rail cannot go lower because of ss_cold_low, and the capacitor cannot grow because of the settling at ff_hot_cap_wcs, so the largest step stays over the target and the row ``arbtrim:bank`` of ``signoff/pending`` carries it until arbtrim sizes the bank.
 
 Dummy and unit size
 -------------------
@@ -103,38 +203,46 @@ When S1 opens it releases its channel charge, and half of it reaches ``g`` toget
 
    Q_\mathrm{unit} = C_\mathrm{ch,unit} (V_\mathrm{dd} - V_g - V_t) + 2 C_\mathrm{ov,unit} V_\mathrm{dd}
 
-``benches/switch_charge.sp`` takes the channel capacitance and the overdrive from an operating point of each device with its gate at 1.2 V, and the overlap capacitance per side with its gate at 0 V, both with source and drain at the voltage of ``g`` while the cell tracks zero input. The table gives the values at tt from ``signoff sim signoff/characterise.toml switch_charge --schematic --samples 0`` on commit baa76af.
+``benches/switch_charge.sp`` takes the channel capacitance and the overdrive from an operating point of each device with its gate at 1.2 V, and the overlap capacitance per side with its gate at 0 V, both with source and drain at the voltage of ``g`` while the cell tracks zero input. A copy of a bank unit with its gate at the ``vrail`` of the same operating point gives the rail unit's charge. The table gives the values at tt from ``signoff sim signoff/characterise.toml switch_charge --schematic --samples 0`` in ``make characterise`` on commit 9229d0d.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - S1, 1.8 / 0.13
-     - Unit, 0.15 / 0.13
+     - Full-swing unit, 0.15 / 0.13
+     - Unit at ``vrail``
    * - ``g`` while tracking zero input
-     - 0.489 V
-     - 0.489 V
+     - 0.417 V
+     - 0.417 V
+     - 0.417 V
+   * - gate voltage
+     - 1.2 V
+     - 1.2 V
+     - 0.753 V
    * - channel capacitance
-     - 1.066 fF
-     - 0.0958 fF
+     - 1.133 fF
+     - 0.1013 fF
+     - 0.0126 fF
    * - overdrive
-     - 0.210 V
-     - 0.215 V
+     - 0.288 V
+     - 0.294 V
+     - -0.154 V
    * - overlap capacitance per side
-     - 1.032 fF
-     - 0.0876 fF
+     - 1.041 fF
+     - 0.0884 fF
+     - 0.0884 fF
    * - charge moved onto or off ``g``
-     - 1.351 fC
-     - 0.231 fC
+     - 1.413 fC
+     - 0.242 fC
+     - 0.133 fC
 
-The overlap term is 92% of S1's charge, so the estimate hardly moves with the corner. S1 needs 1.351 / 0.231 = 5.85 units. Two of them are the fixed dummy, so the zero crossing is expected at code 3.85. The unit is the narrowest finger that the kit allows, 0.15 um. Even so, the step at the cold corners lies above the 120 nA target, as the trim range shows.
-
-One unit moves the held current by its charge times gm over the storage capacitance. The same operating points give the time constant of the storage node, C/gm at 20 uA. It is 3.72 ns at ff_hot against the 4 ns target, and 4.06 ns at ff_hot_cap_wcs, where the MIM capacitor sits at its worst case, which misses the target. At tt, M1 has a gm of 151.9 uS and ``g`` carries 365.9 fF of MIM and gate capacitance, so the step is 0.231 fC x 151.9 uS / 365.9 fF = 95.8 nA. The code sweep of the schematic below measures 98.7 nA. The unit tests ``charge_formulas_at_tt`` and ``charge_estimate_against_code_sweep`` work these figures again at tt and hold the estimate within one unit, and the estimated step within 20%, of the code sweep.
+S1's charge less the two full-swing units of the fixed dummy is 1.413 - 2 x 0.242 = 0.929 fC, which the bank's rail units take back at code 0.929 / 0.133 = 6.98. At tt, M1 has a gm of 193.0 uS and ``g`` carries 383.3 fF of MIM and gate capacitance, so one rail unit moves the held current by 0.133 fC x 193.0 uS / 383.3 fF = 67.0 nA, and the code sweep of the schematic below measures 68.5 nA. The unit tests ``charge_formulas_at_tt`` and ``charge_estimate_against_code_sweep`` work these figures again at tt and hold the estimate within one unit, and the estimated step within 20%, of the code sweep. At ff_hot the estimate lies 1.26 codes below the sweep, so ``charge_estimate_against_code_sweep_ff_hot`` is listed in ``tests/misses``. The estimated step still lies within 3% of the sweep there, so the missing charge lies in S1's share less the fixed dummy's rather than in the unit.
 
 Trim range
 ----------
 
-``benches/cell_codes.sp`` reads the offset at all 16 codes, one period each from a tracked operating point at zero input, with the trim pins at ``vdd`` for a set bit. The table gives the mean step and how far the offset at code 0 lies above zero, in steps, from ``signoff sim signoff/characterise.toml cell_codes --samples 0`` with and without ``--schematic``, and the switch charge estimate at each corner, all on commit baa76af at ``reltol=1e-4``.
+``benches/cell_codes.sp`` reads the offset at all 16 codes, one period each from a tracked operating point at zero input, with the trim pins at ``vdd`` for a set bit. It prints the mean, least and largest step, how far the offset at code 0 lies above zero in mean steps, and the bank weight. For each bit the bank weight averages the step of that bit over the eight codes where it is clear and prints the largest deviation of any bit from its binary weight, in mean steps. The row ``cell_bank_weight`` of ``signoff/si_memory.toml`` holds it within 0.5 at every corner of the sign-off run. The table gives the figures of ``signoff sim signoff/characterise.toml cell_codes --samples 0`` with and without ``--schematic``, and the crossing code of the switch charge estimate, all from ``make characterise`` on commit 9229d0d at ``reltol=1e-5``.
 
 .. list-table::
    :header-rows: 1
@@ -143,106 +251,106 @@ Trim range
      - Estimate, code of the crossing
      - Schematic, code 0 in steps
      - Extracted, code 0 in steps
-     - Extracted step (nA)
-     - Best code after extraction
+     - Extracted mean and largest step (nA)
+     - Extracted bank weight (steps)
    * - tt
-     - 3.85
-     - 4.20
-     - 2.58
-     - 101.4
-     - 3
+     - 6.98
+     - 7.74
+     - 4.56
+     - 73.2, 81.6
+     - 0.057
    * - tt_cold
-     - 3.86
-     - 4.16
-     - 2.55
-     - 125.0
-     - 3
+     - 7.17
+     - 7.85
+     - 4.62
+     - 87.2, 97.3
+     - 0.058
    * - tt_hot
-     - 3.84
-     - 4.27
-     - 2.64
-     - 70.1
-     - 3
+     - 6.57
+     - 7.43
+     - 4.45
+     - 48.9, 54.7
+     - 0.058
    * - ss_cold
-     - 3.96
-     - 4.18
-     - 2.48
-     - 117.6
-     - 3
+     - 7.41
+     - 8.01
+     - 4.67
+     - 79.0, 88.5
+     - 0.061
    * - ss_hot
-     - 3.94
-     - 4.25
-     - 2.54
-     - 69.6
-     - 3
-   * - ff_cold
-     - 3.77
-     - 4.20
-     - 2.64
-     - 133.7
-     - 3
-   * - ff_hot
-     - 3.76
+     - 6.77
+     - 7.48
      - 4.37
-     - 2.79
-     - 67.9
-     - 3
+     - 49.9, 55.8
+     - 0.060
+   * - ff_cold
+     - 6.98
+     - 7.82
+     - 4.68
+     - 96.4, 107.4
+     - 0.056
+   * - ff_hot
+     - 6.02
+     - 7.28
+     - 4.60
+     - 46.3, 51.5
+     - 0.056
    * - ss_hot_low
-     - 3.93
-     - 4.24
-     - 2.51
-     - 61.1
-     - 3
+     - 6.87
+     - 7.57
+     - 4.42
+     - 41.8, 47.0
+     - 0.062
    * - ss_cold_low
-     - 3.90
-     - 4.14
-     - 2.42
-     - 103.8
-     - 3
+     - 7.65
+     - 8.38
+     - 4.87
+     - 64.7, 72.6
+     - 0.061
    * - ff_hot_low
-     - 3.75
-     - 4.25
-     - 2.69
-     - 59.4
-     - 3
+     - 6.36
+     - 7.43
+     - 4.63
+     - 38.9, 43.4
+     - 0.057
    * - ff_cold_high
-     - 3.77
-     - 4.33
-     - 2.77
-     - 151.2
-     - 3
+     - 6.66
+     - 7.74
+     - 4.71
+     - 113.8, 126.0
+     - 0.054
    * - ff_hot_cap_wcs
-     - 3.76
-     - 4.38
-     - 2.79
-     - 62.5
-     - 3
+     - 6.02
+     - 7.31
+     - 4.63
+     - 42.8, 47.6
+     - 0.056
    * - ss_cold_cap_bcs
-     - 3.96
-     - 4.17
-     - 2.47
-     - 128.9
-     - 3
+     - 7.41
+     - 8.00
+     - 4.66
+     - 86.2, 96.7
+     - 0.061
 
-The held current at code 0 is low by 2.42 steps or more at every corner after extraction, the least at ss_cold_low, and every corner trims to code 3. The estimate lies 0.21 to 0.62 codes below the schematic crossing, 0.22 at ss_cold. Extraction moves the crossing down by about 1.6 codes, because wiring capacitance onto ``g`` from nets that switch as S1 opens, ``dfix`` among them, acts as extra dummy charge. The mean step exceeds the 120 nA target at the cold corners, most at ff_cold_high with 151.2 nA, and the largest single step on the extracted cell is 166.1 nA, also at ff_cold_high. Half of it still lies inside the offset limit.
+The held current at code 0 lies 4.37 steps or more above zero at every corner after extraction, the least at ss_hot, and the trim bench picks code 4 or 5. Extraction moves the crossing down by about three codes, because wiring capacitance onto ``g`` from nets that switch as S1 opens, ``dfix`` among them, acts as extra dummy charge. The bank weight is 0.054 to 0.062 steps and always lies on bit 3, whose units take a little more charge through their wiring than those of the lower bits. On the schematic it is below 1e-4 steps.
 
 Trim bench
 ----------
 
-``benches/cell_trim.sp`` runs eight transients with a maximum step of 0.5 ns, at the ``reltol=1e-4`` that the ``[spice]`` options of ``signoff/si_memory.toml`` set, and drives a set trim bit at ``vdd``. Each search transient is one 100 ns period at zero input that starts from an operating point taken in the track phase, so the cell has tracked zero input for good when ``phi1a`` falls. The held output is averaged from 38 to 48 ns into the output phase, and the supply current over the whole period. The search reads codes 0 and 15, takes its direction from their difference, halves the interval four times and keeps the code with the smaller offset. The offset and the supply current of that code come from its search transient.
+``benches/cell_trim.sp`` runs eight transients with a maximum step of 0.5 ns, at the ``reltol=1e-5`` that the ``[spice]`` options of ``signoff/si_memory.toml`` set, and drives a set trim bit at ``vdd``. Each search transient is one 100 ns period at zero input that starts from an operating point taken in the track phase, so the cell has tracked zero input for good when ``phi1a`` falls. The held output is averaged from 38 to 48 ns into the output phase, and the supply current over the whole period. The search reads codes 0 and 15, takes its direction from their difference, halves the interval four times and keeps the code with the smaller offset. The offset and the supply current of that code come from its search transient.
 
 Two step transients at the best code follow, one from minus to plus 10 uA and one back. Each starts from an operating point that tracks the first input, which stands in for the plan's 400 ns reference track. A 60 ns output phase gives the reference output and the droop, the cell then tracks the other input for the normal 40 ns, and the held output is read in the next output phase at the same place. The gain error comes from the two held outputs after the 40 ns tracks, and the settling error of each direction from its held output against the other transient's reference. ``settling_pct`` is the larger of the two, and rows ``cell_settling_rise`` and ``cell_settling_fall`` hold each direction on its own. After each step transient the bench measures where ``phi2`` crosses half the supply and stops with a bench error unless the droop window, 5 to 55 ns after the phase begins, lies inside the phase that the clock ran. The lowest and highest voltage on ``iin`` over all transients are printed, and the rows ``cell_iin_min`` and ``cell_iin_max`` judge them.
 
 The bench carries each held output from one transient to the next as a string, which ngspice writes with five significant digits. A held output near 10 uA is therefore known to 0.1 nA, and a settling figure to 0.0005% of the step.
 
-``benches/settling_reference.sp`` checks the stand-in, and ``reference_gaps_at_tt`` checks its arithmetic. It holds each input first from the operating point and then after a real 400 ns track of the full-scale step, both at code 3. On the extracted cell the two references differ by at most 0.0062% of the step at the 1.2 V corners, at ff_cold for the step to minus 10 uA, and by 0.023% at ss_cold_low (``signoff sim signoff/characterise.toml settling_reference --samples 0`` on commit baa76af).
+``benches/settling_reference.sp`` checks the stand-in, and ``reference_gaps_at_tt`` checks its arithmetic. It holds each input first from the operating point and then after a real 400 ns track of the full-scale step, both at code 5, the best code of the extracted cell. On the extracted cell the two references differ by at most 0.0020% of the step at any of the thirteen corners, at ff_cold_high for the step to plus 10 uA, and by at most 0.0015% at the 1.2 V corners (``make characterise`` on commit 9229d0d). At ``reltol=1e-4`` the same deck on commit 0826c1e read up to 0.027% at ff_cold_high, which was mostly the solver's error.
 
 ``tests/bench_picks.test`` runs the bench on a behavioural stub of the cell, ``tests/cases/picks/stub_cell.spice``, whose track time constants, output drift, input voltage, offsets and supply current are parameters, and compares every printed figure with the same figure worked out by hand from the bench's timing. Its four runs put the slower track, the larger drift and the extremes of the input voltage on one side and then on the other, so that each pick of the larger of two values, and of the least and greatest input voltage, meets unequal values in both orders. ``tests/droop_window.test`` moves the droop window and shortens the output phase on the same stub.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/si_memory.toml`` in ``.ci/run`` on a clean clone of commit baa76af, on the extracted cell with R-C parasitics, at the thirteen corners and for 40 mismatch samples at tt. The droop row applies at the 125 C corners only, and the table gives the figure that the bench printed at the others.
+The figures come from ``signoff run signoff/si_memory.toml`` in ``.ci/run`` on a clean clone of commit 9229d0d, on the extracted cell with R-C parasitics, at ``reltol=1e-5``, at the thirteen corners and for 40 mismatch samples at tt. The droop row applies at the 125 C corners only, and the table gives the figure that the bench printed at the others.
 
 .. list-table::
    :header-rows: 1
@@ -255,110 +363,124 @@ The figures come from ``signoff run signoff/si_memory.toml`` in ``.ci/run`` on a
      - Droop (nA)
      - Supply (uA)
      - ``iin`` (V)
+     - Code
    * - tt
-     - -34.2
-     - 0.110
-     - 0.0155
-     - 0.0214
-     - 1.6
-     - 43.5
-     - 0.382 to 0.573
-   * - tt_cold
-     - -44.3
-     - 0.067
-     - 0.0165
-     - 0.0149
-     - 2.3
-     - 43.4
-     - 0.394 to 0.568
-   * - tt_hot
-     - -21.0
-     - 0.426
-     - 0.0164
-     - 0.0716
-     - 1.7
-     - 43.5
-     - 0.363 to 0.607
-   * - ss_cold
-     - -49.2
-     - 0.163
-     - 0.0160
-     - 0.0204
-     - 2.4
-     - 43.2
-     - 0.422 to 0.733
-   * - ss_hot
      - -26.9
-     - 0.425
-     - 0.0154
-     - 0.0654
-     - 7.2
-     - 43.2
-     - 0.404 to 0.669
+     - 0.039
+     - 0.0115
+     - 0.0122
+     - 1.7
+     - 44.3
+     - 0.330 to 0.585
+     - 5
+   * - tt_cold
+     - -25.4
+     - 0.036
+     - 0.0085
+     - 0.0114
+     - 2.3
+     - 44.4
+     - 0.351 to 0.589
+     - 5
+   * - tt_hot
+     - 23.2
+     - 0.510
+     - 0.0096
+     - 0.0305
+     - 9.1
+     - 44.3
+     - 0.298 to 0.576
+     - 4
+   * - ss_cold
+     - -19.9
+     - 0.125
+     - 0.0100
+     - 0.0121
+     - 2.6
+     - 44.3
+     - 0.390 to 0.608
+     - 5
+   * - ss_hot
+     - 20.1
+     - 0.367
+     - 0.0099
+     - 0.0254
+     - 10.0
+     - 44.0
+     - 0.337 to 0.594
+     - 4
    * - ff_cold
-     - -34.5
-     - 0.049
-     - 0.0135
-     - 0.0067
+     - -22.2
+     - 0.012
+     - 0.0110
+     - 0.0099
      - 1.9
-     - 43.6
-     - 0.354 to 0.527
+     - 44.5
+     - 0.312 to 0.571
+     - 5
    * - ff_hot
-     - -11.3
-     - 0.559
-     - 0.0199
-     - 0.0831
-     - 1.2
-     - 44.0
-     - 0.322 to 0.568
-   * - ss_hot_low
-     - -25.5
-     - 5.499
-     - 6.9603
-     - 0.0663
-     - 170.2
-     - 42.6
-     - 0.393 to 0.836
-   * - ss_cold_low
-     - -47.9
-     - 19.235
-     - 18.9102
-     - 0.1215
-     - 11.1
-     - 42.6
-     - 0.368 to 1.010
-   * - ff_hot_low
-     - -15.5
-     - 0.752
-     - 0.0267
-     - 0.0830
-     - 3.5
-     - 43.5
-     - 0.321 to 0.577
-   * - ff_cold_high
-     - -20.0
-     - 0.047
-     - 0.0180
+     - -17.3
+     - 0.800
      - 0.0123
-     - 2.2
+     - 0.0503
+     - 20.7
+     - 44.5
+     - 0.263 to 0.554
+     - 5
+   * - ss_hot_low
+     - 18.5
+     - 0.588
+     - 0.0088
+     - 0.0255
+     - 18.4
+     - 43.3
+     - 0.332 to 0.601
+     - 4
+   * - ss_cold_low
+     - -3.7
+     - 0.488
+     - 0.0362
+     - 0.0173
+     - 5.5
+     - 43.8
+     - 0.363 to 0.849
+     - 5
+   * - ff_hot_low
+     - -13.4
+     - 0.856
+     - 0.0139
+     - 0.0505
+     - 22.5
      - 43.9
-     - 0.355 to 0.516
+     - 0.262 to 0.560
+     - 5
+   * - ff_cold_high
+     - -22.1
+     - 0.021
+     - 0.0075
+     - 0.0106
+     - 1.7
+     - 44.8
+     - 0.311 to 0.563
+     - 5
    * - ff_hot_cap_wcs
-     - -10.1
-     - 0.606
-     - 0.0288
-     - 0.1245
-     - 1.3
-     - 44.0
-     - 0.322 to 0.568
+     - -14.9
+     - 0.829
+     - 0.0178
+     - 0.0765
+     - 20.4
+     - 44.5
+     - 0.263 to 0.554
+     - 5
    * - ss_cold_cap_bcs
-     - -53.9
-     - 0.164
-     - 0.0160
-     - 0.0191
-     - 2.4
-     - 43.2
-     - 0.422 to 0.731
+     - -21.8
+     - 0.130
+     - 0.0110
+     - 0.0126
+     - 2.6
+     - 44.3
+     - 0.390 to 0.610
+     - 5
 
 .. list-table::
    :header-rows: 1
@@ -370,84 +492,82 @@ The figures come from ``signoff run signoff/si_memory.toml`` in ``.ci/run`` on a
      - Met
    * - ``cell_offset``
      - plus and minus 100 nA
-     - -53.9 nA
-     - ss_cold_cap_bcs
+     - -26.9 nA
+     - tt
      - yes
    * - ``cell_gain_error``
      - 1.5%
-     - 19.24%
-     - ss_cold_low
-     - no, also 5.50% at ss_hot_low
+     - 0.856%
+     - ff_hot_low
+     - yes
    * - ``cell_settling``
      - 0.1%
-     - 18.91%
-     - ss_cold_low
-     - no, also 6.96% at ss_hot_low and 0.1245% at ff_hot_cap_wcs
+     - 0.0765%
+     - ff_hot_cap_wcs, step to minus 10 uA
+     - yes
    * - ``cell_droop``
      - 10 nA
-     - 170.2 nA
-     - ss_hot_low
-     - no
+     - 22.5 nA
+     - ff_hot_low
+     - no, also 20.7 nA at ff_hot, 20.4 nA at ff_hot_cap_wcs, 18.4 nA at ss_hot_low and 10.0 nA at ss_hot
    * - ``cell_supply``
      - 50 uA
-     - 44.0 uA
-     - ff_hot
+     - 44.8 uA
+     - ff_cold_high
      - yes
    * - ``cell_offset_mc``
      - plus and minus 200 nA
-     - -47.1 nA
+     - -82.8 nA
      - mean minus three sigma at tt
      - yes
    * - ``cell_iin_min``, ``cell_iin_max``
      - 0 to 1.2 V
-     - 0.321 and 1.010 V
+     - 0.262 and 0.849 V
      - ff_hot_low, ss_cold_low
+     - yes
+   * - ``cell_bank_weight``
+     - 0.5 steps
+     - 0.062 steps
+     - ss_hot_low
      - yes
    * - ``cell_area`` (stretch)
      - 2500 um2
-     - 1771.1 um2
+     - 1805.1 um2
      -
      - yes
 
-Every row holds at the seven corners at 1.2 V with typical passives, at ff_hot_low and at ff_cold_high. At ss_cold_low the memory switch, its gate at 1.08 V, hardly conducts once ``g`` must rise to 0.58 V for plus 10 uA, which spoils the gain and the step to plus 10 uA. At ss_hot_low M4 falls into triode and the output is still settling when the droop window opens. At ff_hot_cap_wcs the storage node's time constant is 4.06 ns, and the step to minus 10 uA, which ends with M1 at 10 uA where gm is lowest, is 0.1245% short after its 40 ns track. These rows stay on ``signoff/pending`` until the cell is mended. Every mismatch sample trims to code 3, and the trimmed offset has a sigma of 4.3 nA about a mean of -34.2 nA.
+Every row but the droop holds at all thirteen corners after extraction, and the droop holds at tt_hot alone of the 125 C corners. The output for plus 10 uA is still settling when the droop window opens, 5 ns into the output phase, most at the fast hot corners, and at 1.08 V M4 has too little voltage. The row stays on ``signoff/pending`` for the work on the output side. Of the mismatch samples 33 trim to code 5 and 7 to code 4, and the trimmed offset has a sigma of 22.5 nA about a mean of -15.5 nA. The sigma is larger than that of the earlier cell because the samples spread over two codes, and the offset of each lies anywhere within half a step of the crossing.
 
-Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -32.0 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. Most of the move comes from the output switch, which drops about 80 mV at 20 uA, so ``d`` reaches 0.68 V and leaves M4 too little voltage. An output switch of 4 um instead of 2 um brings the move to -15.6 nA at ss_hot. The layout draws the input and output switches on one diffusion, and with both at 4 um the trim bench on the extracted cell read a settling error of 0.092% at ff_hot, so the change was not taken. The trim step exceeds the 120 nA target at the cold corners, as the trim range shows, and the row ``arbtrim:bank`` of ``signoff/pending`` carries that figure until the bank is sized by arbtrim.
+Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -31.9 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. The largest single trim step, 126.0 nA at ff_cold_high, exceeds the 120 nA target, as the sizing section sets out, and the row ``arbtrim:bank`` of ``signoff/pending`` carries it.
 
 Solver tolerance
 ----------------
 
-The case ``tolerance_worst_settling_corner`` of ``make checks`` takes the corner with the greatest ``cell_settling`` from the report of the sign-off run and runs ``cell_trim`` there again through ``signoff/tolerance.toml``, which differs from the sign-off configuration only in ``reltol=1e-5``. The two settling figures must lie within 0.005% of each other. In ``.ci/run`` on commit baa76af the corner was ss_cold_low, which read 18.91015% at ``reltol=1e-4`` and 18.91345% at ``reltol=1e-5``.
+The case ``tolerance_worst_settling_corner`` of ``make checks`` takes the corner with the greatest ``cell_settling`` from the report of the sign-off run and runs ``cell_trim`` there again through ``signoff/tolerance.toml``, which differs from the sign-off configuration only in ``reltol=1e-6``. The two settling figures must lie within 0.005% of each other. In ``.ci/run`` on commit 9229d0d the corner was ff_hot_cap_wcs, which read 0.07645% at ``reltol=1e-5`` and 0.07675% at ``reltol=1e-6``.
 
-The same configuration was run at three more corners outside CI (``signoff sim signoff/tolerance.toml cell_trim --corner ff_hot_cap_wcs,ss_hot_low,ff_hot --samples 0`` on commit baa76af).
+The sign-off ran at ``reltol=1e-4`` until the resized cell. In ``.ci/run`` on commit 0826c1e the same corner read 0.06775% there and 0.07645% at ``reltol=1e-5``, 0.0087 points apart, and the check failed. Every configuration that runs a bench therefore sets ``reltol=1e-5`` and the check compares it with ``reltol=1e-6``. The table gives the figures at the two fast hot corners. Those at ``reltol=1e-4`` come from the sign-off run on commit 0826c1e, apart from the droop at ff_hot_cap_wcs, which comes from ``signoff sim signoff/si_memory.toml cell_trim --samples 0`` on commit 9a973b9 with the same cell, those at ``reltol=1e-5`` from the sign-off run and the check on commit 9229d0d, and those at ``reltol=1e-6`` from ``signoff sim`` of ``cell_trim`` through a copy of ``signoff/tolerance.toml`` set to ``reltol=1e-6`` on commit 0826c1e, whose cell and bench are those of 9229d0d.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Settling (%), 1e-4 and 1e-5
-     - Gain error (%), 1e-4 and 1e-5
-     - Droop (nA), 1e-4 and 1e-5
+     - Settling, fall (%), 1e-4, 1e-5 and 1e-6
+     - Droop (nA), 1e-4, 1e-5 and 1e-6
    * - ff_hot
-     - 0.0831, 0.0832
-     - 0.559, 0.555
-     - 1.21, 2.85
+     - 0.0426, 0.0503, 0.0504
+     - 16.1, 20.7, 27.1
    * - ff_hot_cap_wcs
-     - 0.1245, 0.1247
-     - 0.606, 0.602
-     - 1.29, 2.57
-   * - ss_hot_low
-     - 6.960, 6.967
-     - 5.499, 5.503
-     - 170.2, 191.0
+     - 0.0678, 0.0765, 0.0768
+     - 16.0, 20.4, 26.8
 
-Settling and gain error agree within 0.007 points. The droop at the fast hot corners doubles at the tighter tolerance, and the check of the plan covers the settling figure only. The recompute deck below shows why the droop figure is this sensitive there.
+The settling figure holds still from ``reltol=1e-5`` on. The droop does not, because the output is still settling when the window opens, so the figure depends on how finely the solver follows that tail. The check covers the settling figure only, and the droop row is not met in any case.
 
 Recompute deck
 --------------
 
 ``benches/recompute_cell.sp`` measures the figures of ``cell_trim`` again in its own way. It keeps the input steering and the load and has its own clocks, windows and arithmetic. It finds the code by reading codes 0 and 15, interpolating where the offset crosses zero and walking from there until the sign turns, and it reads each code in the fourth normal period after the operating point. Each step runs five periods at the first input and then tracks the second for the normal 40 ns. Each reference steps 20 ns into the operating point's track, tracks the new input for a real 400 ns and then holds one output phase stretched to 60 ns, which also gives the droop from 5 to 55 ns after the measured rise of ``phi2``. Held outputs are averaged from 20 to 45 ns into the output phase and are carried between transients at full precision.
 
-The cases ``recompute_*`` of ``make checks`` run it through ``signoff/recompute.toml`` on the extracted cell at tt and ff_hot. They compare every figure with the ``cell_trim`` log of the same sign-off run, after matching that log's offset with the report's table. The table gives both in ``.ci/run`` on commit baa76af.
+The cases ``recompute_*`` of ``make checks`` run it through ``signoff/recompute.toml`` on the extracted cell at tt and ff_hot. They compare every figure with the ``cell_trim`` log of the same sign-off run, after matching that log's offset with the report's table. The table gives both in ``.ci/run`` on commit 9229d0d.
 
 .. list-table::
    :header-rows: 1
@@ -458,58 +578,112 @@ The cases ``recompute_*`` of ``make checks`` run it through ``signoff/recompute.
      - ff_hot, ``cell_trim``
      - ff_hot, recompute
    * - offset (nA)
-     - -34.15
-     - -33.97
-     - -11.35
-     - -11.13
+     - -26.90
+     - -26.92
+     - -17.35
+     - -17.41
    * - gain error (%)
-     - 0.1104
-     - 0.1016
-     - 0.5593
-     - 0.5506
+     - 0.0393
+     - 0.0374
+     - 0.8004
+     - 0.7983
    * - settling, rise (%)
-     - 0.0155
-     - 0.0078
-     - 0.0199
-     - 0.0187
+     - 0.0115
+     - 0.0079
+     - 0.0123
+     - 0.0108
    * - settling, fall (%)
-     - 0.0214
-     - 0.0154
-     - 0.0831
-     - 0.0780
+     - 0.0122
+     - 0.0099
+     - 0.0503
+     - 0.0482
    * - droop (nA)
-     - 1.61
-     - 1.43
-     - 1.21
-     - 1.19
+     - 1.67
+     - 1.66
+     - 20.68
+     - 18.12
    * - supply (uA)
-     - 43.49
-     - 43.42
-     - 43.96
-     - 43.97
+     - 44.29
+     - 44.39
+     - 44.46
+     - 44.55
    * - ``iin`` (V)
-     - 0.382 to 0.573
-     - 0.382 to 0.573
-     - 0.322 to 0.568
-     - 0.322 to 0.568
+     - 0.330 to 0.585
+     - 0.330 to 0.586
+     - 0.263 to 0.554
+     - 0.263 to 0.556
    * - code
-     - 3
-     - 3
-     - 3
-     - 3
+     - 5
+     - 5
+     - 5
+     - 5
 
-The settling figures differ by up to 0.008 points. About 0.5 nA of the difference is the operating point standing in for the 400 ns track, as the settling reference shows. The rest comes from the history before the step. ``cell_trim`` steps in the second period after its operating point and the recompute deck in the sixth, and at tt their held outputs after the step differ by about 1 nA. ``cell_trim`` thus reads settling high, which errs on the safe side. The test therefore holds the settling figures to a factor of 2 and to the direction of the step at ff_hot and only bounds them at tt. Each tolerance is stated with its reason in ``tests/checks/recompute.test``.
+The settling figures differ by up to 0.004 points, and ``cell_trim`` reads them high, which errs on the safe side. ``cell_trim`` steps in the second period after its operating point and the recompute deck in the sixth, so the history before the step differs. The test therefore holds the settling figures to a factor of 2 and to the direction of the step at ff_hot and only bounds them at tt. Each tolerance is stated with its reason in ``tests/checks/recompute.test``. At ff_hot the droop figures lie 2.6 nA apart against the 1 nA that the test allows, since both read the settling tail that the solver tolerance section describes. ``recompute_droop`` is listed in ``tests/checks/misses`` with these figures.
+
+At ``reltol=1e-4``, in ``.ci/run`` on commit 0826c1e, the rise at ff_hot read 0.0171% from ``cell_trim`` and 0.0070% from the recompute deck, and the highest ``iin`` at tt 0.546 and 0.581 V, so ``recompute_settling`` and ``recompute_input_range`` failed as well. At ``reltol=1e-5`` both agree within their tolerances.
 
 ``tests/recompute_picks.test`` runs the recompute deck on the stub of the trim bench's tests and on a copy, ``tests/cases/picks/stub_cell_creep.spice``, whose input voltage creeps through the run, so that the extremes of ``iin`` can come from a step run alone. Its cases hold every printed figure and every offset that the search reads to a hand calculation. Offsets that bend away from a straight line make the walk move several codes up in one case and down in another, and two cases have no sign change at all.
 
-The droop is 0.4 to 1.6 nA at both corners, too little to show a factor of 2, so the stub of ``tests/bench_picks.test`` checks that figure with a drift of known rate. A copy of the recompute deck's ff_hot run that printed ``i(vout)`` every nanosecond of the stretched phase shows why the figure moves with the solver tolerance. With minus 10 uA held, the output rings after ``phi2`` rises and is 20.3 nA below its settled value 4 ns into the phase and 1.2 nA above it at 5 ns. ``cell_trim`` starts its window 4.9 ns after the midpoint of the edge, where the output is 1.8 nA low, so a tenth of a nanosecond in the start of the window moves the droop by about 3 nA at ff_hot.
+The stub of ``tests/bench_picks.test`` checks the droop with a drift of known rate, since neither cell figure is steady enough to show a factor of 2.
 
-At ss_hot, outside the test, the recompute deck read 6.0 nA of droop against 7.2 nA from ``cell_trim``, and settling of 0.0113% rising and 0.0595% falling against 0.01535% and 0.06535% (``signoff sim signoff/recompute.toml recompute_cell --corner ss_hot --samples 0`` on commit baa76af).
+Power-up
+--------
+
+``benches/power_up.sp`` ramps ``vdd`` from 0 V to its corner value over 1 us, with the clocks, the trim pins and the input steering scaled to the ramping supply. It holds zero input at the trim code given by the parameter ``code``, 8 by default, and reads the held output 38 to 48 ns into the output phase of each of the twelve periods after the ramp. Period 1 is the first whose track phase starts at the full supply. The reference is the held output at the same code from an operating point taken in the track phase, and ``settle_periods`` is the first period from which every later one lies within 20 nA of it. ``tests/power_up.test`` checks that pick on a stub cell whose start-up error is set per period, with the band entered, left and entered again, never entered, and just inside and outside 20 nA in both signs.
+
+The deck runs on the schematic at code 8, its best code there. On the extracted cell a ramp from zero supply had not finished after 15 minutes of one core at either corner, so the extracted cell's start-up was not run. The table gives the held output less the reference from ``make characterise`` on commit 9229d0d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - tt (nA)
+     - ff_hot (nA)
+   * - 1
+     - -58.4
+     - -31.4
+   * - 2
+     - -34.2
+     - -21.4
+   * - 3
+     - -19.3
+     - -13.3
+   * - 4
+     - -10.6
+     - -8.2
+   * - 5
+     - -5.6
+     - -4.6
+   * - 6
+     - -3.0
+     - -2.7
+   * - 7
+     - -1.6
+     - -1.8
+   * - 8
+     - -0.8
+     - -1.0
+   * - 9
+     - -0.4
+     - -0.3
+   * - 10
+     - -0.3
+     - 0.0
+   * - 11
+     - 0.0
+     - -0.2
+   * - 12
+     - 0.0
+     - -0.1
+
+The reference is -14.0 nA at tt and -32.6 nA at ff_hot. The held output comes within 20 nA of it from period 3 at both corners, against six to ten periods for the first layout, and within 1 nA from period 8 at tt and period 9 at ff_hot.
 
 Layout
 ------
 
-``layout/si_memory_cell.tcl`` draws the cell in Magic from the design file, 41.14 by 43.05 um. The bank is one diffusion strip with the 15 units in the middle, a fixed dummy finger at each end of them and a dummy poly finger closing each end of the strip. Each bit's units lie symmetrically about the centre, so every bit's centroid is at the centre. The NOR2 drivers stand in two rows above and below the strip. ``g`` leaves the strip on metal4 and runs to M1 and S1 in a slot of a vss plate on metal4, over a vss strip on metal3. The capacitor's top plate joins that run through a stack beside the capacitor. DRC, LVS, extraction and LEF pass in ``signoff run``, and ``views/si_memory_cell.lef`` equals the LEF that ``make build`` writes.
+``layout/si_memory_cell.tcl`` draws the cell in Magic from the design file, 41.93 by 43.05 um. The bank is one diffusion strip with the 15 units in the middle, a fixed dummy finger at each end of them and a dummy poly finger closing each end of the strip. Each bit's units lie symmetrically about the centre, so every bit's centroid is at the centre. The NOR2 drivers stand in two rows above and below the strip, in n-wells on ``vrail`` at the left of each row. The fixed dummy's inverter and the trim inverters at the right of the bottom row, and the keeper and phase logic at the right of the top row, sit in wells on ``vdd`` 1.8 um away, fed by a metal2 riser beside the bank. ``vrail`` reaches the unit drivers through a metal2 riser at the left edge, fed on metal3 under the nmos band from MRS in that band and MRD in the pmos band above it. ``g`` leaves the strip on metal4 and runs to M1 and S1 in a slot of a vss plate on metal4, over a vss strip on metal3. M1's gate contact lies level with the strip, so the run has no drop to M1 and the metal3 strip stops short of the stack down to it. The capacitor's top plate joins the run through a stack beside the capacitor. DRC, LVS, extraction and LEF pass in ``signoff run``, and ``views/si_memory_cell.lef`` equals the LEF that ``make build`` writes.
+
+The four planted faults that the fault check catches are caught on this layout, each in ``.ci/run`` on commit 9229d0d. ``dummy_at_switch_width`` draws the fixed dummy at twelve units, exactly S1's 1.8 um, all at the right end of the strip. ``bank_spacing_cut`` gives its three Gat.b errors and stays a 'tool:' row of ``signoff/pending`` until the delay element has a layout.
 
 Run cost
 --------

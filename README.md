@@ -2,7 +2,7 @@
 
 arbtrim sizes the dummy switch of a switched-current memory cell on the IHP SG13G2 process and gives the cell a 4-bit trim bank. The method follows "A Study on Width of Dummy Switch for Performance Improvement in Current Memory" (translated title), sections 3 and 4. It fixes the width of the memory switch, sweeps the width of the dummy, and takes the width at which the held output equals the ideal output. arbtrim is a Tcl 8.6 program started as `bin/arbtrim`. It estimates the dummy width from the switch's charge and sweeps it at one corner. Repeating the sweep at every process and temperature corner and sizing a fixed dummy and a binary bank that cover the spread are not written yet.
 
-Two blocks prove the method. The memory cell `si_memory_cell` is a cascoded second-generation current memory. Its NMOS memory transistor carries the bias current plus the input current while `phi1a` is high, and the charge on its gate holds that current after the memory switch opens. While `phi2` is high the cell delivers the held current minus the bias at `iout`. Input current counts positive into `iin` and output current positive out of `iout`, so the ideal output is the negative of the input. Dummy transistors on the storage node, each driven by its own NOR2 of `phi1a` and the inverted trim bit, return the charge that the memory switch releases. The netlist is `cells/si_memory_cell.spice`, and its devices, sizes and connections are in the design file `designs/si_memory_cell.tcl`, from which arbtrim types out the same cell.
+Two blocks prove the method. The memory cell `si_memory_cell` is a cascoded second-generation current memory. Its NMOS memory transistor carries the bias current plus the input current while `phi1a` is high, and the charge on its gate holds that current after the memory switch opens. While `phi2` is high the cell delivers the held current minus the bias at `iout`. Input current counts positive into `iin` and output current positive out of `iout`, so the ideal output is the negative of the input. A fixed dummy driven to the supply and a bank of dummy transistors on the storage node, each driven by its own NOR2 of `phi1a` and the inverted trim bit from a rail that the cell makes below the supply, return the charge that the memory switch releases. The netlist is `cells/si_memory_cell.spice`, and its devices, sizes and connections are in the design file `designs/si_memory_cell.tcl`, from which arbtrim types out the same cell.
 
 The one-clock delay element `si_delay_element` will hold two memory cells. The first tracks on `phi1` and drives the second during `phi2`, which drives the output during the next `phi1`. Each cell inverts, so the element does not, and the offsets of the two cells largely cancel. The delay element is not designed yet.
 
