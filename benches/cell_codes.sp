@@ -62,6 +62,12 @@ while code < 16
   tran 0.1n 100n 0 0.5n
   let held_0 = 1e99
   meas tran held_0 avg i(vout) from=84.9n to=94.9n
+  * meas avg reads a window past the end of the run as zero, or as the part that was run
+  let run_end = time[length(time) - 1]
+  if run_end < 94.9n
+    echo "bench error: the run at code $ci ended before its read window closed"
+    quit 1
+  end
   if held_0 > 1e98
     echo "bench error: a measure failed at code $ci"
     quit 1

@@ -218,6 +218,26 @@ case bank_weight_measure_failed_late_code {
     must_fail {figures $log offset_na_code9} "offset_na_code9 is not printed"
 }
 
+# a run cut short before or inside the read window must stop the bench, since ngspice
+# averages what the run reached without an error
+case bank_weight_run_ends_before_window {
+    set run "tran 0.1n 100n 0 0.5n"
+    set text [deck_edit [codes_deck [bank_offsets 750 {130 190 405 775}]] $run \
+        "if code = 9\n    tran 0.1n 80n 0 0.5n\n  else\n    $run\n  end"]
+    lassign [run_codes $text] status log
+    expect_stopped $status $log "the run at code 9 ended before its read window closed"
+    must_fail {figures $log offset_na_code9} "offset_na_code9 is not printed"
+}
+
+case bank_weight_run_ends_inside_window {
+    set run "tran 0.1n 100n 0 0.5n"
+    set text [deck_edit [codes_deck [bank_offsets 750 {130 190 405 775}]] $run \
+        "if code = 9\n    tran 0.1n 90n 0 0.5n\n  else\n    $run\n  end"]
+    lassign [run_codes $text] status log
+    expect_stopped $status $log "the run at code 9 ended before its read window closed"
+    must_fail {figures $log offset_na_code9} "offset_na_code9 is not printed"
+}
+
 case bank_weight_flat_table {
     set offsets [bank_offsets 300 {130 190 -405 85}]
     must_fail {worked_figures $offsets} "codes 0 and 15 hold the same offset"
