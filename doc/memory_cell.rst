@@ -145,7 +145,7 @@ A bank unit whose gate rises to ``vrail`` forms no channel where its overdrive i
 
 At ff_cold_high ``vrail`` is 0.893 V, the overdrive 0.075 V and the charge 0.169 fC, and M1 has 241.2 uS on 384.8 fF, so the step is 0.169 fC x 241.2 uS / 384.8 fF = 106.0 nA. The code sweep of the schematic reads 109.3 nA there and the extracted cell 113.8 nA.
 
-MRD carries twice MB2's current, 5 uA, and needs little more than its threshold for it, so ``vrail`` sits 0.34 to 0.52 V below ``vdd`` over the corners. The rail's lower bound is set at ss_cold_low, where the NOR2's PMOS, its source and well on ``vrail``, must still lift a set unit's gate within the dead time, and its upper bound at ff_cold_high, where the unit's charge sets the largest step. The rail dips by up to 0.25 V as ``phi1a`` falls and the set units' gates charge. At ss_cold_low a set unit's gate comes within 5 mV of the rail only 8.2 ns after ``phi1a`` falls, 3 ns into the output phase and about 2 ns before the droop window opens, as case C4 of the design review document describes. The rail's recovery counts in every figure of the trim bench.
+MRD carries twice MB2's current, 5 uA, and needs little more than its threshold for it, so ``vrail`` sits 0.34 to 0.52 V below ``vdd`` over the corners. The rail's lower bound is set at ss_cold_low, where the NOR2's PMOS, its source and well on ``vrail``, must still lift a set unit's gate before the droop window opens, and its upper bound at ff_cold_high, where the unit's charge sets the largest step. The rail dips by up to 0.25 V as ``phi1a`` falls and the set units' gates charge. At ss_cold_low a set unit's gate comes within 5 mV of the rail only 8.2 ns after ``phi1a`` falls, 3 ns into the output phase and about 2 ns before the droop window opens, as case C4 of the design review document describes. The rail's recovery counts in every figure of the trim bench.
 
 The held current at code 0 must lie at least two steps above zero at every corner, so that the bank reaches the crossing with mismatch and a change of layout. The estimate puts the crossing at codes 6.0 to 7.7 on the schematic, the code sweep at 7.3 to 8.4, and after extraction code 0 lies 4.37 to 4.87 steps above zero.
 
@@ -688,6 +688,6 @@ The four planted faults that the fault check catches are caught on this layout, 
 Run cost
 --------
 
-A trim run is eight transients, six of 100 ns and two of 165 ns, and the budget for one transient of the extracted cell is 1.5 s. The tt deck of the sign-off run in ``.ci/run`` on commit baa76af was run alone with ``ngspice -b`` three times on one core, with ``rusage`` after each transient and with other runs on the remaining cores. A search transient took 0.90 to 1.23 s, apart from the first of a cold start at 1.74 s, a step transient 2.15 to 2.67 s, and the whole run 11.3 to 12.4 s. The step transients therefore miss the budget. The search already runs one period per code, and the step transients cannot lose their 60 ns output phase or their 40 ns track. In the work of commit e537412, at ngspice's default tolerance, a 100 ns transient of the first layout took 4.3 s without the KLU solver against 1.45 s with it.
+A trim run is eight transients, six of 100 ns and two of 165 ns, and the budget for one transient of the extracted cell is 1.5 s. The tt deck of the sign-off run in ``.ci/run`` on commit 7ccf235 was run alone with ``ngspice -b`` three times on one core of an otherwise idle machine, at ``reltol=1e-5``, with ``rusage`` after each transient. A search transient took 1.65 to 2.32 s, a step transient 3.22 to 4.42 s, and the whole run 17.7 to 20.7 s. Every transient therefore misses the budget. At ``reltol=1e-4`` the same measurement on commit baa76af gave 0.90 to 1.23 s for a search transient and 2.15 to 2.67 s for a step transient, but that tolerance put the settling figure at ff_hot_cap_wcs 0.009 points low, as the solver tolerance section shows. The search already runs one period per code, and the step transients cannot lose their 60 ns output phase or their 40 ns track. In the work of commit e537412, at ngspice's default tolerance, a 100 ns transient of the first layout took 4.3 s without the KLU solver against 1.45 s with it.
 
-``.ci/run`` on a clean clone of commit baa76af, held to two cores with ``taskset``, took 609 s with the thirteen corners at ``reltol=1e-4``. ``signoff run`` took 460 s of it, the rows 306 s and the faults 153 s, and the project checks after it took 57 s. The two faults on ``cell_offset`` run the thirteen corners again each. At ngspice's default tolerance with the trim pins at 1.0 V, ``.ci/run`` on two cores took 400 s with seven corners (commit 481ac25) and 353 s with thirteen (commit 6e24243).
+``.ci/run`` on a clean clone of commit 7ccf235, held to two cores with ``taskset``, took 1106 s with the thirteen corners at ``reltol=1e-5``. ``signoff run`` took 896 s of it, the rows 668 s and the faults 227 s, and the project checks after it took 98 s. The rows now include the code sweep at every corner for ``cell_bank_weight``, and the two faults on ``cell_offset`` run the thirteen corners again each. On commit baa76af, at ``reltol=1e-4`` and without the code sweep, the same run took 609 s, and ``signoff run`` 460 s.
