@@ -514,6 +514,7 @@ set m4 [draw::mos p $m4_x $m4_y [finger M4] [size M4 l] [fingers M4] \
 pad_pin vcp $m4 0 bottom
 column_pin n3 $m4 0 top
 column_pin d $m4 1 bottom
+# the edge also clears the vcn riser beside MA, where iin and iout drop to the cell's bottom
 set right_x [expr {max([dict get $m4 x1] + 0.40, [dict get $ma x1] + 1.10)}]
 
 draw::tie n $left_x $rail_y [expr {$m4_x - 0.50}] [expr {$rail_y + 0.30}]

@@ -122,11 +122,7 @@ proc run_weight {offsets weight bit} {
 }
 
 proc deck_edit {text from to} {
-    set first [string first $from $text]
-    if {$first < 0 || $first != [string last $from $text]} {
-        fail "the bench does not hold '$from' exactly once"
-    }
-    string replace $text $first [expr {$first + [string length $from] - 1}] $to
+    replace_once $text $from $to "the bench"
 }
 
 proc expect_stopped {status log error} {

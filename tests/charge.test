@@ -48,11 +48,7 @@ proc instance_size {text instance} {
 proc run_charge_edited {edits} {
     set text [read_text [project_file benches/switch_charge.sp]]
     foreach {from to} $edits {
-        set first [string first $from $text]
-        if {$first < 0 || $first != [string last $from $text]} {
-            fail "the deck does not hold '$from' exactly once"
-        }
-        set text [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+        set text [replace_once $text $from $to "the deck"]
     }
     set text [point_include $text [project_file cells/si_memory_cell.spice]]
     set folder [run_folder]
@@ -111,12 +107,9 @@ case charge_estimate_against_code_sweep_ff_hot {
     set folder [run_folder]
     set logs {}
     foreach bench {switch_charge cell_codes} {
-        set out [file join $folder $bench]
-        set command [list signoff sim signoff/characterise.toml $bench --schematic --corner ff_hot \
-            --samples 0 -j 1 --out $out]
-        if {[catch {exec {*}$command 2>@1} message]} {
-            fail "[join $command] failed: $message"
-        }
+        set place [file join $folder $bench]
+        file mkdir $place
+        set out [signoff_sim $place signoff/characterise.toml $bench ff_hot --schematic]
         dict set logs $bench [bench_log $out $bench ff_hot]
     }
     set estimate [figures [dict get $logs switch_charge] $::charge_names]

@@ -404,15 +404,20 @@ proc run_arbtrim {folder arguments {path ""}} {
     dict create status $status stdout [fileutil::cat $out] stderr [fileutil::cat $err]
 }
 
+# text with from replaced by to, where from must occur exactly once
+proc replace_once {text from to {what "the text"}} {
+    set first [string first $from $text]
+    if {$first < 0 || $first != [string last $from $text]} {
+        fail "$what does not hold '$from' exactly once"
+    }
+    string replace $text $first [expr {$first + [string length $from] - 1}] $to
+}
+
 # the design file with each edit made exactly once, written as FOLDER/si_memory_cell.tcl
 proc design_variant {folder edits} {
     set text [read_text [project_file designs/si_memory_cell.tcl]]
     foreach {from to} $edits {
-        set first [string first $from $text]
-        if {$first < 0 || $first != [string last $from $text]} {
-            fail "the design file does not hold '$from' exactly once"
-        }
-        set text [string replace $text $first [expr {$first + [string length $from] - 1}] $to]
+        set text [replace_once $text $from $to "the design file"]
     }
     write_deck $folder si_memory_cell.tcl $text
 }
@@ -519,14 +524,14 @@ proc greatest {pairs} {
 }
 
 # signoff sim of one bench on the extracted cell, one core per corner
-proc signoff_sim {folder config bench corners} {
+proc signoff_sim {folder config bench corners args} {
     if {[auto_execok signoff] eq ""} {
         fail "signoff is not on PATH"
     }
     set out [file join $folder sim]
     set log [file join $folder sim.log]
     set command [list signoff sim $config $bench --corner [join $corners ,] --samples 0 \
-        -j [llength $corners] --out $out]
+        -j [llength $corners] --out $out {*}$args]
     set status 0
     if {[catch {exec /bin/sh -c {"$@" > "$0" 2>&1} $log {*}$command} message options]} {
         set code [dict get $options -errorcode]

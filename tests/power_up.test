@@ -27,11 +27,7 @@ proc power_up_deck {startup {code 8}} {
     }
     set text [insert_after_include $text [join $lines \n]]
     if {$code != 8} {
-        set from ".param code=8\n"
-        if {[string first $from $text] < 0 || [string first $from $text] != [string last $from $text]} {
-            fail "the deck does not set .param code=8 exactly once"
-        }
-        set text [string map [list $from ".param code=$code\n"] $text]
+        set text [replace_once $text ".param code=8\n" ".param code=$code\n" "the deck"]
     }
     return $text
 }
@@ -125,10 +121,8 @@ case power_up_other_code {
 
 case power_up_failed_held_measure {
     set text [power_up_deck [lrepeat 12 0]]
-    set from "save i(vout) v(iin)"
-    expect {[string first $from $text] >= 0 && [string first $from $text] == [string last $from $text]} \
-        "the deck does not save '$from' exactly once"
-    expect_stopped [string map [list $from "save v(iin)"] $text] "the held output of period 1 failed"
+    expect_stopped [replace_once $text "save i(vout) v(iin)" "save v(iin)" "the deck"] \
+        "the held output of period 1 failed"
 }
 
 # the run stops before the window of period 12, and then 5 ns into it
@@ -141,10 +135,8 @@ case power_up_held_window_past_run {
 # the reference run stops 5.1 ns into its window
 case power_up_failed_reference_measure {
     set text [power_up_deck [lrepeat 12 0]]
-    set from "tran 0.1n 100n 0 0.5n"
-    expect {[string first $from $text] >= 0 && [string first $from $text] == [string last $from $text]} \
-        "the deck does not run '$from' exactly once"
-    expect_stopped [string map [list $from "tran 0.1n 90n 0 0.5n"] $text] "the reference output failed"
+    expect_stopped [replace_once $text "tran 0.1n 100n 0 0.5n" "tran 0.1n 90n 0 0.5n" "the deck"] \
+        "the reference output failed"
 }
 
 case power_up_limits {

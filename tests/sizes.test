@@ -291,3 +291,65 @@ case sizes_missing_netlist {
         check_sizes [case_file sizes/design.tcl] [case_file sizes/no_such_netlist.spice]
     } "no_such_netlist.spice is missing"
 }
+
+# every bench loads the cell with a diode of M1's size, as the design's load says
+proc load_problems {design benches} {
+    set problems {}
+    foreach key {w l} {
+        if {![same_size [dict get $design load $key] [dict get $design devices M1 $key]]} {
+            lappend problems "the design's load has $key [dict get $design load $key], M1 [dict get $design devices M1 $key]"
+        }
+    }
+    dict for {name text} $benches {
+        set lines [regexp -all -inline -line {^xload\s.*$} $text]
+        if {[llength $lines] != 1} {
+            lappend problems "$name has [llength $lines] load lines"
+            continue
+        }
+        if {![regexp {\sw=([0-9.]+)u\s+l=([0-9.]+)u} [lindex $lines 0] -> width length]} {
+            lappend problems "$name has a load line without w and l: [lindex $lines 0]"
+            continue
+        }
+        if {![same_size $width [dict get $design load w]] || ![same_size $length [dict get $design load l]]} {
+            lappend problems "$name loads a $width/$length diode, the design's load is [dict get $design load w]/[dict get $design load l]"
+        }
+    }
+    return $problems
+}
+
+proc bench_texts {} {
+    set benches [dict create]
+    foreach path [lsort [glob -nocomplain [file join $::root benches *.sp]]] {
+        set text [read_text $path]
+        if {[regexp -line {^xload\s} $text]} {
+            dict set benches [file tail $path] $text
+        }
+    }
+    return $benches
+}
+
+case sizes_bench_loads_follow_m1 {
+    set benches [bench_texts]
+    expect {[dict size $benches] >= 6} "only [dict size $benches] benches load the cell with a diode"
+    set problems [load_problems [read_design [project_file designs/si_memory_cell.tcl]] $benches]
+    expect {![llength $problems]} [join $problems \n]
+}
+
+case sizes_bench_load_changed {
+    set design [read_design [project_file designs/si_memory_cell.tcl]]
+    set benches [bench_texts]
+    set name [lindex [dict keys $benches] 0]
+    dict set benches $name [regsub -line {^(xload\s.*\sw=)[0-9.]+u} [dict get $benches $name] {\15u}]
+    set problems [load_problems $design $benches]
+    expect {[llength $problems] == 1 && [string match "$name loads a 5/*" [lindex $problems 0]]} \
+        "expected one problem with $name, found: [join $problems \n]"
+    dict set design load w 2.5
+    expect {[llength [load_problems $design [bench_texts]]] == [dict size [bench_texts]] + 1} \
+        "a design load apart from M1 is not caught in every bench"
+}
+
+case sizes_bench_load_garbled {
+    set design [read_design [project_file designs/si_memory_cell.tcl]]
+    set problems [load_problems $design [dict create a.sp "xload load load vss vss sg13_lv_nmos wide" b.sp "* no load"]]
+    expect {[llength $problems] == 2} "expected two problems, found: [join $problems \n]"
+}
