@@ -43,9 +43,13 @@ set num_threads=1
 save i(vout) v(iin) v(phi2) i(vvdd)
 
 * stretched output phase and droop window, from the rise of phi2
-let output_long = 60n
-let droop_from = 5n
+* the window opens 15 ns in, where the opening transient of the output phase has fallen far
+* under 1 nA, and each end is a 2 ns average centred on it
+let output_long = 70n
+let opening_at = 5n
+let droop_from = 15n
 let droop_length = 50n
+let droop_average = 2n
 
 let offs = vector(16)
 let supp = vector(16)
@@ -151,8 +155,13 @@ let w2 = output_long - 0.2n
 let at_step = phi1_rise - 3n
 let read_ref = phi2_rise + 38n
 let read_held = period + phi2_rise + 38n
+let opening_point = phi2_rise + opening_at
 let droop_start = phi2_rise + droop_from
 let droop_end = droop_start + droop_length
+let first_from = droop_start - droop_average / 2
+let first_to = droop_start + droop_average / 2
+let last_from = droop_end - droop_average / 2
+let last_to = droop_end + droop_average / 2
 let stop = read_held + 10n
 set s_per = "$&period"
 set s_w1 = "$&w1"
@@ -172,8 +181,11 @@ let a = read_held + 10n
 set s_held_to = "$&a"
 set s_ref_from = "$&read_ref"
 set s_held_from = "$&read_held"
-set s_droop_start = "$&droop_start"
-set s_droop_end = "$&droop_end"
+set s_opening = "$&opening_point"
+set s_first_from = "$&first_from"
+set s_first_to = "$&first_to"
+set s_last_from = "$&last_from"
+set s_last_to = "$&last_to"
 set s_stop = "$&stop"
 let a = vsup / 2
 set s_half = "$&a"
@@ -181,6 +193,7 @@ set s_half = "$&a"
 let refs = vector(2)
 let helds = vector(2)
 let droops = vector(2)
+let openings = vector(2)
 let direction = 0
 while direction < 2
   if direction = 0
@@ -191,6 +204,7 @@ while direction < 2
   tran 0.1n $s_stop 0 0.5n
   let ref = 1e99
   let held = 1e99
+  let out_opening = 1e99
   let out_start = 1e99
   let out_end = 1e99
   let vin_min = 1e99
@@ -199,19 +213,20 @@ while direction < 2
   let phase_end = 1e99
   meas tran ref avg i(vout) from=$s_ref_from to=$s_ref_to
   meas tran held avg i(vout) from=$s_held_from to=$s_held_to
-  meas tran out_start find i(vout) at=$s_droop_start
-  meas tran out_end find i(vout) at=$s_droop_end
+  meas tran out_opening find i(vout) at=$s_opening
+  meas tran out_start avg i(vout) from=$s_first_from to=$s_first_to
+  meas tran out_end avg i(vout) from=$s_last_from to=$s_last_to
   meas tran vin_min min v(iin)
   meas tran vin_max max v(iin)
   meas tran phase_start when v(phi2)=$s_half rise=1
   meas tran phase_end when v(phi2)=$s_half fall=1
-  if ref > 1e98 | held > 1e98 | out_start > 1e98 | out_end > 1e98 | vin_min > 1e98 | vin_max > 1e98 | phase_start > 1e98 | phase_end > 1e98
+  if ref > 1e98 | held > 1e98 | out_opening > 1e98 | out_start > 1e98 | out_end > 1e98 | vin_min > 1e98 | vin_max > 1e98 | phase_start > 1e98 | phase_end > 1e98
     echo "bench error: a measure of a step transient failed"
     quit 1
   end
 
   * the window is checked against the phase that the clock actually ran
-  if phase_start > droop_start | phase_end < droop_end
+  if phase_start > opening_point | phase_start > first_from | phase_end < last_to
     echo "bench error: the droop window does not lie inside the output phase"
     quit 1
   end
@@ -219,6 +234,8 @@ while direction < 2
   set s_held = "$&held"
   let a = abs(out_end - out_start)
   set s_droop = "$&a"
+  let a = abs(out_start - out_opening)
+  set s_opening_change = "$&a"
   set s_lo = "$&vin_min"
   set s_hi = "$&vin_max"
   set s_dir = "$&direction"
@@ -227,6 +244,7 @@ while direction < 2
   let refs[$s_dir] = $s_ref
   let helds[$s_dir] = $s_held
   let droops[$s_dir] = $s_droop
+  let openings[$s_dir] = $s_opening_change
   let inlo = min(inlo, $s_lo)
   let inhi = max(inhi, $s_hi)
   let direction = direction + 1
@@ -246,7 +264,8 @@ let settling_rise_pct = abs(out_plus - ref_plus) / 20u * 100
 let settling_fall_pct = abs(out_minus - ref_minus) / 20u * 100
 let settling_pct = max(settling_rise_pct, settling_fall_pct)
 let droop_na = max(droops[0], droops[1]) * 1e9
+let opening_na = max(openings[0], openings[1]) * 1e9
 let supply_ua = supp[$ci]
-print offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct droop_na supply_ua code iin_min_v iin_max_v
+print offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct droop_na opening_na supply_ua code iin_min_v iin_max_v
 .endc
 .end

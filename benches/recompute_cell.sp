@@ -245,8 +245,9 @@ while a < 2
 end
 
 * reference runs: the step 20 ns into the operating point's track, 400 ns of track after
-* it, then one output phase stretched to 60 ns for the droop
+* it, then one output phase stretched to 70 ns for the droop
 let ref_fall = 20n + long_track
+let stretched = 70n
 let a = ref_fall - 0.1n
 set s_a = "$&a"
 let a = ref_fall + 1.9n
@@ -257,15 +258,18 @@ let a = ref_fall + 5n + read_from
 set s_from = "$&a"
 let a = ref_fall + 5n + read_to
 set s_to = "$&a"
-let a = ref_fall + 70n
+let a = ref_fall + 5n + stretched + 5n
 set s_stop = "$&a"
+let a = stretched - 0.2n
+set s_stretched = "$&a"
 
 alter @vphi1a[pulse] = [ $s_vdd 0 $s_a 0.2n 0.2n 2u 4u ]
 alter @vphi1[pulse] = [ $s_vdd 0 $s_b 0.2n 0.2n 2u 4u ]
-alter @vphi2[pulse] = [ 0 $s_vdd $s_c 0.2n 0.2n 59.8n 4u ]
+alter @vphi2[pulse] = [ 0 $s_vdd $s_c 0.2n 0.2n $s_stretched 4u ]
 
 let reference = vector(2)
 let droop = vector(2)
+let opening = vector(2)
 let a = 0
 while a < 2
   set s_dir = "$&a"
@@ -289,20 +293,29 @@ while a < 2
     echo "bench error: a measure of reference run $s_dir failed"
     quit 1
   end
-  if fall_at - rise_at < 59.5n
-    echo "bench error: the stretched output phase is shorter than 60 ns"
+  if fall_at - rise_at < stretched - 0.5n
+    echo "bench error: the stretched output phase is shorter than 70 ns"
     quit 1
   end
 
+  * 2 ns averages centred 15 and 65 ns into the phase, and the output 5 ns in
   let b = rise_at + 5n
+  set s_p0 = "$&b"
+  let b = rise_at + 14n
   set s_p1 = "$&b"
-  let b = rise_at + 55n
+  let b = rise_at + 16n
   set s_p2 = "$&b"
+  let b = rise_at + 64n
+  set s_p3 = "$&b"
+  let b = rise_at + 66n
+  set s_p4 = "$&b"
+  let first_out = 1e99
   let early = 1e99
   let late = 1e99
-  meas tran early find i(vout) at=$s_p1
-  meas tran late find i(vout) at=$s_p2
-  if early > 1e98 | late > 1e98
+  meas tran first_out find i(vout) at=$s_p0
+  meas tran early avg i(vout) from=$s_p1 to=$s_p2
+  meas tran late avg i(vout) from=$s_p3 to=$s_p4
+  if first_out > 1e98 | early > 1e98 | late > 1e98
     echo "bench error: a droop measure of reference run $s_dir failed"
     quit 1
   end
@@ -310,6 +323,7 @@ while a < 2
   setplot const
   let reference[$s_dir] = {$run}.settled
   let droop[$s_dir] = {$run}.late - {$run}.early
+  let opening[$s_dir] = {$run}.early - {$run}.first_out
   let inlo = min(inlo, {$run}.low)
   let inhi = max(inhi, {$run}.high)
   destroy $run
@@ -334,8 +348,12 @@ let droop_na = droop_plus_na
 if droop_minus_na > droop_plus_na
   let droop_na = droop_minus_na
 end
+let opening_na = abs(opening[0]) * 1e9
+if abs(opening[1]) > abs(opening[0])
+  let opening_na = abs(opening[1]) * 1e9
+end
 let iin_min_v = inlo
 let iin_max_v = inhi
-print offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct droop_na droop_plus_na droop_minus_na supply_ua code iin_min_v iin_max_v
+print offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct droop_na droop_plus_na droop_minus_na opening_na supply_ua code iin_min_v iin_max_v
 .endc
 .end

@@ -1,9 +1,12 @@
 set printed_names {
     offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct
-    droop_na supply_ua code iin_min_v iin_max_v
+    droop_na opening_na supply_ua code iin_min_v iin_max_v
 }
 
 # relative to the worked-out figure, or in its own unit
+# ngspice's avg reads the stub's 2 ns windows up to 0.2 ns off their centres, the same at both
+# ends of the droop window, so only the opening, a point against an average 10 ns later, needs
+# the margin
 set tolerances {
     offset_na {absolute 0.01}
     gain_error_pct {relative 0.01}
@@ -11,6 +14,7 @@ set tolerances {
     settling_rise_pct {relative 0.01}
     settling_fall_pct {relative 0.01}
     droop_na {relative 0.001}
+    opening_na {relative 0.03}
     supply_ua {relative 0.001}
     code {absolute 0}
     iin_min_v {absolute 0.001}
@@ -22,7 +26,8 @@ set tolerances {
 proc bench_clock {} {
     set edge 0.2e-9
     set phi2_rise 6.9e-9
-    set output_long 60e-9
+    set output_long 70e-9
+    set opening_length [expr {15e-9 - 5e-9}]
     set droop_length 50e-9
     set read_from 38e-9
     set read_length 10e-9
@@ -36,7 +41,7 @@ proc bench_clock {} {
 
     # phi2 stays high for output_long - 0.2 ns, or 49.8 ns in a search run, and the stop
     # ends the second phase early
-    dict create track $track droop_window $droop_length \
+    dict create track $track droop_window $droop_length opening_window $opening_length \
         read_time [expr {$phi2_rise + $read_from + $read_length / 2 - $phase_start}] \
         first_phase_peak [expr {$output_long - $edge + $edge / 2}] \
         second_phase_end [expr {$stop - $period - $phase_start}] \
@@ -63,6 +68,7 @@ proc worked_out {parameters} {
     set settling_rise [expr {100 * $gain * $rise}]
     set settling_fall [expr {100 * $gain * $fall}]
     set droop [expr {max(abs($drift_plus), abs($drift_minus)) * [dict get $clock droop_window] * 1e9}]
+    set opening [expr {max(abs($drift_plus), abs($drift_minus)) * [dict get $clock opening_window] * 1e9}]
 
     # input at each peak, in the search and in both output phases of each direction
     set first [dict get $clock first_phase_peak]
@@ -74,7 +80,7 @@ proc worked_out {parameters} {
 
     dict create offset_na [lindex $offsets $code] gain_error_pct $gain_error \
         settling_pct [expr {max($settling_rise, $settling_fall)}] \
-        settling_rise_pct $settling_rise settling_fall_pct $settling_fall droop_na $droop \
+        settling_rise_pct $settling_rise settling_fall_pct $settling_fall droop_na $droop opening_na $opening \
         supply_ua [expr {($supply_base + $supply_step * $code + 5e-6) * 1e6}] code $code \
         iin_min_v [expr {$v_mid + [tcl::mathfunc::min {*}$input]}] \
         iin_max_v [expr {$v_mid + [tcl::mathfunc::max {*}$input]}]

@@ -1,6 +1,6 @@
 set printed_names {
     offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct
-    droop_na supply_ua code iin_min_v iin_max_v
+    droop_na opening_na supply_ua code iin_min_v iin_max_v
 }
 
 set window_error "bench error: the droop window does not lie inside the output phase"
@@ -14,17 +14,22 @@ proc run_bench {text} {
     ngspice $folder [write_deck $folder bench.sp $text]
 }
 
+# the window's reads reach half an average past each end of the window
+proc half_average {text} {
+    expr {[let_value $text droop_average] / 2}
+}
+
 proc window_start {text} {
-    expr {[let_value $text phi2_rise] + [let_value $text droop_from]}
+    expr {[let_value $text phi2_rise] + [let_value $text droop_from] - [half_average $text]}
 }
 
 proc window_ending {text end} {
-    set length [expr {$end - [window_start $text]}]
+    set length [expr {$end - [half_average $text] - [let_value $text phi2_rise] - [let_value $text droop_from]}]
     replace_let $text droop_length [format %.6gn [expr {$length * 1e9}]]
 }
 
 proc window_end {text} {
-    expr {[window_start $text] + [let_value $text droop_length]}
+    expr {[let_value $text phi2_rise] + [let_value $text droop_from] + [let_value $text droop_length] + [half_average $text]}
 }
 
 # the deck with its output phase ending a given time past the droop window
@@ -37,8 +42,13 @@ proc phase_cut {text end past} {
 }
 
 proc window_starting {text start} {
-    set from [expr {$start - [let_value $text phi2_rise]}]
+    set from [expr {$start + [half_average $text] - [let_value $text phi2_rise]}]
     replace_let $text droop_from [format %.6gn [expr {$from * 1e9}]]
+}
+
+proc opening_at {text at} {
+    set from [expr {$at - [let_value $text phi2_rise]}]
+    replace_let $text opening_at [format %.6gn [expr {$from * 1e9}]]
 }
 
 # both step transients must report the same phase edge
@@ -122,10 +132,23 @@ case droop_window_just_after_phase_start {
     expect_accepted [window_starting $text [expr {$start + 0.1e-9}]]
 }
 
+case droop_opening_before_phase_start {
+    set text [stub_bench]
+    set start [measured_phase [expect_accepted $text] phase_start]
+    expect_refused [opening_at $text [expr {$start - 1e-9}]]
+}
+
+case droop_opening_just_after_phase_start {
+    set text [stub_bench]
+    set start [measured_phase [expect_accepted $text] phase_start]
+    expect_accepted [opening_at $text [expr {$start + 0.1e-9}]]
+}
+
 case droop_window_bench_without_window {
     set text [read_text [case_file droop/no_window.sp]]
     must_fail {window_start $text} "expected one 'let droop_from' with a plain value"
-    must_fail {window_ending $text 60e-9} "expected one 'let droop_from' with a plain value"
-    must_fail {window_starting $text 7e-9} "expected one 'let droop_from', found 0"
+    must_fail {window_ending $text 60e-9} "expected one 'let droop_average' with a plain value"
+    must_fail {window_starting $text 7e-9} "expected one 'let droop_average' with a plain value"
+    must_fail {opening_at $text 12e-9} "expected one 'let opening_at', found 0"
     must_fail {phase_cut $text 67e-9 1e-9} "expected one 'let droop_from' with a plain value"
 }

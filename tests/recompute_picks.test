@@ -1,9 +1,12 @@
 set printed_names {
     offset_na gain_error_pct settling_pct settling_rise_pct settling_fall_pct
-    droop_na droop_plus_na droop_minus_na supply_ua code iin_min_v iin_max_v
+    droop_na droop_plus_na droop_minus_na opening_na supply_ua code iin_min_v iin_max_v
 }
 
 # relative to the worked-out figure, or in its own unit
+# ngspice's avg reads the stub's 2 ns windows up to 0.2 ns off their centres, the same at both
+# ends of the droop window, so only the opening, a point against an average 10 ns later, needs
+# the margin
 # the search echoes each offset with six significant digits, so the cases keep offsets under
 # 1000 nA, where the rounding stays below 0.001 nA
 set tolerances {
@@ -16,6 +19,7 @@ set tolerances {
     droop_na {relative 0.001}
     droop_plus_na {relative 0.001}
     droop_minus_na {relative 0.001}
+    opening_na {relative 0.03}
     supply_ua {relative 0.001}
     code {absolute 0}
     iin_min_v {absolute 0.001}
@@ -33,7 +37,7 @@ proc recompute_clock {} {
     set period 100e-9
     set first_fall 40e-9
     set normal_high 49.8e-9
-    set long_high 59.8e-9
+    set long_high 69.8e-9
     set reference_fall [expr {20e-9 + 400e-9}]
 
     # phi1a is high for the first 40 ns of each period, and in a reference run from the
@@ -44,7 +48,8 @@ proc recompute_clock {} {
     # phi2 rises 4.9 ns after a fall of phi1a, and the ramp of the stub peaks where the top
     # of phi2 ends, half an edge after the full top
     dict create period $period track $track long_track $long_track \
-        read_time [expr {(20e-9 + 45e-9) / 2}] droop_window [expr {55e-9 - 5e-9}] \
+        read_time [expr {(20e-9 + 45e-9) / 2}] droop_window [expr {65e-9 - 15e-9}] \
+        opening_window [expr {15e-9 - 5e-9}] \
         phase_peak [expr {$normal_high + $edge / 2}] \
         long_phase_peak [expr {$long_high + $edge / 2}] \
         first_phase_start [expr {$first_fall + 4.9e-9 + $edge / 2}] \
@@ -190,6 +195,7 @@ proc worked_out {parameters} {
     set settling_fall [expr {100 * $gain * ($fall - $fall_long)}]
     set droop_plus [expr {abs($drift_plus) * [dict get $clock droop_window] * 1e9}]
     set droop_minus [expr {abs($drift_minus) * [dict get $clock droop_window] * 1e9}]
+    set opening [expr {max(abs($drift_plus), abs($drift_minus)) * [dict get $clock opening_window] * 1e9}]
 
     # the stub's bias port draws the 5 uA of ibias from vdd
     set supply [expr {($supply_base + $supply_step * $code + 5e-6) * 1e6}]
@@ -200,7 +206,8 @@ proc worked_out {parameters} {
         settling_pct [expr {max($settling_rise, $settling_fall)}] \
         settling_rise_pct $settling_rise settling_fall_pct $settling_fall \
         droop_na [expr {max($droop_plus, $droop_minus)}] \
-        droop_plus_na $droop_plus droop_minus_na $droop_minus supply_ua $supply code $code \
+        droop_plus_na $droop_plus droop_minus_na $droop_minus opening_na $opening \
+        supply_ua $supply code $code \
         iin_min_v [expr {$v_mid + [tcl::mathfunc::min {*}$inputs]}] \
         iin_max_v [expr {$v_mid + [tcl::mathfunc::max {*}$inputs]}] walk $walk
 }
@@ -376,7 +383,7 @@ case recompute_picks_slow_rise {
 # highest input in step run 0 and lowest in the search, and a guess of 0 is held at 1
 case recompute_picks_step_run_highest {
     run_recompute stub_cell_creep.spice [list tau_rise 13e-9 tau_fall 12e-9 drift_plus 0.1 \
-        drift_minus -0.14 wander_plus -1e6 wander_minus -3e6 wander_zero -6e6 creep 1.5e13 \
+        drift_minus -0.14 wander_plus -5e6 wander_minus -5.5e6 wander_zero -6e6 creep 1.5e13 \
         offsets [offsets_through 0.3 -60]] \
         {walk {0 15 1} lowest code highest step_0}
 }
@@ -384,7 +391,7 @@ case recompute_picks_step_run_highest {
 # lowest input in step run 1 and highest in the search, and a guess of 15 is held at 14
 case recompute_picks_step_run_lowest {
     run_recompute stub_cell_creep.spice [list tau_rise 10e-9 tau_fall 14e-9 drift_plus -0.06 \
-        drift_minus 0.18 wander_plus 3e6 wander_minus 1e6 wander_zero 6e6 creep -1.5e13 \
+        drift_minus 0.18 wander_plus 5.5e6 wander_minus 5e6 wander_zero 6e6 creep -1.5e13 \
         offsets [offsets_through 14.7 50]] \
         {walk {0 15 14} lowest step_1 highest code}
 }

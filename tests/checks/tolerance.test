@@ -1,8 +1,14 @@
 set tolerance_pct 0.005
+set tolerance_na 1
 
 proc expect_agreement {signed_off tight} {
     expect {abs($signed_off - $tight) <= $::tolerance_pct} \
         "settling reads $signed_off % at reltol=1e-5 and $tight % at reltol=1e-6, more than $::tolerance_pct % apart"
+}
+
+proc expect_droop_agreement {signed_off tight} {
+    expect {abs($signed_off - $tight) <= $::tolerance_na} \
+        "droop reads $signed_off nA at reltol=1e-5 and $tight nA at reltol=1e-6, more than $::tolerance_na nA apart"
 }
 
 # the tight run must be the sign-off bench with nothing changed but the tolerance
@@ -20,18 +26,48 @@ proc expect_same_bench {} {
     }
 }
 
-case tolerance_worst_settling_corner {
+# one tight run per corner, shared by the cases of the file
+proc tight_figures {corner} {
+    global tight_runs
+    if {![info exists tight_runs]} {
+        set tight_runs [dict create]
+    }
+    if {![dict exists $tight_runs $corner]} {
+        if {[catch {
+            set folder [run_folder]
+            set out [signoff_sim $folder signoff/tolerance.toml cell_trim [list $corner]]
+            set result [figures [bench_log $out cell_trim $corner] {settling_pct droop_na}]
+        } message]} {
+            set result [dict create error $message]
+        }
+        dict set tight_runs $corner $result
+    }
+    set result [dict get $tight_runs $corner]
+    if {[dict exists $result error]} {
+        fail "the tight run at $corner failed: [dict get $result error]"
+    }
+    return $result
+}
+
+proc signed_off_worst {row} {
     expect_same_bench
     set report [report_folder]
     expect_report_current $report {benches/cell_trim.sp cells/si_memory_cell.spice}
-    set values [read_values [file join $report spec values.csv]]
-    lassign [greatest [row_values $values cell_settling]] corner signed_off
+    greatest [row_values [read_values [file join $report spec values.csv]] $row]
+}
 
-    set folder [run_folder]
-    set out [signoff_sim $folder signoff/tolerance.toml cell_trim [list $corner]]
-    set tight [dict get [figures [bench_log $out cell_trim $corner] settling_pct] settling_pct]
+case tolerance_worst_settling_corner {
+    lassign [signed_off_worst cell_settling] corner signed_off
+    set tight [dict get [tight_figures $corner] settling_pct]
     puts "      $corner: [format %.5f $signed_off] % at reltol=1e-5, [format %.5f $tight] % at reltol=1e-6"
     expect_agreement $signed_off $tight
+}
+
+case tolerance_worst_droop_corner {
+    lassign [signed_off_worst cell_droop_all] corner signed_off
+    set tight [dict get [tight_figures $corner] droop_na]
+    puts "      $corner: [format %.3f $signed_off] nA at reltol=1e-5, [format %.3f $tight] nA at reltol=1e-6"
+    expect_droop_agreement $signed_off $tight
 }
 
 case tolerance_agreement_limits {
@@ -39,6 +75,10 @@ case tolerance_agreement_limits {
     expect_agreement 0.0831 0.0782
     must_fail {expect_agreement 0.0831 0.0882} "more than 0.005 % apart"
     must_fail {expect_agreement 0.0831 0.0780} "more than 0.005 % apart"
+    expect_droop_agreement 5.91 6.90
+    expect_droop_agreement 5.91 4.92
+    must_fail {expect_droop_agreement 5.91 6.92} "more than 1 nA apart"
+    must_fail {expect_droop_agreement 5.91 4.90} "more than 1 nA apart"
 }
 
 case tolerance_worst_corner_pick {
