@@ -10,7 +10,7 @@ set corners {tt ff_hot}
 # settling at tt: cell_trim steps in its second period after the operating point and the
 # recompute in its sixth, and at tt their rise figures differ by a factor of 2 (0.0155 and
 # 0.0078 %), so tt only bounds the figure and ff_hot carries the factor and direction checks
-# droop: both corners read 0.4 to 1.6 nA, too little to resolve a factor of 2, which
+# droop: both corners read 1.1 to 1.6 nA, too little to resolve a factor of 2, which
 # tests/bench_picks.test checks on a stub with a known drift
 # input range: the lowest and highest voltage lie 0.19 V apart at tt and 0.25 V at ff_hot
 set tolerances {
