@@ -55,6 +55,10 @@ set s_ff = "$&first_from"
 set s_ft = "$&first_to"
 set s_lf = "$&last_from"
 set s_lt = "$&last_to"
+let a = 6.9n + 5n
+set s_at5 = "$&a"
+let a = 6.9n + 6n
+set s_at6 = "$&a"
 let half = vsup / 2
 set s_half = "$&half"
 
@@ -69,6 +73,8 @@ let out_first = vector(4)
 let out_last = vector(4)
 let g_first = vector(4)
 let g_last = vector(4)
+let out_at5 = vector(4)
+let out_at6 = vector(4)
 
 let run = 0
 while run < 4
@@ -77,18 +83,22 @@ while run < 4
   set s_in = "$&a"
   alter @iin[pwl] = [ 0 $s_in 1u $s_in ]
   tran 0.1n 80n 0 0.5n
+  let p5 = 1e99
+  let p6 = 1e99
   let o1 = 1e99
   let o2 = 1e99
   let v1 = 1e99
   let v2 = 1e99
   let phase_end = 1e99
+  meas tran p5 find i(vout) at=$s_at5
+  meas tran p6 find i(vout) at=$s_at6
   meas tran o1 avg i(vout) from=$s_ff to=$s_ft
   meas tran o2 avg i(vout) from=$s_lf to=$s_lt
   meas tran v1 avg v(xdut.g) from=$s_ff to=$s_ft
   let g_moved = v(xdut.g) - v1
   meas tran v2 avg g_moved from=$s_lf to=$s_lt
   meas tran phase_end when v(phi2)=$s_half fall=1
-  if o1 > 1e98 | o2 > 1e98 | v1 > 1e98 | v2 > 1e98 | phase_end > 1e98
+  if p5 > 1e98 | p6 > 1e98 | o1 > 1e98 | o2 > 1e98 | v1 > 1e98 | v2 > 1e98 | phase_end > 1e98
     echo "bench error: a measure of run $s_run failed"
     quit 1
   end
@@ -99,6 +109,8 @@ while run < 4
   set plot_name = "$curplot"
   setplot const
   let out_first[$s_run] = {$plot_name}.o1
+  let out_at5[$s_run] = {$plot_name}.p5
+  let out_at6[$s_run] = {$plot_name}.p6
   let out_last[$s_run] = {$plot_name}.o2
   let g_first[$s_run] = {$plot_name}.v1
   let g_last[$s_run] = {$plot_name}.v1 + {$plot_name}.v2
@@ -118,7 +130,26 @@ let gm_plus_us = abs(slope_plus) * 1e6
 let gm_minus_us = abs(slope_minus) * 1e6
 let g_share_plus_na = abs(g_change_plus_uv * gm_plus_us) * 1e-3
 let g_share_minus_na = abs(g_change_minus_uv * gm_minus_us) * 1e-3
+* opening transient of the held input with the larger one, 5 and 6 ns into the phase against
+* the window's first average, and its time constant where it decays without turning
+let open5_plus = out_at5[0] - out_first[0]
+let open6_plus = out_at6[0] - out_first[0]
+let open5_minus = out_at5[1] - out_first[1]
+let open6_minus = out_at6[1] - out_first[1]
+let open5 = open5_plus
+let open6 = open6_plus
+if abs(open5_minus) > abs(open5_plus)
+  let open5 = open5_minus
+  let open6 = open6_minus
+end
+if open5 * open6 <= 0 | abs(open6) >= abs(open5)
+  echo "bench error: the opening transient turns or grows between 5 and 6 ns"
+  quit 1
+end
+let opening_plus_na = abs(open5_plus) * 1e9
+let opening_minus_na = abs(open5_minus) * 1e9
+let opening_tau_ns = 1 / ln(open5 / open6)
 let code = trim_code
-print droop_plus_na droop_minus_na g_change_plus_uv g_change_minus_uv gm_plus_us gm_minus_us g_share_plus_na g_share_minus_na code
+print droop_plus_na droop_minus_na g_change_plus_uv g_change_minus_uv gm_plus_us gm_minus_us g_share_plus_na g_share_minus_na opening_plus_na opening_minus_na opening_tau_ns code
 .endc
 .end

@@ -18,8 +18,8 @@ cramp ramp vss 1p
 * gate, drifting in the output phase at a rate that follows the held sign
 bg g vss v = {g_mid} + {g_span} * v(sample) + 100n * v(ramp) * (v(sample) > 0.1 ? {g_drift_plus} : {g_drift_minus})
 
-* output during phi2 from g, with a drift of its own
-bout vss iout i = u(v(phi2, vss) - v(vdd, vss) / 2) * (-{gm} * (v(g) - {g_mid}) + 100n * v(ramp) * (v(sample) > 0.1 ? {out_drift_plus} : {out_drift_minus}))
+* output during phi2 from g, with a drift and an opening transient of its own
+bout vss iout i = u(v(phi2, vss) - v(vdd, vss) / 2) * (-{gm} * (v(g) - {g_mid}) + 100n * v(ramp) * (v(sample) > 0.1 ? {out_drift_plus} : {out_drift_minus}) + (v(sample) > 0.1 ? {open_plus} : {open_minus}) * exp(-100n * v(ramp) / {open_tau}))
 
 rbias vdd ibias 10k
 .ends
