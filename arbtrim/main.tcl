@@ -81,6 +81,8 @@ proc arbtrim::run {arguments} {
     if {$jobs eq ""} {
         set jobs [core_count]
     }
+    set plan [dict get {estimate estimate sweep sweep all {estimate sweep}} [dict get $options step]]
+    pool::check_tools [lmap step $plan {deck::folder $design $step $corner}]
     set context [dict create design $design corner $corner jobs $jobs]
 
     switch -- [dict get $options step] {

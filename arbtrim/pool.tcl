@@ -2,13 +2,18 @@ namespace eval arbtrim::pool {
     variable finished ""
 }
 
+# ngspice is looked for before any run folder is touched
+proc arbtrim::pool::check_tools {folders} {
+    if {[auto_execok ngspice] eq ""} {
+        set verb [expr {[llength $folders] == 1 ? "is" : "are"}]
+        arbtrim::fail "ngspice is not on PATH, so no run started and [join $folders { and }] $verb as before"
+    }
+}
+
 # a job is a dict with step, corner, folder and deck; the result maps each folder to its log
 proc arbtrim::pool::run {design jobs limit} {
     if {![llength $jobs]} {
         arbtrim::fail "no runs to start"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        arbtrim::fail "ngspice is not on PATH, so no run started in [dict get [lindex $jobs 0] folder]"
     }
     global env
     set env(PDK_ROOT) [arbtrim::pdk_root]

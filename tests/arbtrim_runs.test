@@ -17,6 +17,51 @@ proc expect_run_failure {result folder words} {
     expect {[string first $words $message] >= 0} "the message does not say '$words': $message"
 }
 
+# an estimate run by ngspice and a sweep by the stand-in, with every file that they left
+proc earlier_runs {folder} {
+    set design [project_file designs/si_memory_cell.tcl]
+    set result [run_arbtrim $folder [list estimate $design -j 1]]
+    expect {[dict get $result status] == 0} "the earlier estimate failed:\n[dict get $result stderr]"
+    set result [run_arbtrim $folder [list sweep $design -j 1] "[stand_in sweeping]:$::env(PATH)"]
+    expect {[dict get $result status] == 0} "the earlier sweep failed:\n[dict get $result stderr]"
+    foreach name {run.log table.csv table.txt} {
+        expect {[file isfile [file join [sweep_folder $folder] $name]]} "the earlier sweep left no $name"
+    }
+    folder_state [file join $folder runs]
+}
+
+proc expect_runs_unchanged {folder before what} {
+    expect {[folder_state [file join $folder runs]] eq $before} "$what changed the earlier runs"
+}
+
+# ngspice off PATH and a kit that is not there, found before the earlier runs are touched
+case arbtrim_tools_checked_first {
+    set folder [run_folder]
+    set design [project_file designs/si_memory_cell.tcl]
+    set before [earlier_runs $folder]
+    set empty [file join $folder empty]
+    file mkdir $empty
+    foreach step {estimate sweep all} {
+        set result [run_arbtrim $folder [list $step $design -j 1] $empty]
+        set named [expr {$step eq "sweep" ? "sweep" : "estimate"}]
+        expect_run_failure $result runs/si_memory_cell/$named/tt "ngspice is not on PATH"
+        expect_runs_unchanged $folder $before "$step without ngspice"
+    }
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $empty
+    try {
+        foreach step {estimate sweep all} {
+            set result [run_arbtrim $folder [list $step $design -j 1]]
+            expect {[dict get $result status] == 1} "$step without a kit exits with [dict get $result status]"
+            set words "no kit 'ihp-sg13g2' under $empty"
+            expect {[string first $words [dict get $result stderr]] >= 0} "$step without a kit says: [dict get $result stderr]"
+            expect_runs_unchanged $folder $before "$step without a kit"
+        }
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
 case arbtrim_ngspice_missing {
     set folder [run_folder]
     set empty [file join $folder empty]

@@ -422,12 +422,12 @@ proc design_variant {folder edits} {
     write_deck $folder si_memory_cell.tcl $text
 }
 
-# every file under a folder with its contents
+# every file under a folder with its bytes
 proc folder_state {folder} {
     set state [dict create]
     foreach path [lsort [fileutil::find $folder]] {
         if {[file isfile $path]} {
-            dict set state $path [fileutil::cat $path]
+            dict set state $path [fileutil::cat -translation binary $path]
         } else {
             dict set state $path folder
         }
