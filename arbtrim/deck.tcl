@@ -1,24 +1,89 @@
-namespace eval arbtrim::deck {}
+namespace eval arbtrim::deck {
+    # final folders whose fresh folders this process made and has not moved into place
+    variable pending {}
+}
 
 proc arbtrim::deck::folder {design step corner} {
     set name [file rootname [file tail [dict get $design file]]]
     file join runs $name $step $corner
 }
 
-# a fresh run folder with the kit's own .spiceinit
+# a run is written into FOLDER.new, which takes the place of FOLDER when the step ends well
 proc arbtrim::deck::prepare {design folder} {
     set kit [dict get $design process kit]
     set init [file join [arbtrim::pdk_root] $kit libs.tech ngspice .spiceinit]
-    file delete -force $folder
-    file mkdir $folder
-    file copy $init [file join $folder .spiceinit]
-    return $folder
+    set fresh $folder.new
+    recover $folder
+    variable pending
+    lappend pending $folder
+    if {[catch {
+        file delete -force $fresh
+        file mkdir $fresh
+        file copy $init [file join $fresh .spiceinit]
+    } message]} {
+        arbtrim::fail "cannot make the run folder $fresh: $message"
+    }
+    return $fresh
+}
+
+# a replacement cut short by a kill leaves the earlier run in FOLDER.old
+proc arbtrim::deck::recover {folder} {
+    set aside $folder.old
+    if {![file exists $aside]} {
+        return
+    }
+    if {[catch {
+        if {[file exists $folder]} {
+            file delete -force $aside
+        } else {
+            file rename $aside $folder
+        }
+    } message]} {
+        arbtrim::fail "cannot put back or clear the earlier run in $aside: $message"
+    }
+}
+
+# a folder cannot be renamed onto one that holds files, so the earlier run moves aside first
+proc arbtrim::deck::replace {fresh folder} {
+    set aside $folder.old
+    if {[catch {
+        file delete -force $aside
+        if {[file exists $folder]} {
+            file rename $folder $aside
+        }
+        file rename $fresh $folder
+        file delete -force $aside
+    } message]} {
+        if {![file exists $folder] && [file exists $aside]} {
+            catch {file rename $aside $folder}
+        }
+        arbtrim::fail "cannot move the run in $fresh to $folder: $message"
+    }
+    variable pending
+    set pending [lsearch -all -inline -not -exact $pending $folder]
+}
+
+# the fresh folders of runs that did not end
+proc arbtrim::deck::clear {} {
+    variable pending
+    foreach folder $pending {
+        catch {file delete -force $folder.new}
+    }
+    set pending {}
 }
 
 proc arbtrim::deck::write {folder name text} {
-    set handle [open [file join $folder $name] w]
-    puts -nonewline $handle $text
-    close $handle
+    set path [file join $folder $name]
+    if {[catch {
+        set handle [open $path w]
+        try {
+            puts -nonewline $handle $text
+        } finally {
+            close $handle
+        }
+    } message]} {
+        arbtrim::fail "cannot write $path: $message"
+    }
 }
 
 proc arbtrim::deck::ns {value} {

@@ -200,6 +200,10 @@ proc arbtrim::design::check_meaning {path values} {
     set sections(models) [lib_sections [file join $models cornerMOSlv.lib]]
     set sections(capacitor) [lib_sections [file join $models cornerCAP.lib]]
     dict for {corner entry} [dict get $values corners] {
+        # a corner names its run folder, and the run is written beside it as CORNER.new
+        if {![regexp {^[A-Za-z0-9_-]+$} $corner]} {
+            arbtrim::fail "$path: key corners.$corner: a corner name takes only letters, digits, underscores and hyphens, since it names a run folder"
+        }
         foreach key {models capacitor} {
             if {[string tolower [dict get $entry $key]] ni $sections($key)} {
                 arbtrim::fail "$path: key corners.$corner.$key: the kit $kit has no section [dict get $entry $key]"

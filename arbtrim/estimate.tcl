@@ -34,12 +34,14 @@ proc arbtrim::estimate::deck {design corner} {
 
 proc arbtrim::estimate::run {context} {
     dict with context {}
-    set folder [arbtrim::deck::prepare $design [arbtrim::deck::folder $design estimate $corner]]
-    arbtrim::deck::write $folder cell.spice [arbtrim::netlist::cell $design swept]
-    arbtrim::deck::write $folder estimate.sp [deck $design $corner]
-    set logs [arbtrim::pool::run $design [list [dict create step estimate corner $corner folder $folder deck estimate.sp]] $jobs]
-    set point [read_point [dict get $logs $folder] $folder]
+    set folder [arbtrim::deck::folder $design estimate $corner]
+    set fresh [arbtrim::deck::prepare $design $folder]
+    arbtrim::deck::write $fresh cell.spice [arbtrim::netlist::cell $design swept]
+    arbtrim::deck::write $fresh estimate.sp [deck $design $corner]
+    set logs [arbtrim::pool::run $design [list [dict create step estimate corner $corner folder $fresh deck estimate.sp]] $jobs]
+    set point [read_point [dict get $logs $fresh] $fresh]
     set result [work $design $point]
+    arbtrim::deck::replace $fresh $folder
     dict set result corner $corner
     dict set result folder $folder
     return $result

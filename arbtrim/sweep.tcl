@@ -70,17 +70,19 @@ proc arbtrim::sweep::deck {design corner widths} {
 proc arbtrim::sweep::run {context} {
     dict with context {}
     set widths [arbtrim::design::widths $design]
-    set folder [arbtrim::deck::prepare $design [arbtrim::deck::folder $design sweep $corner]]
-    arbtrim::deck::write $folder cell.spice [arbtrim::netlist::cell $design swept]
-    arbtrim::deck::write $folder sweep.sp [deck $design $corner $widths]
-    set logs [arbtrim::pool::run $design [list [dict create step sweep corner $corner folder $folder deck sweep.sp]] $jobs]
+    set folder [arbtrim::deck::folder $design sweep $corner]
+    set fresh [arbtrim::deck::prepare $design $folder]
+    arbtrim::deck::write $fresh cell.spice [arbtrim::netlist::cell $design swept]
+    arbtrim::deck::write $fresh sweep.sp [deck $design $corner $widths]
+    set logs [arbtrim::pool::run $design [list [dict create step sweep corner $corner folder $fresh deck sweep.sp]] $jobs]
 
     set inputs [lmap scale $arbtrim::sweep::inputs {expr {$scale * [dict get $design bias input_ua]}}]
-    set rows [read_rows [dict get $logs $folder] $folder $widths $inputs]
+    set rows [read_rows [dict get $logs $fresh] $fresh $widths $inputs]
     set rows [lsort -real -index 0 [lsort -real -index 1 $rows]]
     set inputs [lsort -real $inputs]
-    write_table $folder $rows $inputs
-    set result [crossing $rows "sweep $corner in $folder"]
+    write_table $fresh $rows $inputs
+    set result [crossing $rows "sweep $corner in $fresh"]
+    arbtrim::deck::replace $fresh $folder
     dict set result corner $corner
     dict set result folder $folder
     dict set result rows $rows
@@ -178,16 +180,12 @@ proc arbtrim::sweep::crossing {rows where} {
 }
 
 proc arbtrim::sweep::write_table {folder rows inputs} {
-    set handle [open [file join $folder table.csv] w]
-    puts $handle "width_um,input_ua,error_na"
+    set lines [list width_um,input_ua,error_na]
     foreach row $rows {
-        puts $handle [join $row ,]
+        lappend lines [join $row ,]
     }
-    close $handle
-
-    set handle [open [file join $folder table.txt] w]
-    puts $handle [text_table $rows $inputs]
-    close $handle
+    arbtrim::deck::write $folder table.csv [join $lines \n]\n
+    arbtrim::deck::write $folder table.txt [text_table $rows $inputs]\n
 }
 
 proc arbtrim::sweep::text_table {rows inputs} {

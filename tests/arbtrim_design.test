@@ -11,6 +11,8 @@ foreach {name edits words} {
     fraction_as_count {{w 24 l 4 ng 4 pins} {w 24 l 4 ng 4.5 pins}} {key devices.M3.ng}
     supply_not_a_number {{vdd 1.2} {vdd nan}} {key process.vdd}
     nokit {{kit ihp-sg13g2} {kit nokit}} {key process.kit: no kit 'nokit'}
+    corner_with_dot {{    ff_hot {models mos_ff capacitor cap_typ temp 125}} "    ff_hot {models mos_ff capacitor cap_typ temp 125}\n    tt.new {models mos_tt capacitor cap_typ temp 27}"} {key corners.tt.new: a corner name}
+    corner_with_slash {{    ff_hot {models mos_ff capacitor cap_typ temp 125}} "    ff_hot {models mos_ff capacitor cap_typ temp 125}\n    ../tt {models mos_tt capacitor cap_typ temp 27}"} {key corners.../tt: a corner name}
 } {
     dict set faults $name [list $edits $words]
 }
@@ -61,6 +63,14 @@ case arbtrim_design_supply_not_a_number {
 
 case arbtrim_design_nokit {
     design_fault nokit
+}
+
+case arbtrim_design_corner_with_dot {
+    design_fault corner_with_dot
+}
+
+case arbtrim_design_corner_with_slash {
+    design_fault corner_with_slash
 }
 
 case arbtrim_design_key_twice {

@@ -62,6 +62,57 @@ case arbtrim_tools_checked_first {
     }
 }
 
+proc sweep_with {folder stand_in} {
+    run_arbtrim $folder [list sweep [project_file designs/si_memory_cell.tcl] -j 1] "[stand_in $stand_in]:$::env(PATH)"
+}
+
+# the failed run stays in tt.new for its log, and the next good run takes its place
+case arbtrim_failed_run_keeps_earlier {
+    set folder [run_folder]
+    set before [earlier_runs $folder]
+    set run [sweep_folder $folder]
+    set earlier [folder_state $run]
+    set result [sweep_with $folder failing]
+    expect_run_failure $result runs/si_memory_cell/sweep/tt.new "ngspice exited with status 3"
+    expect {[folder_state $run] eq $earlier} "the failed sweep changed the earlier one"
+    expect {[file isfile [file join $run.new run.log]]} "the failed sweep left no run.log in tt.new"
+
+    set result [sweep_with $folder sweeping]
+    expect {[dict get $result status] == 0} "the sweep after the failed one failed:\n[dict get $result stderr]"
+    expect {![file exists $run.new]} "the good sweep left tt.new behind"
+    expect {[file isfile [file join $run table.csv]]} "the good sweep left no table.csv"
+
+    set result [run_arbtrim $folder [list estimate [project_file designs/si_memory_cell.tcl] -j 1] "[stand_in failing]:$::env(PATH)"]
+    expect_run_failure $result runs/si_memory_cell/estimate/tt.new "ngspice exited with status 3"
+    set estimate [file join $folder runs si_memory_cell estimate tt]
+    expect {[folder_state $estimate] eq [dict filter $before script {path contents} {string match $estimate/* $path}]} \
+        "the failed estimate changed the earlier one"
+}
+
+# a kill between the two renames of a replacement leaves the earlier run in tt.old and tt missing
+case arbtrim_leftover_folders {
+    set folder [run_folder]
+    earlier_runs $folder
+    set run [sweep_folder $folder]
+    set earlier [folder_state $run]
+    file rename $run $run.old
+    file mkdir $run.new
+    write_deck $run.new stale.txt "from a run that was killed"
+    set result [sweep_with $folder failing]
+    expect_run_failure $result runs/si_memory_cell/sweep/tt.new "ngspice exited with status 3"
+    expect {![file exists $run.old]} "tt.old is still there"
+    expect {[folder_state $run] eq $earlier} "the earlier run did not come back whole from tt.old"
+    expect {![file exists [file join $run.new stale.txt]]} "the stale file in tt.new is still there"
+
+    # a kill after the fresh folder took its place leaves a spare tt.old
+    file copy $run $run.old
+    set result [sweep_with $folder sweeping]
+    expect {[dict get $result status] == 0} "the sweep after the leftovers failed:\n[dict get $result stderr]"
+    foreach name {tt.old tt.new} {
+        expect {![file exists [file join [file dirname $run] $name]]} "$name is still there"
+    }
+}
+
 case arbtrim_ngspice_missing {
     set folder [run_folder]
     set empty [file join $folder empty]
