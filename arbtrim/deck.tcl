@@ -46,21 +46,23 @@ proc arbtrim::deck::recover {folder} {
 # a folder cannot be renamed onto one that holds files, so the earlier run moves aside first
 proc arbtrim::deck::replace {fresh folder} {
     set aside $folder.old
-    if {[catch {
-        file delete -force $aside
-        if {[file exists $folder]} {
-            file rename $folder $aside
+    arbtrim::hold {
+        if {[catch {
+            file delete -force $aside
+            if {[file exists $folder]} {
+                file rename $folder $aside
+            }
+            file rename $fresh $folder
+            file delete -force $aside
+        } message]} {
+            if {![file exists $folder] && [file exists $aside]} {
+                catch {file rename $aside $folder}
+            }
+            arbtrim::fail "cannot move the run in $fresh to $folder: $message"
         }
-        file rename $fresh $folder
-        file delete -force $aside
-    } message]} {
-        if {![file exists $folder] && [file exists $aside]} {
-            catch {file rename $aside $folder}
-        }
-        arbtrim::fail "cannot move the run in $fresh to $folder: $message"
+        variable pending
+        set pending [lsearch -all -inline -not -exact $pending $folder]
     }
-    variable pending
-    set pending [lsearch -all -inline -not -exact $pending $folder]
 }
 
 # the fresh folders of runs that did not end

@@ -1,6 +1,8 @@
 namespace eval arbtrim {
     variable steps {estimate sweep all}
     variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]\nsteps: estimate sweep all"
+    variable holding 0
+    variable interrupted 0
 }
 
 proc arbtrim::fail {message} {
@@ -104,8 +106,60 @@ proc arbtrim::run {arguments} {
     }
 }
 
+# an interrupt that arrives inside the script takes effect when the script ends
+proc arbtrim::hold {script} {
+    variable holding
+    incr holding
+    set code [catch {uplevel 1 $script} result options]
+    incr holding -1
+    variable interrupted
+    if {$interrupted && !$holding} {
+        stop
+    }
+    return -options $options $result
+}
+
+proc arbtrim::interrupt {} {
+    variable interrupted 1
+    variable holding
+    if {!$holding} {
+        stop
+    }
+}
+
+proc arbtrim::stop {} {
+    variable holding
+    incr holding
+    set folders $deck::pending
+    pool::stop
+    deck::clear
+    if {![llength $folders]} {
+        puts stderr "arbtrim: interrupted, no run was going"
+    } else {
+        set runs [lmap folder $folders {join [lrange [file split $folder] end-1 end]}]
+        set verb [expr {[llength $folders] == 1 ? "is" : "are"}]
+        puts stderr "arbtrim: interrupted, stopped [join $runs { and }], and [join $folders { and }] $verb as before"
+    }
+    exit 130
+}
+
+proc arbtrim::trap_interrupt {} {
+    if {[catch {package require Tclx}]} {
+        fail "TclX is not installed (Debian package tclx8.4), and arbtrim needs it to stop its runs on an interrupt"
+    }
+    signal trap SIGINT arbtrim::interrupt
+}
+
 proc arbtrim::main {arguments} {
-    if {[catch {run $arguments} message options]} {
+    set code [catch {
+        trap_interrupt
+        run $arguments
+    } message options]
+    variable interrupted
+    if {$interrupted} {
+        stop
+    }
+    if {$code} {
         if {[dict get $options -errorcode] eq "ARBTRIM"} {
             puts stderr "arbtrim: $message"
             exit 1

@@ -1,5 +1,6 @@
 namespace eval arbtrim::pool {
     variable finished ""
+    variable running [dict create]
 }
 
 # ngspice is looked for before any run folder is touched
@@ -21,6 +22,7 @@ proc arbtrim::pool::run {design jobs limit} {
     set env(OMP_NUM_THREADS) 1
 
     variable finished
+    variable running
     set queue $jobs
     set total [llength $jobs]
     set running [dict create]
@@ -31,8 +33,10 @@ proc arbtrim::pool::run {design jobs limit} {
         while {[dict size $running] < $limit && [llength $queue] && ![llength $failures]} {
             set job [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set channel [start $job]
-            dict set running $channel [dict merge $job [dict create started [clock milliseconds]]]
+            arbtrim::hold {
+                set channel [start $job]
+                dict set running $channel [dict merge $job [dict create started [clock milliseconds] pids [pid $channel]]]
+            }
         }
         if {![dict size $running]} {
             break
@@ -104,6 +108,17 @@ proc arbtrim::pool::drain {channel log} {
         }
     }
     variable finished [list $channel $status]
+}
+
+# ngspice carries on after SIGINT in batch mode, so each run still going gets SIGTERM and is waited for
+proc arbtrim::pool::stop {} {
+    variable running
+    dict for {channel job} $running {
+        catch {exec kill -TERM {*}[dict get $job pids]}
+        catch {fconfigure $channel -blocking 1}
+        catch {close $channel}
+    }
+    set running [dict create]
 }
 
 proc arbtrim::pool::read_log {folder} {

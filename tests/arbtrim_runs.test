@@ -113,6 +113,79 @@ case arbtrim_leftover_folders {
     }
 }
 
+proc process_id {path} {
+    if {![file isfile $path]} {
+        return ""
+    }
+    set text [string trim [read_text $path]]
+    expr {[string is entier -strict $text] ? $text : ""}
+}
+
+proc sleeping {id} {
+    expr {![catch {read_text /proc/$id/cmdline} command] && [string match *sleep* $command]}
+}
+
+# SIGINT to bin/arbtrim by its process id while the stand-in sleeps in tt.new; the 50 ms
+# waits only give the stand-in time to start, and 400 of them bound the test
+case arbtrim_interrupted {
+    set folder [run_folder]
+    earlier_runs $folder
+    set run [sweep_folder $folder]
+    set earlier [folder_state $run]
+    set arguments [list sweep [project_file designs/si_memory_cell.tcl] -j 1]
+    set errors [file join $folder arbtrim.err]
+
+    set saved $::env(PATH)
+    set ::env(PATH) "[stand_in sleeping]:$saved"
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open |[list [info nameofexecutable] [file join $::root bin arbtrim] {*}$arguments 2> $errors] r]
+    } finally {
+        cd $here
+        set ::env(PATH) $saved
+    }
+    set arbtrim [pid $channel]
+    set ngspice ""
+    try {
+        for {set tries 0} {$tries < 400 && $ngspice eq ""} {incr tries} {
+            after 50
+            set ngspice [process_id [file join $run.new ngspice.pid]]
+        }
+        expect {$ngspice ne ""} "the stand-in did not start in tt.new"
+        exec kill -INT $arbtrim
+        fconfigure $channel -blocking 1
+        read $channel
+        set status 0
+        if {[catch {close $channel} message options]} {
+            set code [dict get $options -errorcode]
+            expect {[lindex $code 0] eq "CHILDSTATUS"} "bin/arbtrim did not end normally: $message"
+            set status [lindex $code 2]
+        }
+        unset channel
+    } finally {
+        if {[info exists channel]} {
+            catch {exec kill -KILL $arbtrim}
+            catch {close $channel}
+        }
+        if {$ngspice ne "" && [sleeping $ngspice]} {
+            catch {exec kill -KILL $ngspice}
+        }
+    }
+
+    expect {$status == 130} "bin/arbtrim exits with $status after SIGINT"
+    set message [string trimright [read_text $errors] \n]
+    expect {[llength [split $message \n]] == 1} "bin/arbtrim printed more than one line: $message"
+    set want "arbtrim: interrupted, stopped sweep tt, and runs/si_memory_cell/sweep/tt is as before"
+    expect {$message eq $want} "bin/arbtrim printed '$message'"
+    expect {![sleeping $ngspice]} "the stand-in ngspice $ngspice is still running"
+    expect {[folder_state $run] eq $earlier} "the interrupted sweep changed the earlier one"
+    expect {![file exists $run.new]} "the interrupted sweep left tt.new behind"
+
+    set result [run_arbtrim $folder $arguments "[stand_in sweeping]:$::env(PATH)"]
+    expect {[dict get $result status] == 0} "the sweep after the interrupt failed:\n[dict get $result stderr]"
+}
+
 case arbtrim_ngspice_missing {
     set folder [run_folder]
     set empty [file join $folder empty]
