@@ -17,7 +17,9 @@ proc arbtrim::deck::prepare {design folder} {
     variable pending
     lappend pending $folder
     if {[catch {
-        file delete -force $fresh
+        if {[file exists $fresh]} {
+            file delete -force $fresh
+        }
         file mkdir $fresh
         file copy $init [file join $fresh .spiceinit]
     } message]} {

@@ -68,14 +68,21 @@ proc arbtrim::pool::run {design jobs limit} {
 }
 
 proc arbtrim::pool::start {job} {
+    set folder [dict get $job folder]
+    set where "[dict get $job step] [dict get $job corner] could not start in $folder"
+    if {[catch {open [file join $folder run.log] w} log]} {
+        arbtrim::fail "$where: $log"
+    }
     set here [pwd]
-    cd [dict get $job folder]
-    set code [catch {open |[list ngspice -b [dict get $job deck] 2>@1] r} channel]
+    set code [catch {
+        cd $folder
+        open |[list ngspice -b [dict get $job deck] 2>@1] r
+    } channel]
     cd $here
     if {$code} {
-        arbtrim::fail "[dict get $job step] [dict get $job corner] could not start in [dict get $job folder]: $channel"
+        close $log
+        arbtrim::fail "$where: $channel"
     }
-    set log [open [file join [dict get $job folder] run.log] w]
     fconfigure $channel -blocking 0 -translation binary
     fconfigure $log -translation binary
     fileevent $channel readable [list arbtrim::pool::drain $channel $log]
@@ -123,12 +130,16 @@ proc arbtrim::pool::stop {} {
 
 proc arbtrim::pool::read_log {folder} {
     set path [file join $folder run.log]
-    if {![file isfile $path]} {
-        return ""
+    if {[catch {
+        set handle [open $path]
+        try {
+            read $handle
+        } finally {
+            close $handle
+        }
+    } text]} {
+        arbtrim::fail "cannot read $path: $text"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
 }
 

@@ -186,6 +186,50 @@ case arbtrim_interrupted {
     expect {[dict get $result status] == 0} "the sweep after the interrupt failed:\n[dict get $result stderr]"
 }
 
+proc expect_folder_refused {result folder} {
+    expect {[dict get $result status] == 1} "arbtrim exits with [dict get $result status]:\n[dict get $result stderr]"
+    set message [string trimright [dict get $result stderr] \n]
+    expect {[llength [split $message \n]] == 1} "arbtrim printed more than one line: $message"
+    set want "arbtrim: cannot make the run folder $folder.new: "
+    expect {[string first $want $message] == 0} "arbtrim printed '$message'"
+}
+
+case arbtrim_runs_is_a_file {
+    set folder [run_folder]
+    write_deck $folder runs "not a folder\n"
+    foreach step {estimate sweep all} {
+        set result [run_arbtrim $folder [list $step [project_file designs/si_memory_cell.tcl] -j 1] "[stand_in sweeping]:$::env(PATH)"]
+        set named [expr {$step eq "sweep" ? "sweep" : "estimate"}]
+        expect_folder_refused $result runs/si_memory_cell/$named/tt
+    }
+    expect {[read_text [file join $folder runs]] eq "not a folder\n"} "runs was changed"
+}
+
+# root writes whatever the permission bits say, so as root the sweep folder becomes a plain
+# file with the earlier estimate beside it, and the run folder would lie under that file
+case arbtrim_run_folder_not_writable {
+    set folder [run_folder]
+    earlier_runs $folder
+    set sweep [file dirname [sweep_folder $folder]]
+    set root [expr {[exec id -u] == 0}]
+    if {$root} {
+        file delete -force $sweep
+        write_deck [file dirname $sweep] sweep "not a folder\n"
+    } else {
+        file attributes $sweep -permissions 0555
+    }
+    try {
+        set before [folder_state [file join $folder runs]]
+        set result [sweep_with $folder sweeping]
+    } finally {
+        if {!$root} {
+            file attributes $sweep -permissions 0755
+        }
+    }
+    expect_folder_refused $result runs/si_memory_cell/sweep/tt
+    expect_runs_unchanged $folder $before "the refused sweep"
+}
+
 case arbtrim_ngspice_missing {
     set folder [run_folder]
     set empty [file join $folder empty]
