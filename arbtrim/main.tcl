@@ -1,6 +1,24 @@
 namespace eval arbtrim {
     variable steps {estimate sweep all}
     variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]\nsteps: estimate sweep all"
+    variable help [join {
+        "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]"
+        ""
+        "steps:"
+        "  estimate      the dummy width from the memory switch's channel and overlap charge"
+        "  sweep         the held output error over the dummy widths of sweep, and its zero crossing"
+        "  all           estimate, then sweep"
+        ""
+        "options:"
+        "  -j N          at most N ngspice runs at once, by default the core count from nproc"
+        "  -corner NAME  a corner of the design file, by default sweep.corner"
+        "  -h, --help    this text"
+        ""
+        "Runs go to runs/DESIGN/STEP/CORNER in the current folder, where DESIGN is the design"
+        "file's name without its extension. A run is written into CORNER.new, which takes the"
+        "place of CORNER only when the step ends well. SIGINT stops the runs, removes CORNER.new"
+        "and ends arbtrim with status 130."
+    } \n]
     variable holding 0
     variable interrupted 0
 }
@@ -71,6 +89,11 @@ proc arbtrim::parse_arguments {arguments} {
 }
 
 proc arbtrim::run {arguments} {
+    variable help
+    if {"-h" in $arguments || "--help" in $arguments} {
+        say $help
+        return
+    }
     set options [parse_arguments $arguments]
     set design [design::read [dict get $options design]]
     set corner [dict get $options corner]

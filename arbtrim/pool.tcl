@@ -1,6 +1,7 @@
 namespace eval arbtrim::pool {
     variable finished ""
     variable running [dict create]
+    variable progress_ms 5000
 }
 
 # ngspice is looked for before any run folder is touched
@@ -11,7 +12,8 @@ proc arbtrim::pool::check_tools {folders} {
     }
 }
 
-# a job is a dict with step, corner, folder and deck; the result maps each folder to its log
+# a job is a dict with step, corner, folder, deck and, where it can tell how far it has got,
+# a progress command that takes a line of output; the result maps each folder to its log
 proc arbtrim::pool::run {design jobs limit} {
     if {![llength $jobs]} {
         arbtrim::fail "no runs to start"
@@ -35,7 +37,9 @@ proc arbtrim::pool::run {design jobs limit} {
             set queue [lrange $queue 1 end]
             arbtrim::hold {
                 set channel [start $job]
-                dict set running $channel [dict merge $job [dict create started [clock milliseconds] pids [pid $channel]]]
+                set now [clock milliseconds]
+                dict set running $channel [dict merge $job \
+                    [dict create started $now printed $now pids [pid $channel] partial "" reached ""]]
             }
         }
         if {![dict size $running]} {
@@ -90,7 +94,9 @@ proc arbtrim::pool::start {job} {
 }
 
 proc arbtrim::pool::drain {channel log} {
-    puts -nonewline $log [read $channel]
+    set data [read $channel]
+    puts -nonewline $log $data
+    watch $channel $data
     if {![eof $channel]} {
         return
     }
@@ -115,6 +121,33 @@ proc arbtrim::pool::drain {channel log} {
         }
     }
     variable finished [list $channel $status]
+}
+
+# a run that goes on for a while prints how far it has got, at most once per progress_ms;
+# the clock decides only what is printed
+proc arbtrim::pool::watch {channel data} {
+    variable running
+    variable progress_ms
+    set job [dict get $running $channel]
+    if {![dict exists $job progress]} {
+        return
+    }
+    set lines [split [dict get $job partial]$data \n]
+    dict set job partial [lindex $lines end]
+    foreach line [lrange $lines 0 end-1] {
+        set text [{*}[dict get $job progress] $line]
+        if {$text ne ""} {
+            dict set job reached $text
+        }
+    }
+    set now [clock milliseconds]
+    if {[dict get $job reached] ne "" && $now - [dict get $job printed] >= $progress_ms} {
+        arbtrim::say [format "%s %s: %s (%.1f s)" [dict get $job step] [dict get $job corner] \
+            [dict get $job reached] [expr {($now - [dict get $job started]) / 1000.0}]]
+        dict set job printed $now
+        dict set job reached ""
+    }
+    dict set running $channel $job
 }
 
 # ngspice carries on after SIGINT in batch mode, so each run still going gets SIGTERM and is waited for

@@ -74,7 +74,8 @@ proc arbtrim::sweep::run {context} {
     set fresh [arbtrim::deck::prepare $design $folder]
     arbtrim::deck::write $fresh cell.spice [arbtrim::netlist::cell $design swept]
     arbtrim::deck::write $fresh sweep.sp [deck $design $corner $widths]
-    set logs [arbtrim::pool::run $design [list [dict create step sweep corner $corner folder $fresh deck sweep.sp]] $jobs]
+    set job [dict create step sweep corner $corner folder $fresh deck sweep.sp progress [list arbtrim::sweep::reached $widths]]
+    set logs [arbtrim::pool::run $design [list $job] $jobs]
 
     set inputs [lmap scale $arbtrim::sweep::inputs {expr {$scale * [dict get $design bias input_ua]}}]
     set rows [read_rows [dict get $logs $fresh] $fresh $widths $inputs]
@@ -88,6 +89,21 @@ proc arbtrim::sweep::run {context} {
     dict set result rows $rows
     dict set result inputs $inputs
     return $result
+}
+
+# the width of a row that the sweep has printed, for its progress line
+proc arbtrim::sweep::reached {widths line} {
+    if {![regexp {^\s*sweep_row\s+(\S+)} $line -> value] || ![arbtrim::is_number $value]} {
+        return ""
+    }
+    set number 0
+    foreach width $widths {
+        incr number
+        if {abs($value * 1e6 - $width) <= 1e-6} {
+            return [format "width %.4f um, %d of %d" $width $number [llength $widths]]
+        }
+    }
+    return ""
 }
 
 # rows are width in um, input in uA and output minus ideal output in nA

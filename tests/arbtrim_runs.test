@@ -321,3 +321,112 @@ case arbtrim_steering_removed {
     broken_sweep [run_folder] "sin src iin phi1 0 steer_in\nsdump src dump phi1 0 steer_dump" \
         "rsteer src iin 10" "arbtrim error: iin left 0 to vdd"
 }
+
+# the lines that arbtrim prints while the script runs
+proc said {script} {
+    rename arbtrim::say arbtrim::say_saved
+    proc arbtrim::say {line} {
+        lappend ::said $line
+    }
+    set ::said {}
+    try {
+        uplevel 1 $script
+    } finally {
+        rename arbtrim::say {}
+        rename arbtrim::say_saved arbtrim::say
+    }
+    return $::said
+}
+
+proc stand_in_jobs {folder count} {
+    set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
+    set jobs {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set run [arbtrim::deck::prepare $design [file join $folder job$i]]
+        arbtrim::deck::write $run deck.sp "foreach width 0.1500e-6\n"
+        lappend jobs [dict create step pool corner job$i folder $run deck deck.sp]
+    }
+    list $design $jobs
+}
+
+case arbtrim_progress_count {
+    set folder [run_folder]
+    lassign [stand_in_jobs $folder 3] design jobs
+    set saved $::env(PATH)
+    set ::env(PATH) "[stand_in sweeping]:$saved"
+    try {
+        set lines [said {arbtrim::pool::run $design $jobs 2}]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    expect {[llength $lines] == 3} "the pool printed [llength $lines] lines for 3 runs:\n[join $lines \n]"
+    set corners {}
+    set count 0
+    foreach line $lines {
+        incr count
+        expect {[regexp {^pool (job\d): run (\d+) of 3 finished \(\d+\.\d s\)$} $line -> corner number]} "a progress line reads '$line'"
+        expect {$number == $count} "line $count counts run $number"
+        lappend corners $corner
+    }
+    expect {[lsort $corners] eq {job1 job2 job3}} "the progress lines name $corners"
+
+    set result [sweep_with $folder sweeping]
+    expect {[dict get $result status] == 0} "the sweep failed:\n[dict get $result stderr]"
+    set line [lindex [split [dict get $result stdout] \n] 0]
+    expect {[regexp {^sweep tt: run 1 of 1 finished \(\d+\.\d s\)$} $line]} "bin/arbtrim begins with '$line'"
+}
+
+# with no interval every batch of rows prints the last width it reached
+case arbtrim_progress_width {
+    set folder [run_folder]
+    set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
+    set widths [arbtrim::design::widths $design]
+    set run [arbtrim::deck::prepare $design [file join $folder sweep tt]]
+    arbtrim::deck::write $run sweep.sp [arbtrim::sweep::deck $design tt $widths]
+    set job [dict create step sweep corner tt folder $run deck sweep.sp progress [list arbtrim::sweep::reached $widths]]
+    set saved $::env(PATH)
+    set ::env(PATH) "[stand_in sweeping]:$saved"
+    set interval $arbtrim::pool::progress_ms
+    try {
+        set arbtrim::pool::progress_ms 0
+        set lines [said {arbtrim::pool::run $design [list $job] 1}]
+        set arbtrim::pool::progress_ms $interval
+        set quiet [said {arbtrim::pool::run $design [list $job] 1}]
+    } finally {
+        set ::env(PATH) $saved
+        set arbtrim::pool::progress_ms $interval
+    }
+    set widths_printed [lrange $lines 0 end-1]
+    expect {[llength $widths_printed] >= 1} "no width was printed:\n[join $lines \n]"
+    set last 0
+    foreach line $widths_printed {
+        expect {[regexp {^sweep tt: width (\d+\.\d{4}) um, (\d+) of 12 \(\d+\.\d s\)$} $line -> width number]} "a width line reads '$line'"
+        expect {$number > $last} "the width count goes from $last to $number"
+        expect {abs($width - [lindex $widths $number-1]) < 1e-9} "width $number reads $width um"
+        set last $number
+    }
+    expect {$last == 12} "the last width printed is number $last of 12"
+    expect {[regexp {^sweep tt: run 1 of 1 finished} [lindex $lines end]]} "the last line reads '[lindex $lines end]'"
+    expect {[llength $quiet] == 1} "a short run printed widths:\n[join $quiet \n]"
+
+    foreach {line text} [list "sweep_row 1.5e-07 0 2.5" "width 0.1500 um, 1 of 12" "sweep_row 1.8000e-6 10 -3" "width 1.8000 um, 12 of 12" \
+        "sweep_row 2.0e-6 0 1" "" "sweep_row nan 0 1" "" "Note: no sweep_row" ""] {
+        set got [arbtrim::sweep::reached $widths $line]
+        expect {$got eq $text} "'$line' reads as '$got'"
+    }
+}
+
+case arbtrim_help {
+    set folder [run_folder]
+    foreach option {-h --help} {
+        set result [run_arbtrim $folder [list $option]]
+        expect {[dict get $result status] == 0} "$option exits with [dict get $result status]"
+        expect {[dict get $result stderr] eq ""} "$option prints on standard error: [dict get $result stderr]"
+        set text [dict get $result stdout]
+        foreach words {"usage: arbtrim STEP DESIGN" "-j N" "-corner NAME" "-h, --help" "  estimate " "  sweep " "  all " \
+            "runs/DESIGN/STEP/CORNER in the current folder" "CORNER.new" "status 130"} {
+            expect {[string first $words $text] >= 0} "$option does not print '$words':\n$text"
+        }
+    }
+    expect {![file exists [file join $folder runs]]} "-h made a runs folder"
+}
