@@ -6,7 +6,7 @@ arbtrim sizes the dummy switch of a switched-current memory cell. It reads a des
 Command
 -------
 
-``bin/arbtrim STEP DESIGN [-j N] [-corner NAME]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks a corner of the design file and defaults to ``sweep.corner``. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at tt and is the main job.
+``bin/arbtrim STEP DESIGN [-j N] [-corner NAME]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks a corner of the design file and defaults to ``sweep.corner``. ``bin/arbtrim -h`` or ``--help`` prints the steps, the options and where the runs go, and exits with status 0. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at tt and is the main job.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Command
 
 The steps ``corners``, ``bank``, ``emit`` and ``check`` are not written yet, and ``all`` says so when it ends. Their rows stay in ``signoff/pending``.
 
-A refused design file, a bad argument or a failed run ends the program with exit status 1 and one message on standard error that starts with ``arbtrim:``. An error inside arbtrim itself ends it with status 2 and the Tcl stack.
+A refused design file, a bad argument, a missing ngspice, a run folder that cannot be made or written, or a failed run ends the program with exit status 1 and a message on standard error that starts with ``arbtrim:``. SIGINT ends it with status 130, as the section on runs describes. An error inside arbtrim itself ends it with status 2 and the Tcl stack.
 
 Design file
 -----------
@@ -65,7 +65,42 @@ Widths and lengths are in um, currents in uA and times in ns.
    * - ``gates``
      - the NMOS and PMOS sizes of ``inverter`` and ``nor2``
    * - ``bank``
-     - the unit width ``unit_w`` and length ``l``, ``fixed_units``, and the finger ``order`` of bits 0 to 3 along the strip
+     - the unit width ``unit_w`` and length ``l``, ``fixed_units``, the ``rail`` that drives the units, and the finger ``order`` of bits 0 to 3 along the strip
+
+``bank.l`` is the drawn length of every dummy finger. It sets the length of the fixed dummy and of the bank's units in the full cell, and of the swept dummy in the swept cell, so ``sweep`` tabulates dummies of that length. The estimate takes the dummy's effective length as the switch's plus the difference between ``bank.l`` and the switch's drawn length.
+
+``bank.rail`` names the net that supplies the NOR2 driving each unit of the bank, so a set unit's gate rises to that net. In ``designs/si_memory_cell.tcl`` it is ``vrail``, which devices of the cell make below ``vdd``. Naming ``vdd`` drives the bank full swing. The reader checks only that it is a name, so the net has to be a port or be made by devices of the design file, as ``vrail`` is by MRD and MRS. The swept cell has no bank, so the rail plays no part in ``estimate`` or ``sweep``.
+
+Each corner's name becomes a run folder, so it may hold only letters, digits, underscores and hyphens.
+
+Ports
+-----
+
+The reader refuses a design file whose ``ports`` lack any of the ports below. They may come in any order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use in the decks
+   * - ``vdd``
+     - supply, at ``process.vdd``
+   * - ``vss``
+     - ground
+   * - ``iin``
+     - input, fed by the input source while ``phi1`` is high
+   * - ``iout``
+     - output, loaded by the diode of ``load``
+   * - ``phi1``
+     - input phase
+   * - ``phi1a``
+     - gate of the memory switch
+   * - ``phi2``
+     - output phase
+   * - ``ibias``
+     - reference, from which a source draws ``bias.reference_ua``
+   * - ``trim0`` to ``trim3``
+     - trim bits of the bank, left out of the swept cell
 
 Cell netlists
 -------------
@@ -75,9 +110,17 @@ arbtrim types out the cell from the design file in two forms. The full cell adds
 Runs
 ----
 
-Each ngspice run has its own folder ``runs/DESIGN/STEP/CORNER/``, where DESIGN is the design file's name without its extension. arbtrim empties the folder, copies the kit's ``.spiceinit`` into it, and writes the swept cell as ``cell.spice`` and the deck beside it. The deck loads the corner's section of ``cornerMOSlv.lib`` once, sets ``num_threads=1`` and ``rndseed=1``, and uses ``method=gear``, the KLU solver and ``reltol=1e-4``. It is plain SPICE with a control section, and ``ngspice -b sweep.sp`` in the folder runs it again by hand with ``PDK_ROOT`` and ``PDK`` set.
+arbtrim makes ``runs/`` in the folder that it is started from. Each ngspice run has its own folder ``runs/DESIGN/STEP/CORNER/``, where DESIGN is the design file's name without its extension. A run is written into a fresh folder ``CORNER.new`` beside it. arbtrim copies the kit's ``.spiceinit`` into the fresh folder and writes the swept cell as ``cell.spice`` and the deck beside it. The deck loads the corner's section of ``cornerMOSlv.lib`` once, sets ``num_threads=1`` and ``rndseed=1``, and uses ``method=gear``, the KLU solver and ``reltol=1e-4``. It is plain SPICE with a control section, and ``ngspice -b sweep.sp`` in the folder runs it again by hand with ``PDK_ROOT`` and ``PDK`` set.
 
-A job pool starts at most ``-j`` runs at once and prints one line when each ends, such as ``sweep tt: run 1 of 1 finished (7.0 s)``. The output of ngspice goes to ``run.log``. A run fails when ngspice is missing from ``PATH``, is killed, exits with a non-zero status or prints an error line, and the message names the step, the corner and the run folder. The decks end with status 1 and a line starting ``arbtrim error:`` when a measure fails, when a read window ends after the transient, or when ``iin`` leaves the range from 0 V to the supply. The window check is needed because ngspice averages a window that lies past the end of the run, or whose ends are reversed, as zero without reporting a failure. When one run fails, the pool starts no further runs, lets the running ones finish and then stops.
+When the step ends well, with its results read and, for ``sweep``, its crossing found, the fresh folder takes the place of ``CORNER``. The earlier run first moves aside to ``CORNER.old``, because a folder cannot be renamed onto one that holds files, and is deleted once the fresh folder is in place. A run that fails stays in ``CORNER.new`` for its log, the message names that folder, and the earlier run in ``CORNER`` is left as it was. The next run of the step clears ``CORNER.new``. Where a kill between the two renames left ``CORNER.old`` and no ``CORNER``, it puts ``CORNER.old`` back first.
+
+The kit and ngspice are looked for before any folder is touched. A missing kit is found when the design file is read and a missing ngspice right after, so neither changes an earlier run. A run folder or file that cannot be made, written or read ends the program with one ``arbtrim:`` line that names it.
+
+A job pool starts at most ``-j`` runs at once and prints one line when each ends, with the step, the corner, the count and the time, such as ``sweep tt: run 1 of 1 finished (7.0 s)``. A sweep that goes on for more than 5 s prints the width that it has reached, such as ``sweep tt: width 0.7500 um, 5 of 12 (5.0 s)``, and again at most every 5 s. The clock decides only what is printed.
+
+The output of ngspice goes to ``run.log``. A run fails when ngspice cannot be started, is killed, exits with a non-zero status or prints an error line, and the message names the step, the corner and the run folder. The decks end with status 1 and a line starting ``arbtrim error:`` when a measure fails, when a read window ends after the transient, or when ``iin`` leaves the range from 0 V to the supply. The window check is needed because ngspice averages a window that lies past the end of the run, or whose ends are reversed, as zero without reporting a failure. When one run fails, the pool starts no further runs, lets the running ones finish and then stops.
+
+SIGINT stops arbtrim. It sends SIGTERM to each ngspice run that it started and waits for it to end, because ngspice in batch mode carries on after SIGINT. It then removes the fresh folders of the runs that had not ended, prints one line such as ``arbtrim: interrupted, stopped sweep tt, and runs/si_memory_cell/sweep/tt is as before``, and exits with status 130, the shell's convention for a program ended by SIGINT. An interrupt that arrives while a run is being started or while a fresh folder takes its place takes effect when that is done. arbtrim catches the signal through TclX, the Debian package ``tclx8.4``, and refuses to run without it.
 
 Estimate
 --------
@@ -196,7 +239,7 @@ The sweep at tt, twelve widths of one 400 ns transient each in one process, took
 Tests
 -----
 
-The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_sweep.test``.
+The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_sweep.test``. Where a real run would be slow or could not fail on cue, a shell script in ``tests/cases/stand_in/`` stands in for ngspice. One prints the rows of a sweep that crosses zero at 0.93 um for the widths of its deck, and another leaves its process id in the run folder and sleeps, so that the test can send SIGINT to arbtrim meanwhile. The case for a sweep folder without write permission runs as root in ``.ci/run``, where permission bits do not stop writes, and there the sweep folder is a plain file instead.
 
 .. list-table::
    :header-rows: 1
@@ -204,13 +247,13 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
    * - Test file
      - Covers
    * - ``arbtrim_design.test``
-     - the design file as committed, an unknown key at the top and nested, a missing key at the top and nested, a word, a fraction and ``nan`` where numbers belong, the made-up kit ``nokit``, a key given twice, a command in a value, a read window outside ``phi2``, and run folders left as they were when ``estimate``, ``sweep`` or ``all`` refuses each of these
+     - the design file as committed, an unknown key at the top and nested, a missing key at the top and nested, a word, a fraction and ``nan`` where numbers belong, the made-up kit ``nokit``, corner names with a dot and with a slash, a key given twice, a command in a value, a read window outside ``phi2``, and run folders left as they were when ``estimate``, ``sweep`` or ``all`` refuses each of these
    * - ``arbtrim_netlist.test``
      - the full cell against ``cells/si_memory_cell.spice``, a netlist with one width changed, which the comparison must catch, and the swept cell against the full one
    * - ``arbtrim_sweep.test``
      - crossings on tables that slope down and up, a table just past monotone with one reversal of 1 nA, two sign changes, none, a missing row, a line that cannot be parsed, ``nan`` in a row, a width other than the design's, the deck's corner, thread count, seed and width loop, and its clocks, input steering and load against the trim bench
    * - ``arbtrim_runs.test``
-     - ngspice missing from ``PATH``, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the limit of the job pool, and bad arguments
+     - ngspice missing from ``PATH`` and a kit folder that is empty, a run that fails, a SIGINT while ngspice runs, and the folders that a kill leaves, each compared byte for byte with the earlier run, ``runs`` as a plain file and a sweep folder that takes no entries, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the progress lines, their count and the widths of a long sweep, ``-h`` and ``--help``, the limit of the job pool, and bad arguments
    * - ``arbtrim_estimate.test``
      - the estimate worked by hand, and an operating point with a missing and with a garbled value
    * - ``arbtrim_flow.test``
