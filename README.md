@@ -23,7 +23,7 @@ The cell does not steer its input. While `phi1` is low the input switch is open,
 
 ## arbtrim
 
-`bin/arbtrim STEP DESIGN [-j N] [-corner NAME]` runs one step on a design file. Each ngspice run has its own folder under `runs/DESIGN/STEP/CORNER/`, and at most `-j` of them go at once (the default is the core count).
+`bin/arbtrim STEP DESIGN [-j N] [-corner NAME]` runs one step on a design file, and `bin/arbtrim -h` lists the steps and options. Each ngspice run has its own folder under `runs/DESIGN/STEP/CORNER/` in the current folder, and at most `-j` of them go at once (the default is the core count). A run is written beside the earlier one and takes its place only when the step ends well, so a failed or interrupted run leaves the earlier one whole.
 
 | Step | What it does |
 |---|---|
@@ -71,7 +71,7 @@ Magic exits 0 even when its script fails, so each build rule checks that its fil
 
 `signoff` judges the built project against the specification in `signoff/si_memory.toml`, which includes the locked limits in `signoff/si_memory.limits.toml`. The last line of its output is the verdict. A block is signed off only when that line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off. The pending list may only lose rows, or gain rows whose reason begins with `tool:`.
 
-Every simulation that `signoff` runs for this project sets `reltol=1e-4` through the `[spice]` options of its configuration. `signoff/tolerance.toml` runs the same trim bench at `reltol=1e-5`, and `signoff/recompute.toml` runs the recompute deck `benches/recompute_cell.sp`. Both serve `make checks` and sign nothing off.
+The project runs at `reltol=1e-5`, which every simulation that `signoff` runs for it sets through the `[spice]` options of its configuration. `signoff/tolerance.toml`, the solver tolerance check, runs the same trim bench at `reltol=1e-6`, and `signoff/recompute.toml` runs the recompute deck `benches/recompute_cell.sp`. Both serve `make checks` and sign nothing off.
 
 ## Unit tests
 
