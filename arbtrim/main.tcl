@@ -133,7 +133,7 @@ proc arbtrim::run {arguments} {
 proc arbtrim::hold {script} {
     variable holding
     incr holding
-    set code [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     incr holding -1
     variable interrupted
     if {$interrupted && !$holding} {

@@ -39,7 +39,7 @@ proc arbtrim::pool::run {design jobs limit} {
                 set channel [start $job]
                 set now [clock milliseconds]
                 dict set running $channel [dict merge $job \
-                    [dict create started $now printed $now pids [pid $channel] partial "" reached ""]]
+                    [dict create started $now printed $now pids [pid $channel] partial "" reached "" lost ""]]
             }
         }
         if {![dict size $running]} {
@@ -51,7 +51,10 @@ proc arbtrim::pool::run {design jobs limit} {
         dict unset running $channel
         incr count
         set folder [dict get $job folder]
-        set log [read_log $folder]
+        set log ""
+        if {[lindex $status 0] ne "unwritten"} {
+            set log [read_log $folder]
+        }
         set problem [judge $status $log]
         set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
         if {$problem ne ""} {
@@ -93,14 +96,20 @@ proc arbtrim::pool::start {job} {
     return $channel
 }
 
+# a log that cannot be written fails the run, and ngspice is still read to its end
 proc arbtrim::pool::drain {channel log} {
+    variable running
     set data [read $channel]
-    puts -nonewline $log $data
+    if {[catch {puts -nonewline $log $data} message] && [dict get $running $channel lost] eq ""} {
+        dict set running $channel lost $message
+    }
     watch $channel $data
     if {![eof $channel]} {
         return
     }
-    close $log
+    if {[catch {close $log} message] && [dict get $running $channel lost] eq ""} {
+        dict set running $channel lost $message
+    }
     fconfigure $channel -blocking 1
     set status [list exit 0]
     if {[catch {close $channel} message options]} {
@@ -119,6 +128,9 @@ proc arbtrim::pool::drain {channel log} {
                 set status [list broken $message]
             }
         }
+    }
+    if {[dict get $running $channel lost] ne "" && [lindex $status 0] eq "exit"} {
+        set status [list unwritten [dict get $running $channel lost]]
     }
     variable finished [list $channel $status]
 }
@@ -163,6 +175,9 @@ proc arbtrim::pool::stop {} {
 
 proc arbtrim::pool::read_log {folder} {
     set path [file join $folder run.log]
+    if {![file isfile $path]} {
+        arbtrim::fail "$path is not a plain file"
+    }
     if {[catch {
         set handle [open $path]
         try {
@@ -185,6 +200,9 @@ proc arbtrim::pool::judge {status log} {
         }
         broken {
             return "ngspice ended abnormally: $value"
+        }
+        unwritten {
+            return "run.log could not be written: $value"
         }
     }
     set errors [regexp -all -inline -line {^\s*arbtrim error:.*$} $log]

@@ -430,3 +430,21 @@ case arbtrim_help {
     }
     expect {![file exists [file join $folder runs]]} "-h made a runs folder"
 }
+
+# /dev/full refuses every write, even from root
+case arbtrim_log_not_writable {
+    set folder [run_folder]
+    set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
+    set run [arbtrim::deck::prepare $design [file join $folder sweep tt]]
+    arbtrim::deck::write $run deck.sp "foreach width 0.1500e-6\n"
+    file link -symbolic [file join $run run.log] /dev/full
+    set job [dict create step sweep corner tt folder $run deck deck.sp]
+    set saved $::env(PATH)
+    set ::env(PATH) "[stand_in sweeping]:$saved"
+    try {
+        must_fail {arbtrim::pool::run $design [list $job] 1} "sweep tt failed in $run: run.log could not be written: "
+    } finally {
+        set ::env(PATH) $saved
+    }
+    must_fail {arbtrim::pool::read_log $run} "[file join $run run.log] is not a plain file"
+}
