@@ -253,7 +253,7 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
    * - ``arbtrim_sweep.test``
      - crossings on tables that slope down and up, a table just past monotone with one reversal of 1 nA, two sign changes, none, a missing row, a line that cannot be parsed, ``nan`` in a row, a width other than the design's, the deck's corner, thread count, seed and width loop, and its clocks, input steering and load against the trim bench
    * - ``arbtrim_runs.test``
-     - ngspice missing from ``PATH`` and a kit folder that is empty, a run that fails, a SIGINT while ngspice runs, and the folders that a kill leaves, each compared byte for byte with the earlier run, ``runs`` as a plain file and a sweep folder that takes no entries, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the progress lines, their count and the widths of a long sweep, ``-h`` and ``--help``, the limit of the job pool, and bad arguments
+     - ngspice missing from ``PATH`` and a kit folder that is empty, a run that fails, a SIGINT while ngspice runs, and the folders that a kill leaves, each compared byte for byte with the earlier run, ``runs`` as a plain file, a sweep folder that takes no entries and a ``run.log`` that refuses writes, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the progress lines, their count and the widths of a long sweep, ``-h`` and ``--help``, the limit of the job pool, and bad arguments
    * - ``arbtrim_estimate.test``
      - the estimate worked by hand, and an operating point with a missing and with a garbled value
    * - ``arbtrim_flow.test``
