@@ -1,6 +1,26 @@
 namespace eval arbtrim {
     variable steps {estimate sweep all}
     variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]\nsteps: estimate sweep all"
+    variable help [join {
+        "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]"
+        ""
+        "steps:"
+        "  estimate      the dummy width from the memory switch's channel and overlap charge"
+        "  sweep         the held output error over the dummy widths of sweep, and its zero crossing"
+        "  all           estimate, then sweep"
+        ""
+        "options:"
+        "  -j N          at most N ngspice runs at once, by default the core count from nproc"
+        "  -corner NAME  a corner of the design file, by default sweep.corner"
+        "  -h, --help    this text"
+        ""
+        "Runs go to runs/DESIGN/STEP/CORNER in the current folder, where DESIGN is the design"
+        "file's name without its extension. A run is written into CORNER.new, which takes the"
+        "place of CORNER only when the step ends well. SIGINT stops the runs, removes CORNER.new"
+        "and ends arbtrim with status 130."
+    } \n]
+    variable holding 0
+    variable interrupted 0
 }
 
 proc arbtrim::fail {message} {
@@ -69,6 +89,11 @@ proc arbtrim::parse_arguments {arguments} {
 }
 
 proc arbtrim::run {arguments} {
+    variable help
+    if {"-h" in $arguments || "--help" in $arguments} {
+        say $help
+        return
+    }
     set options [parse_arguments $arguments]
     set design [design::read [dict get $options design]]
     set corner [dict get $options corner]
@@ -81,6 +106,8 @@ proc arbtrim::run {arguments} {
     if {$jobs eq ""} {
         set jobs [core_count]
     }
+    set plan [dict get {estimate estimate sweep sweep all {estimate sweep}} [dict get $options step]]
+    pool::check_tools [lmap step $plan {deck::folder $design $step $corner}]
     set context [dict create design $design corner $corner jobs $jobs]
 
     switch -- [dict get $options step] {
@@ -102,8 +129,60 @@ proc arbtrim::run {arguments} {
     }
 }
 
+# an interrupt that arrives inside the script takes effect when the script ends
+proc arbtrim::hold {script} {
+    variable holding
+    incr holding
+    catch {uplevel 1 $script} result options
+    incr holding -1
+    variable interrupted
+    if {$interrupted && !$holding} {
+        stop
+    }
+    return -options $options $result
+}
+
+proc arbtrim::interrupt {} {
+    variable interrupted 1
+    variable holding
+    if {!$holding} {
+        stop
+    }
+}
+
+proc arbtrim::stop {} {
+    variable holding
+    incr holding
+    set folders $deck::pending
+    pool::stop
+    deck::clear
+    if {![llength $folders]} {
+        puts stderr "arbtrim: interrupted, no run was going"
+    } else {
+        set runs [lmap folder $folders {join [lrange [file split $folder] end-1 end]}]
+        set verb [expr {[llength $folders] == 1 ? "is" : "are"}]
+        puts stderr "arbtrim: interrupted, stopped [join $runs { and }], and [join $folders { and }] $verb as before"
+    }
+    exit 130
+}
+
+proc arbtrim::trap_interrupt {} {
+    if {[catch {package require Tclx}]} {
+        fail "TclX is not installed (Debian package tclx8.4), and arbtrim needs it to stop its runs on an interrupt"
+    }
+    signal trap SIGINT arbtrim::interrupt
+}
+
 proc arbtrim::main {arguments} {
-    if {[catch {run $arguments} message options]} {
+    set code [catch {
+        trap_interrupt
+        run $arguments
+    } message options]
+    variable interrupted
+    if {$interrupted} {
+        stop
+    }
+    if {$code} {
         if {[dict get $options -errorcode] eq "ARBTRIM"} {
             puts stderr "arbtrim: $message"
             exit 1
