@@ -32,12 +32,13 @@ set source_margin 0.005
 
 # clock of recompute_cell.sp
 # times are taken at the half-supply crossing of each edge, where the stub starts or ends a phase
-proc recompute_clock {} {
+# a reference run's output phase lasts stretched from crossing to crossing
+proc recompute_clock {{stretched 70e-9}} {
     set edge 0.2e-9
     set period 100e-9
     set first_fall 40e-9
     set normal_high 49.8e-9
-    set long_high 69.8e-9
+    set long_high [expr {$stretched - $edge}]
     set reference_fall [expr {20e-9 + 400e-9}]
 
     # phi1a is high for the first 40 ns of each period, and in a reference run from the
@@ -117,9 +118,9 @@ proc phase_levels {wander creep start peak} {
 
 # input over v_mid at each extreme a run reaches, by run
 # the search runs share one set, since the input level does not depend on the code
-proc input_levels {parameters} {
+proc input_levels {parameters {stretched 70e-9}} {
     dict with parameters {}
-    set clock [recompute_clock]
+    set clock [recompute_clock $stretched]
     set wander [dict create plus $wander_plus minus $wander_minus zero $wander_zero]
     set tracked [expr {$r_in * 10e-6}]
     set period [dict get $clock period]
@@ -167,9 +168,9 @@ proc input_source {levels extreme} {
 }
 
 # figures from the stub parameters
-proc worked_out {parameters} {
+proc worked_out {parameters {stretched 70e-9}} {
     dict with parameters {}
-    set clock [recompute_clock]
+    set clock [recompute_clock $stretched]
     set step 20e-6
     set walk [search_walk $offsets]
     set code [trim_code $offsets $walk]
@@ -200,7 +201,7 @@ proc worked_out {parameters} {
     # the stub's bias port draws the 5 uA of ibias from vdd
     set supply [expr {($supply_base + $supply_step * $code + 5e-6) * 1e6}]
 
-    set inputs [concat {*}[dict values [input_levels $parameters]]]
+    set inputs [concat {*}[dict values [input_levels $parameters $stretched]]]
 
     dict create offset_na [lindex $offsets $code] gain_error_pct $gain_error \
         settling_pct [expr {max($settling_rise, $settling_fall)}] \
@@ -394,6 +395,30 @@ case recompute_picks_step_run_lowest {
         drift_minus 0.18 wander_plus 5.5e6 wander_minus 5e6 wander_zero 6e6 creep -1.5e13 \
         offsets [offsets_through 14.7 50]] \
         {walk {0 15 14} lowest step_1 highest code}
+}
+
+# the default stub with the reference runs' output phase cut to phase_ns, against the
+# deck's limit of 69.5 ns
+proc run_stretched {phase_ns} {
+    set parameters [stub_parameters {}]
+    set text [recompute_deck stub_cell.spice $parameters]
+    set text [replace_once $text "let a = stretched - 0.2n" "let a = ${phase_ns}n - 0.2n" "the recompute deck"]
+    set folder [run_folder]
+    lassign [ngspice $folder [write_deck $folder recompute.sp $text]] status log
+    list $parameters $status $log
+}
+
+case recompute_picks_stretched_phase_short {
+    lassign [run_stretched 69.4] parameters status log
+    expect {$status != 0} "the recompute deck exited 0 on a 69.4 ns stretched phase"
+    expect {[bench_errors $log] eq [list "bench error: the stretched output phase is shorter than 70 ns"]} \
+        "no stretched phase error was printed:\n[log_tail $log]"
+}
+
+# the input extremes lie in the reference runs, so the figures follow the shorter phase
+case recompute_picks_stretched_phase_long_enough {
+    lassign [run_stretched 69.6] parameters status log
+    expect_run $status $log $parameters [worked_out $parameters 69.6e-9]
 }
 
 case recompute_picks_limits {
