@@ -33,6 +33,17 @@ case arbtrim_table_just_past_monotone {
     must_fail {arbtrim::sweep::crossing $rows just_past_monotone} "a reversal at zero input, 40.0 nA at 0.3000 um and 41.0 nA at 0.4500 um"
 }
 
+# two equal neighbours at zero input give no width for the crossing to move by
+case arbtrim_table_flat_step_falling {
+    set rows [table_case flat_step_falling {0.15 0.3 0.45 0.6}]
+    must_fail {arbtrim::sweep::crossing $rows flat_step_falling} "a reversal at zero input, 40.0 nA at 0.3000 um and 40.0 nA at 0.4500 um"
+}
+
+case arbtrim_table_flat_step_rising {
+    set rows [table_case flat_step_rising {0.15 0.3 0.45 0.6}]
+    must_fail {arbtrim::sweep::crossing $rows flat_step_rising} "a reversal at zero input, -5.0 nA at 0.3000 um and -5.0 nA at 0.4500 um"
+}
+
 case arbtrim_table_two_sign_changes {
     must_fail {arbtrim::sweep::crossing [table_case two_sign_changes] two} "more than one sign change"
 }
