@@ -557,6 +557,21 @@ proc bench_log {folder bench corner} {
     read_text $path
 }
 
+# a sign-off run's cell_trim figures at one corner, tied to its table through the offset row
+proc signed_off_figures {report corner names} {
+    set figures [figures [bench_log $report cell_trim $corner] $names]
+    set values [row_values [read_values [file join $report spec values.csv]] cell_offset]
+    if {![dict exists $values $corner]} {
+        fail "the report's table has no cell_offset at $corner"
+    }
+    set listed [dict get $values $corner]
+    set logged [dict get $figures offset_na]
+    if {abs($listed - $logged) > 1e-3 * abs($logged)} {
+        fail "the report lists $listed nA at $corner, and its cell_trim log printed $logged nA"
+    }
+    return $figures
+}
+
 # behavioural stub cells of tests/cases/picks
 
 # offsets in nA that fall or rise through zero between codes

@@ -40,20 +40,8 @@ proc compare {name corner signed_off recomputed} {
         "$name at $corner reads $signed_off in the sign-off run and $recomputed in the recompute deck, more than $allowed apart"
 }
 
-# the sign-off run's figures, tied to its table through the offset row
 proc signed_off {corner} {
-    set report [report_folder]
-    set figures [figures [bench_log $report cell_trim $corner] [dict keys $::tolerances]]
-    set values [row_values [read_values [file join $report spec values.csv]] cell_offset]
-    if {![dict exists $values $corner]} {
-        fail "the report's table has no cell_offset at $corner"
-    }
-    set listed [dict get $values $corner]
-    set logged [dict get $figures offset_na]
-    if {abs($listed - $logged) > 1e-3 * abs($logged)} {
-        fail "the report lists $listed nA at $corner, and its cell_trim log printed $logged nA"
-    }
-    return $figures
+    signed_off_figures [report_folder] $corner [dict keys $::tolerances]
 }
 
 # one recompute run for every case of the file
