@@ -208,7 +208,7 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
    * - ``arbtrim_netlist.test``
      - the full cell against ``cells/si_memory_cell.spice``, a netlist with one width changed, which the comparison must catch, and the swept cell against the full one
    * - ``arbtrim_sweep.test``
-     - crossings on tables that slope down and up, a table just past monotone with one reversal of 1 nA, two sign changes, none, a missing row, a line that cannot be parsed, ``nan`` in a row, a width other than the design's, the deck's corner, thread count, seed and width loop, and its clocks, input steering and load against the trim bench
+     - crossings on tables that slope down and up, a table just past monotone with one reversal of 1 nA, two equal neighbours at zero input in a falling and in a rising table, two sign changes, none, a missing row, a line that cannot be parsed, ``nan`` in a row, a width other than the design's, the deck's corner, thread count, seed and width loop, and its clocks, input steering and load against the trim bench
    * - ``arbtrim_runs.test``
      - ngspice missing from ``PATH``, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the limit of the job pool, and bad arguments
    * - ``arbtrim_estimate.test``

@@ -540,6 +540,8 @@ Every row but the droop holds at all thirteen corners after extraction, and the 
 
 Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -31.9 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. The largest single trim step, 126.0 nA at ff_cold_high, exceeds the 120 nA target, as the sizing section sets out, and the row ``arbtrim:bank`` of ``signoff/pending`` carries it.
 
+``tests/headroom.test`` also runs the headroom deck on a stub, ``tests/cases/headroom/stub_cell.spice``, whose J and gate voltage at each of the two output voltages are parameters. Its four runs move J up and down by 19.9 nA and by 20.1 nA, just inside and just past the bound, put the higher gate reading at either output voltage, and hold every printed figure to a hand calculation.
+
 Solver tolerance
 ----------------
 
@@ -622,7 +624,7 @@ The settling figures differ by up to 0.004 points, and ``cell_trim`` reads them 
 
 At ``reltol=1e-4``, in ``.ci/run`` on commit 0826c1e, the rise at ff_hot read 0.0171% from ``cell_trim`` and 0.0070% from the recompute deck, and the highest ``iin`` at tt 0.546 and 0.581 V, so ``recompute_settling`` and ``recompute_input_range`` failed as well. At ``reltol=1e-5`` both agree within their tolerances.
 
-``tests/recompute_picks.test`` runs the recompute deck on the stub of the trim bench's tests and on a copy, ``tests/cases/picks/stub_cell_creep.spice``, whose input voltage creeps through the run, so that the extremes of ``iin`` can come from a step run alone. Its cases hold every printed figure and every offset that the search reads to a hand calculation. Offsets that bend away from a straight line make the walk move several codes up in one case and down in another, and two cases have no sign change at all.
+``tests/recompute_picks.test`` runs the recompute deck on the stub of the trim bench's tests and on a copy, ``tests/cases/picks/stub_cell_creep.spice``, whose input voltage creeps through the run, so that the extremes of ``iin`` can come from a step run alone. Its cases hold every printed figure and every offset that the search reads to a hand calculation. Offsets that bend away from a straight line make the walk move several codes up in one case and down in another, and two cases have no sign change at all. Two more cases cut the reference runs' output phase to 69.4 and 69.6 ns, either side of the deck's 69.5 ns limit. The shorter must stop with the bench error, and the longer must give the hand figures for its shorter phase.
 
 The stub of ``tests/bench_picks.test`` checks the droop with a drift of known rate, since neither cell figure is steady enough to show a factor of 2.
 
