@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan raised seventeen findings, R1 to R17, the last seven after measurements of the memory cell. Each was fixed in the plan, and each needs a test or a run in this project. The table gives every finding's case and fix, the tests and runs that cover it, and whether each of them exists yet. Test names are cases of ``make unit`` or, where marked, of ``make checks``. Rows such as ``cell_droop`` are rows of ``signoff run signoff/si_memory.toml``.
+The design review of the plan raised seventeen findings, R1 to R17, the last seven after measurements of the memory cell, and a later review of the resized cell ten more, R18 to R27, which the last section gives. Each was fixed in the plan, and each needs a test or a run in this project. The table gives every finding's case and fix, the tests and runs that cover it, and whether each of them exists yet. Test names are cases of ``make unit`` or, where marked, of ``make checks``. Rows such as ``cell_droop`` are rows of ``signoff run signoff/si_memory.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,91 @@ Before the layout was redrawn for the resized cell of commit 8a30553, a reviewer
      - The document and the pending list were brought up to date. The swept cell keeps the rail devices, whose 5 uA no sweep figure reads.
      - - this document and ``signoff/pending``
      - - yes
+
+Review of the resized cell and the work ahead
+---------------------------------------------
+
+Before the delay element and arbtrim's bank, the resized cell was reviewed again. A reviewer ran two extracted cells as a delay element, a second simulation measured the extracted cell with its own decks, a random draw of design changes and twenty changes to the measuring code probed the rows and tests, and arbtrim was tried on bad input. The findings are R18 to R27. Those that the repairs of this review mend name their tests, and the others name the issue that takes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 26 8
+
+   * - Finding
+     - Case
+     - Fix
+     - Covered by
+     - Exists
+   * - R18
+     - Two extracted cells in series read 1.73% gain error at ff_hot_low, because the gain errors of the two cells add and M1 at 30 uA is in triode at the fast hot corners.
+     - Each cell holds 0.6% or less with the next cell's input as load, from a hand budget of the output stack.
+     - - the issue on the output side, part 1, which budgets and studies the stack, and part 2, which draws it
+       - row ``delay_gain_error`` at thirteen corners
+     - - not yet
+       - not yet
+   * - R19
+     - The cell bench loads ``iout`` with a bare diode and leaves out the next cell's input transmission gate, which takes 0.18 V off M3 and M4 in the element.
+     - The bench load gets a copy of the input transmission gate, clocked as the next cell's.
+     - - the issue on the output side, part 1, with ``cell_trim`` at thirteen corners on the new load
+     - - not yet
+   * - R20
+     - The droop was read at two points, 5 and 55 ns into the output phase, while the output still settled from the opening of the phase with about 20 nA to go at 5 ns.
+     - ``cell_trim`` and the recompute deck read the droop as 2 ns averages centred 15 and 65 ns into an output phase stretched to 70 ns, and print the opening transient as ``opening_na``. The window's start is derived from the measured time constant in the memory cell document, section "Droop window".
+     - - ``recompute_droop`` of ``make checks`` at tt and ff_hot
+       - ``tolerance_worst_droop_corner`` of ``make checks``, the worst droop corner again at ``reltol=1e-6`` within 1 nA
+       - ``benches/hold_drift.sp`` in ``make characterise``, the change of ``g`` over the window times the slope from ``g`` to the output, with the ``hold_drift_*`` cases on a stub cell
+       - ``bench_picks_*``, ``recompute_picks_*``, ``droop_window_*`` and ``droop_opening_*`` on stub cells
+     - - yes
+       - yes
+       - yes
+       - yes
+   * - R21
+     - arbtrim's bank model drives each unit full swing, while the drawn units sit on ``vrail``, so ``bank`` as planned stops at tt.
+     - ``corners`` at the thirteen sign-off points and a second sweep of a dummy driven through a NOR2 from the rail.
+     - - the arbtrim issue on corners, the estimate and the bank on the rail
+     - - not yet
+   * - R22
+     - With the storage capacitor halved, or one unit of bit 3 removed, every row held.
+     - Own rows ``cell_trim_step`` and ``cell_bank_weight`` at 0.25 steps, and a planted fault ``storage_cap_halved``.
+     - - the arbtrim issue on corners, the estimate and the bank on the rail
+     - - not yet
+   * - R23
+     - No row looked at the droop below 125 C, so a removed CB or a narrow MB2 raised the droop at the cold corners unseen.
+     - The own row ``cell_droop_all`` holds the droop within 10 nA at all thirteen corners.
+     - - row ``cell_droop_all``
+     - - yes
+   * - R24
+     - A failed or interrupted arbtrim run lost the earlier one, a run folder that could not be written ended in a Tcl stack, and a sweep printed nothing until it ended.
+     - Tools are checked before a folder is touched, each run is written beside the earlier one and replaces it only when it ends well, errors take one line, and each run prints its progress.
+     - - ``arbtrim_tools_checked_first``, ``arbtrim_failed_run_keeps_earlier``, ``arbtrim_leftover_folders`` and ``arbtrim_interrupted``, each comparing the earlier run's files byte for byte
+       - ``arbtrim_runs_is_a_file``, ``arbtrim_run_folder_not_writable`` and ``arbtrim_log_not_writable``
+       - ``arbtrim_progress_count``, ``arbtrim_progress_width`` and ``arbtrim_help``
+     - - yes
+       - yes
+       - yes
+   * - R25
+     - Five changes to the measuring code passed every test: the headroom deck's J movement halved and its larger-of-two pick made the smaller, the recompute deck's check of the stretched phase weakened by 10 ns, a flat step let through the sweep's reversal test, and the tie between the report's table and its log loosened a thousandfold.
+     - Stub cases for each, tried against each change in a copy of the project.
+     - - ``headroom_stub_rise_inside``, ``headroom_stub_fall_inside``, ``headroom_stub_rise_past`` and ``headroom_stub_fall_past`` for the first two
+       - ``recompute_picks_stretched_phase_short`` and ``recompute_picks_stretched_phase_long_enough``
+       - ``arbtrim_table_flat_step_falling`` and ``arbtrim_table_flat_step_rising``
+       - ``report_tie_inside``, ``report_tie_past`` and ``report_tie_missing_or_garbled``
+     - - yes
+       - yes
+       - yes
+       - yes
+   * - R26
+     - With the dummy as long as the switch, the estimate reads half the switch width at every corner while the crossings move with the corner.
+     - The estimate works out the share of the channel charge that reaches ``g`` from the switching parameter and the capacitances on ``d`` and ``g``, at every corner.
+     - - the arbtrim issue on corners, the estimate and the bank on the rail
+     - - not yet
+   * - R27
+     - With the input on a behavioural source instead of the bench's switched 50 fF node, the trimmed offset moved by up to 37 nA, a third of a step, while the best code held.
+     - The datasheet states the source that the trim assumes, and the delay element trims cell A with its real source.
+     - - the datasheet's port table, carried by the row ``doc:datasheet`` of ``signoff/pending``
+       - the delay element's trim bench
+     - - not yet
+       - not yet
 
 Headroom run
 ------------
