@@ -49,7 +49,7 @@ characterise: build
 	signoff sim signoff/characterise.toml cell_codes --samples 0 --out build/characterise/cell_codes
 	signoff sim signoff/characterise.toml settling_reference --samples 0 --out build/characterise/settling_reference
 	# hold_drift stops where the larger opening rings through zero between 5 and 6 ns, as at tt_hot,
-	# ss_hot and the cold corners, since no single time constant describes it there
+	# ss_hot and ss_cold_low, since no single time constant describes it there
 	signoff sim signoff/characterise.toml hold_drift --corner ff_hot,ss_hot_low,ff_hot_low,ff_hot_cap_wcs --samples 0 --out build/characterise/hold_drift
 	# the power-up deck runs on the schematic, since on the extracted cell a ramp from zero supply
 	# had not finished after 15 minutes of one core a corner

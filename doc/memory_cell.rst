@@ -350,7 +350,7 @@ The bench carries each held output from one transient to the next as a string, w
 Droop window
 ~~~~~~~~~~~~
 
-When ``phi2`` rises, the output switch connects ``d`` to the load and the regulated cascode pulls ``d`` from where the keeper left it to where the load needs it. The output settles into the phase with a time constant of about a nanosecond, which a droop read at the start of the phase would count as drift. ``benches/hold_drift.sp`` measures that opening transient on the extracted cell. It tracks plus and then minus 10 uA from an operating point at code 4, holds each for a 70 ns output phase and reads the output at 5 and 6 ns into the phase against the 2 ns average centred at 15 ns. For the input with the larger opening it prints the time constant from those two readings. The table gives ``make characterise`` on commit RUN_HOLD.
+When ``phi2`` rises, the output switch connects ``d`` to the load and the regulated cascode pulls ``d`` from where the keeper left it to where the load needs it. The output settles into the phase with a time constant of about a nanosecond, which a droop read at the start of the phase would count as drift. ``benches/hold_drift.sp`` measures that opening transient on the extracted cell. It tracks plus and then minus 10 uA from an operating point at code 4, holds each for a 70 ns output phase and reads the output at 5 and 6 ns into the phase against the 2 ns average centred at 15 ns. For the input with the larger opening it prints the time constant from those two readings, and it stops with a bench error where that opening turns or grows between them. The table gives the ``hold_drift`` line of ``make characterise``, run alone on commit 383aebb. At tt_hot, ss_hot and ss_cold_low the larger opening rings through zero between 5 and 6 ns, so no single time constant describes it and the deck stops there. The trim bench reads openings of 7.9, 8.6 and 0.2 nA at those three corners.
 
 .. list-table::
    :header-rows: 1
@@ -359,11 +359,26 @@ When ``phi2`` rises, the output switch connects ``d`` to the load and the regula
      - Opening at 5 ns, plus 10 uA (nA)
      - Opening at 5 ns, minus 10 uA (nA)
      - Time constant (ns)
-HOLD_OPENING_ROWS
+   * - ff_hot
+     - 20.0
+     - 7.1
+     - 0.88
+   * - ss_hot_low
+     - 1.0
+     - 14.8
+     - 0.82
+   * - ff_hot_low
+     - 22.6
+     - 7.7
+     - 0.92
+   * - ff_hot_cap_wcs
+     - 19.9
+     - 7.1
+     - 0.88
 
-The opening is largest at ff_hot_low, where HOLD_WORST_OPENING nA remain at 5 ns and the time constant is HOLD_WORST_TAU ns. The transient falls under 1 nA at 5 ns + HOLD_WORST_TAU ns x ln(HOLD_WORST_OPENING) = HOLD_UNDER_1NA ns. The window's first average begins at 14 ns, where HOLD_WORST_OPENING nA x exp(-9 ns / HOLD_WORST_TAU ns) is under 0.001 nA, and even a time constant twice as long would leave HOLD_TWICE nA there. The window is therefore centred on 15 and 65 ns, and the output phase of the droop transient is stretched to 70 ns so that the second average ends 4 ns before ``phi2`` falls. The same output read at 5 and 55 ns, as the bench did before, gave 22.48 nA at ff_hot_low in the sign-off run on commit 9229d0d, almost all of it this opening transient.
+The opening is largest at ff_hot_low, where 22.6 nA remain at 5 ns and the time constant is 0.92 ns. The transient falls under 1 nA at 5 ns + 0.92 ns x ln(22.6) = 7.9 ns. The window's first average begins at 14 ns, where 22.6 nA x exp(-9 ns / 0.92 ns) is under 0.001 nA, and even a time constant twice as long would leave 0.17 nA there. The window is therefore centred on 15 and 65 ns, and the output phase of the droop transient is stretched to 70 ns so that the second average ends 4 ns before ``phi2`` falls. The same output read at 5 and 55 ns, as the bench did before, gave 22.48 nA at ff_hot_low in the sign-off run on commit 9229d0d, almost all of it this opening transient.
 
-At ss_hot_low and ss_cold_low a slower tail remains in the window. ``vcp`` and ``n3`` recover from the opening of the phase over about 50 ns, and the held output follows them by a few nanoamperes. That drift is real, and the droop figure keeps it.
+At ss_hot_low, and at ss_cold_low in the trim bench, a slower tail of about 50 ns remains in the window, and the held output drifts with it by a few nanoamperes. That drift is real, and the droop figure keeps it.
 
 The same deck reads the change of ``g`` over the window and the slope from ``g`` to the held output, taken between the held inputs of 10 and 9.5 uA of each sign. Their product is the droop that the storage node alone would give.
 
@@ -376,9 +391,56 @@ The same deck reads the change of ``g`` over the window and the slope from ``g``
      - Change of ``g`` (uV)
      - Slope (uS)
      - Change of ``g`` times slope (nA)
-HOLD_G_ROWS
+   * - ff_hot
+     - 10
+     - 0.63
+     - -13.22
+     - 110.3
+     - 1.46
+   * - ff_hot
+     - -10
+     - 1.25
+     - -2.59
+     - 84.9
+     - 0.22
+   * - ss_hot_low
+     - 10
+     - 2.33
+     - 0.39
+     - 152.5
+     - 0.06
+   * - ss_hot_low
+     - -10
+     - 4.21
+     - -1.84
+     - 93.1
+     - 0.17
+   * - ff_hot_low
+     - 10
+     - 0.22
+     - -13.42
+     - 110.1
+     - 1.48
+   * - ff_hot_low
+     - -10
+     - 1.58
+     - -2.66
+     - 84.7
+     - 0.23
+   * - ff_hot_cap_wcs
+     - 10
+     - 0.52
+     - -12.31
+     - 110.3
+     - 1.36
+   * - ff_hot_cap_wcs
+     - -10
+     - 1.23
+     - -2.33
+     - 84.9
+     - 0.20
 
-At ss_hot_low, the worst of the 125 C corners, the storage node accounts for HOLD_SSHL_SHARE nA of the HOLD_SSHL_DROOP nA droop, so the droop there is the recovery of the output stack and not leakage from ``g``. At ff_hot ``g`` falls by HOLD_FFH_G uV while the cell holds plus 10 uA, HOLD_FFH_SHARE nA of held current, and the output moves by less than that, since the stack drifts the other way. The hand figure of the gate current above gives 5.8 uV at ff_hot, so leakage other than M1's gate, through S1 and the dummies at 125 C, moves ``g`` about as much again.
+At ss_hot_low, the worst of the 125 C corners, the storage node accounts for 0.17 nA of the 4.21 nA droop, so the droop there is the recovery of the output stack and not leakage from ``g``. At ff_hot ``g`` falls by 13.2 uV while the cell holds plus 10 uA, 1.46 nA of held current, and the output moves by less than that, since the stack drifts the other way. The hand figure of M1's gate current above gives 5.8 uV of this, so about 7 uV come from other paths at 125 C, which this deck does not separate.
 
 ``tests/hold_drift.test`` runs the deck on a stub cell, ``tests/cases/hold/stub_cell_gate.spice``, whose drift of ``g``, slope to the output, own output drift and opening transient are parameters, and holds every printed figure to a hand calculation, with the larger drift and the larger opening on one input and then on the other. An opening that turns between 5 and 6 ns, a missing ``g`` and an output phase that ends inside the window must stop the deck.
 
