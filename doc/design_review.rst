@@ -14,7 +14,7 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - Exists
    * - R1
      - The droop window ran from 52 to 102 ns while ``phi2`` falls at 97 ns, so the droop row read the output falling to zero.
-     - Droop is read in its own transient with the output phase stretched to 60 ns, at plus and minus 10 uA, on the cell and on cell B of the delay element.
+     - Droop is read in its own transient with the output phase stretched, now to 70 ns, at plus and minus 10 uA, on the cell and on cell B of the delay element.
      - - ``droop_window_as_written``, ``droop_window_past_phase_end``, ``droop_window_just_inside_phase_end``, ``droop_window_short_output_phase``, ``droop_window_before_phase_start``, on a stub cell, against the output phase that the bench measures
        - the droop transient of ``cell_trim`` (row ``cell_droop``)
        - the droop transient of ``delay_trim`` (row ``delay_droop``)
@@ -123,7 +123,7 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - The cell fails at 1.08 V on the slow process, where the memory switch hardly conducts for plus 10 uA.
      - The supply and capacitor crossings are corners of the specification, and the cell is mended until every row holds there.
      - - every cell row of ``signoff run`` at the thirteen corners
-     - - yes, and ``cell_droop``, which still fails at 125 C, is on ``signoff/pending``
+     - - yes, and since the droop is read over the hold (R20) every cell row holds at the thirteen corners
    * - R15
      - The trim pins were driven at 1.0 V, so the trim inverters drew current and the supply figure read high, most at 1.32 V.
      - Every bench drives a set trim bit at ``vdd``.
@@ -199,9 +199,9 @@ Before the layout was redrawn for the resized cell of commit 8a30553, a reviewer
      - Exists
    * - C1
      - ``cell_droop`` still misses at ss_hot_low, 14.7 nA on the schematic, because the output for plus 10 uA is still settling when the window opens and M4 has 0.145 V against a saturation voltage of 0.200 V. A 100 pF capacitor on ``vcp``, 4 um output switches and a wider MB4 did not bring every hot corner inside the limit.
-     - Left to the part 2 issue on the output side, with the figures of the extracted cell on ``signoff/pending``.
+     - Left to the part 2 issue on the output side. Most of that droop was the opening transient of the output phase (R20), and read over the hold the row holds, with 4.2 nA at ss_hot_low after extraction. M4's headroom at 1.08 V stays with the output side issues.
      - - row ``cell_droop``
-     - - yes, pending
+     - - yes
    * - C2
      - At ff_hot with 30 uA M1 has 0.139 V against a saturation voltage of 0.327 V and M2 sits below saturation for minus 10 uA, so the regulated drain ``n1`` moves by 0.8 mV between track and hold and the gain error rises to 0.70%. The two saturation voltages add to 0.50 V while the low output sits at 0.27 V.
      - Not mended. The gain error meets its row at every corner after extraction, and a lower saturation voltage for M2 is left for the part 2 issue, which reworks the output headroom.

@@ -380,7 +380,7 @@ The opening is largest at ff_hot_low, where 22.6 nA remain at 5 ns and the time 
 
 At ss_hot_low, and at ss_cold_low in the trim bench, a slower tail of about 50 ns remains in the window, and the held output drifts with it by a few nanoamperes. That drift is real, and the droop figure keeps it.
 
-The same deck reads the change of ``g`` over the window and the slope from ``g`` to the held output, taken between the held inputs of 10 and 9.5 uA of each sign. Their product is the droop that the storage node alone would give.
+The same deck reads the change of ``g`` over the window and the slope from ``g`` to the held output, taken between the held inputs of 10 and 9.5 uA of each sign. Their product is the droop that the storage node alone would give. At ff_hot_cap_wcs the slope at minus 10 uA, 84.9 uS, lies within 1% of the gm of M1 at 10 uA, 84.6 uS, that the operating point of the schematic gives in the sizing table above, so the slope is M1's gm seen through the output stack.
 
 .. list-table::
    :header-rows: 1
