@@ -1,44 +1,71 @@
 package require Tcl 8.6
 
-if {![file isfile arbtrim/pkgIndex.tcl] || ![file isfile designs/si_memory_cell.tcl]} {
-    puts stderr "sweep_benchmark: run from the project root, as tclsh doc/reports/sweep_benchmark.tcl \[-j N\]..."
-    exit 1
-}
-lappend auto_path [file join [pwd] arbtrim]
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] arbtrim]
 package require arbtrim
 
 namespace eval benchmark {
     variable script doc/reports/sweep_benchmark.tcl
     variable report doc/reports/sweep_benchmark.md
     variable design_file designs/si_memory_cell.tcl
+    variable arbtrim_command bin/arbtrim
     variable modes {per_corner per_width}
+    variable passes 3
     variable time_tool /usr/bin/time
     variable trace_tool /usr/bin/strace
-    variable usage "usage: tclsh doc/reports/sweep_benchmark.tcl \[-j N\]..."
+    variable load_file /proc/loadavg
+    variable usage "usage: tclsh doc/reports/sweep_benchmark.tcl \[-j N\]... \[-corner NAME\]..."
 }
 
-# each -j adds a pool limit, and nproc is the limit when none is given
-proc benchmark::limits {arguments} {
+# each -j adds a pool limit, and nproc is the limit when none is given;
+# each -corner limits both modes to the corners named, for a short trial run
+proc benchmark::options {arguments} {
     variable usage
     if {[llength $arguments] % 2} {
         arbtrim::fail "option [lindex $arguments end] has no value\n$usage"
     }
     set limits {}
+    set corners {}
     foreach {option value} $arguments {
-        if {$option ne "-j"} {
-            arbtrim::fail "no option '$option'\n$usage"
-        }
-        if {![string is entier -strict $value] || $value < 1} {
-            arbtrim::fail "-j takes a whole number of runs of 1 or more, got '$value'"
-        }
-        if {$value ni $limits} {
-            lappend limits $value
+        switch -- $option {
+            -j {
+                if {![string is entier -strict $value] || $value < 1} {
+                    arbtrim::fail "-j takes a whole number of runs of 1 or more, got '$value'"
+                }
+                if {$value ni $limits} {
+                    lappend limits $value
+                }
+            }
+            -corner {
+                if {$value eq ""} {
+                    arbtrim::fail "-corner takes a corner name"
+                }
+                if {$value ni $corners} {
+                    lappend corners $value
+                }
+            }
+            default {
+                arbtrim::fail "no option '$option'\n$usage"
+            }
         }
     }
     if {![llength $limits]} {
         lappend limits [arbtrim::core_count]
     }
-    return $limits
+    dict create limits $limits corners $corners
+}
+
+# the corners named, in the design file's order, or all of them
+proc benchmark::pick_corners {design names} {
+    set all [dict keys [dict get $design corners]]
+    if {![llength $names]} {
+        return $all
+    }
+    foreach name $names {
+        if {$name ni $all} {
+            arbtrim::fail "[dict get $design file]: no corner $name in corners"
+        }
+    }
+    lsearch -all -inline -regexp $all "^([join $names |])\$"
 }
 
 proc benchmark::commit {} {
@@ -67,6 +94,19 @@ proc benchmark::read_text {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# the 1-minute load average, since other work on the machine moves every figure
+proc benchmark::load_average {} {
+    variable load_file
+    if {![file isfile $load_file]} {
+        arbtrim::fail "$load_file is missing, so the load of the machine cannot be read"
+    }
+    set text [string trim [read_text $load_file]]
+    if {![regexp {^(\S+)\s} $text -> value] || ![arbtrim::is_number $value]} {
+        arbtrim::fail "$load_file cannot be parsed: $text"
+    }
+    return $value
 }
 
 # the model file is the one file that every corner's section of cornerMOSlv.lib includes
@@ -147,11 +187,11 @@ proc benchmark::wrappers {top} {
 }
 
 # jobs
-proc benchmark::jobs {design mode folder} {
+proc benchmark::jobs {design corners mode folder} {
     set widths [arbtrim::design::widths $design]
     set cell [arbtrim::netlist::cell $design swept]
     set jobs {}
-    foreach corner [dict keys [dict get $design corners]] {
+    foreach corner $corners {
         if {$mode eq "per_corner"} {
             set runs [list [list [file join $folder $corner] $corner $widths]]
         } else {
@@ -168,9 +208,9 @@ proc benchmark::jobs {design mode folder} {
     return $jobs
 }
 
-proc benchmark::pass {design mode folder wrapper limit} {
+proc benchmark::pass {design corners mode folder wrapper limit} {
     global env
-    set jobs [jobs $design $mode $folder]
+    set jobs [jobs $design $corners $mode $folder]
     set path $env(PATH)
     set env(PATH) $wrapper:$path
     set started [clock milliseconds]
@@ -183,9 +223,42 @@ proc benchmark::pass {design mode folder wrapper limit} {
     dict create jobs $jobs logs $logs wall $wall
 }
 
+# bin/arbtrim sweep as a child process, started in a folder of its own so that its runs/ lands there
+proc benchmark::arbtrim_pass {design folder wrapper limit} {
+    global env
+    variable arbtrim_command
+    file mkdir $folder
+    set command [list [file normalize $arbtrim_command] sweep [file normalize [dict get $design file]] -j $limit]
+    set path $env(PATH)
+    set here [pwd]
+    set env(PATH) $wrapper:$path
+    cd $folder
+    set started [clock milliseconds]
+    set code [catch {exec {*}$command > arbtrim.out 2> arbtrim.err} message options]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    cd $here
+    set env(PATH) $path
+
+    set where "bin/arbtrim sweep at -j $limit in $folder"
+    if {$code} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
+            set said [string trim [read_text [file join $folder arbtrim.err]]]
+            arbtrim::fail "$where exited with status [lindex $errorcode 2]: $said"
+        }
+        arbtrim::fail "$where did not finish: $message"
+    }
+    set run [file join $folder [arbtrim::deck::folder $design sweep [dict get $design sweep corner]]]
+    if {![file isdirectory $run]} {
+        arbtrim::fail "$where ended well but left no run folder $run"
+    }
+    dict create jobs [list [dict create folder $run]] wall $wall
+}
+
 # cpu time
 proc benchmark::cpu_time {pass} {
     set total 0.0
+    set elapsed_total 0.0
     set count 0
     foreach job [dict get $pass jobs] {
         set path [file join [dict get $job folder] cpu_time.txt]
@@ -194,13 +267,14 @@ proc benchmark::cpu_time {pass} {
         }
         set text [string trim [read_text $path]]
         if {![regexp {^(\S+) (\S+) (\S+)$} $text -> elapsed user system]
-            || ![string is double -strict $elapsed] || ![string is double -strict $user] || ![string is double -strict $system]} {
+            || ![arbtrim::is_number $elapsed] || ![arbtrim::is_number $user] || ![arbtrim::is_number $system]} {
             arbtrim::fail "$path cannot be parsed: $text"
         }
         set total [expr {$total + $user + $system}]
+        set elapsed_total [expr {$elapsed_total + $elapsed}]
         incr count
     }
-    dict create processes $count cpu $total
+    dict create processes $count cpu $total elapsed $elapsed_total
 }
 
 # process starts and model loads
@@ -280,6 +354,9 @@ proc benchmark::difference {first second where} {
     if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
         arbtrim::fail "$where: the two tables do not hold the same corners, widths and inputs"
     }
+    if {![dict size $first]} {
+        arbtrim::fail "$where: the tables hold no entries"
+    }
     set largest -1.0
     set at {}
     dict for {key value} $first {
@@ -292,30 +369,102 @@ proc benchmark::difference {first second where} {
     dict create largest $largest at $at entries [dict size $first]
 }
 
-# one limit, traced passes first
-proc benchmark::measure {design files wrappers top limit} {
+# any difference fails, naming the largest
+proc benchmark::expect_same {first second where} {
+    set difference [difference $first $second $where]
+    set largest [dict get $difference largest]
+    if {$largest != 0} {
+        lassign [dict get $difference at] corner width input
+        arbtrim::fail "$where: the tables differ by [nanoamps $largest] nA at $corner, $width um, $input uA"
+    }
+    dict get $difference entries
+}
+
+# least, median and greatest
+proc benchmark::spread {values} {
+    if {![llength $values]} {
+        arbtrim::fail "no values to take the spread of"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            arbtrim::fail "'$value' is no number, so the spread cannot be taken"
+        }
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+    }
+    dict create least [lindex $sorted 0] median $median greatest [lindex $sorted end]
+}
+
+# one limit: the traced passes, then the timed ones with the modes and arbtrim in turn,
+# so that a change in the machine's load falls on every row alike
+proc benchmark::measure {design corners files wrappers top limit} {
     variable modes
+    variable passes
     set folder [file join $top j$limit]
+    set traced_wrapper [dict get $wrappers traced]
+    set timed_wrapper [dict get $wrappers timed]
     set result [dict create]
+
+    # traced passes
     foreach mode $modes {
-        set traced [pass $design $mode [file join $folder traced $mode] [dict get $wrappers traced] $limit]
+        set traced [pass $design $corners $mode [file join $folder traced $mode] $traced_wrapper $limit]
         dict set result $mode [trace_counts $traced $files]
         dict set result $mode traced_wall [dict get $traced wall]
+        dict set result $mode corners [llength $corners]
     }
+    set traced [arbtrim_pass $design [file join $folder arbtrim traced] $traced_wrapper $limit]
+    dict set result arbtrim [trace_counts $traced $files]
+    dict set result arbtrim traced_wall [dict get $traced wall]
+    dict set result arbtrim corners 1
+
+    # timed passes
+    set timings [dict create]
     set tables {}
-    foreach mode $modes {
-        set timed [pass $design $mode [file join $folder $mode] [dict get $wrappers timed] $limit]
-        set cpu [cpu_time $timed]
-        if {[dict get $cpu processes] != [dict get $result $mode processes]} {
-            arbtrim::fail "$mode at -j $limit: [dict get $cpu processes] timed processes, [dict get $result $mode processes] traced"
+    for {set number 1} {$number <= $passes} {incr number} {
+        foreach mode $modes {
+            set timed [pass $design $corners $mode [file join $folder $mode $number] $timed_wrapper $limit]
+            set cpu [timed_cpu $timed $result $mode "$mode pass $number at -j $limit"]
+            dict lappend timings $mode,wall [dict get $timed wall]
+            dict lappend timings $mode,cpu [dict get $cpu cpu]
+            lappend tables [list "[string map {_ -} $mode] pass $number" [table $design $timed]]
         }
-        dict set result $mode cpu [dict get $cpu cpu]
-        dict set result $mode wall [dict get $timed wall]
-        lappend tables [table $design $timed]
+        set timed [arbtrim_pass $design [file join $folder arbtrim $number] $timed_wrapper $limit]
+        set cpu [timed_cpu $timed $result arbtrim "arbtrim sweep pass $number at -j $limit"]
+        dict lappend timings arbtrim,wall [dict get $timed wall]
+        dict lappend timings arbtrim,cpu [dict get $cpu cpu]
+        dict lappend timings arbtrim,outside [expr {[dict get $timed wall] - [dict get $cpu elapsed]}]
     }
-    dict set result difference [difference {*}$tables "-j $limit"]
+    foreach row [concat $modes arbtrim] {
+        foreach key {wall cpu} {
+            dict set result $row $key [dict get $timings $row,$key]
+        }
+    }
+    dict set result arbtrim outside [dict get $timings arbtrim,outside]
+
+    # every timed table against the first per-corner one
+    lassign [lindex $tables 0] first_name first_table
+    foreach entry [lrange $tables 1 end] {
+        lassign $entry name table
+        set entries [expect_same $first_table $table "-j $limit, $first_name against $name"]
+    }
+    dict set result entries $entries
+    dict set result compared [llength $tables]
     dict set result folder $folder
     return $result
+}
+
+proc benchmark::timed_cpu {timed result row where} {
+    set cpu [cpu_time $timed]
+    set traced [dict get $result $row processes]
+    if {[dict get $cpu processes] != $traced} {
+        arbtrim::fail "$where: [dict get $cpu processes] timed processes, $traced traced"
+    }
+    return $cpu
 }
 
 # report
@@ -330,58 +479,115 @@ proc benchmark::nanoamps {value} {
     format %.3g $value
 }
 
-proc benchmark::write_report {design files top command commit cores results} {
+proc benchmark::label {row} {
+    if {$row eq "arbtrim"} {
+        return "`arbtrim sweep`"
+    }
+    string map {_ -} $row
+}
+
+proc benchmark::time_table {results rows key} {
+    variable passes
+    set header "| Limit | Run |"
+    set rule "|---|---|"
+    for {set number 1} {$number <= $passes} {incr number} {
+        append header " Pass $number |"
+        append rule "---|"
+    }
+    append header " Least | Median | Greatest |"
+    append rule "---|---|---|"
+    set lines [list $header $rule]
+    dict for {limit result} $results {
+        foreach row $rows {
+            set values [dict get $result $row $key]
+            set spread [spread $values]
+            set cells [lmap value $values {seconds $value}]
+            foreach end {least median greatest} {
+                lappend cells [seconds [dict get $spread $end]]
+            }
+            lappend lines "| $limit | [label $row] | [join $cells { | }] |"
+        }
+    }
+    return $lines
+}
+
+proc benchmark::write_report {design corners files top command commit cores loads results} {
     variable report
     variable modes
+    variable passes
+    set rows [concat $modes arbtrim]
     set widths [arbtrim::design::widths $design]
-    set corners [dict keys [dict get $design corners]]
+    set all [dict keys [dict get $design corners]]
+    set sweep_corner [dict get $design sweep corner]
     set library [file tail [dict get $files library]]
     set model [file tail [dict get $files model]]
     set stop [expr {([llength $arbtrim::sweep::inputs] + 1) * [dict get $design clock period_ns]}]
+    set name [file rootname [file tail [dict get $design file]]]
+    lassign $loads load_start load_end
+    set outside [concat {*}[lmap {limit result} $results {dict get $result arbtrim outside}]]
+    set outside [spread $outside]
+
+    set count [llength $corners]
+    if {$count == 1} {
+        set slots "With one corner the per-corner mode has one process, so it fills one pool slot."
+    } else {
+        set slots "The per-corner mode has only $count processes, so it fills at most $count pool slots, and at a limit that does not divide $count its last corners run with slots left empty."
+    }
 
     set lines {}
     lappend lines "Generated by doc/reports/sweep_benchmark.tcl, run as `$command` at commit $commit on a machine with $cores cores." ""
     lappend lines "# Sweep benchmark" ""
-    lappend lines "The reference sweep of `[dict get $design name]` covers [llength $corners] corners and [llength $widths] dummy widths from [lindex $widths 0] to [lindex $widths end] um, with one [format %g $stop] ns transient per width. It runs here in two modes through `arbtrim::pool::run` with the same pool limit. In the per-corner mode one ngspice process loads the corner's section of `$library` once and steps through every width with `alterparam` and `reset`. In the per-width mode each width has a process of its own, which loads the models again." ""
-    lappend lines "## Measurement" ""
-    lappend lines "Each mode runs twice at each limit. The traced pass goes first and puts `ngspice` on PATH as a wrapper that runs the real one under `strace -f --seccomp-bpf -e trace=openat,execve`. Processes are the successful starts of ngspice in its traces, and model loads are the successful opens of `$library`. The timed pass follows with a wrapper that runs ngspice under `/usr/bin/time -f '%e %U %S'`, so both timed modes find the kit's files in the page cache. Wall time is the time that the pool takes for the whole mode in the timed pass, and CPU time is the sum of user and system time over its ngspice processes. The traced wall time is shown beside it as the cost of tracing. The per-corner mode has only [llength $corners] processes, so it fills at most [llength $corners] pool slots, and at a limit that does not divide [llength $corners] its last corners run with slots left empty." ""
-    lappend lines "ngspice reads every section of a library when it loads one, so each load of `$library` opens `$model` [dict get $files includes] times, once for each section that includes it. The script checks that ratio in every trace and fails if it does not hold." ""
-    lappend lines "## Results" ""
-    lappend lines "| Limit | Mode | Processes | Model loads | Opens of `$model` | Wall time (s) | Traced wall time (s) | ngspice CPU time (s) |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
-    dict for {limit result} $results {
-        foreach mode $modes {
-            set row [dict get $result $mode]
-            lappend lines "| $limit | [string map {_ -} $mode] | [dict get $row processes] | [dict get $row loads] | [dict get $row opens] | [seconds [dict get $row wall]] | [seconds [dict get $row traced_wall]] | [seconds [dict get $row cpu]] |"
-        }
-    }
-    lappend lines ""
-    lappend lines "The runs of limit N are in `$top/jN/`, the timed ones under `per_corner/CORNER/` and `per_width/CORNER/WIDTH/` and the traced ones under `traced/`." ""
-    lappend lines "## State left by reset" ""
-    lappend lines "The timed tables of the two modes are compared entry by entry, the output minus the ideal output at every corner, width and input. ngspice prints each entry to six significant figures." ""
-    lappend lines "| Limit | Entries | Largest difference (nA) | Where |"
-    lappend lines "|---|---|---|---|"
-    set same 1
-    dict for {limit result} $results {
-        set difference [dict get $result difference]
-        set largest [dict get $difference largest]
-        if {$largest == 0} {
-            set where "every entry equal"
-        } else {
-            set same 0
-            lassign [dict get $difference at] corner width input
-            set where "$corner, $width um, $input uA"
-        }
-        lappend lines "| $limit | [dict get $difference entries] | [nanoamps $largest] | $where |"
-    }
-    lappend lines ""
-    if {$same} {
-        lappend lines "Both modes give the same table to the printed precision, so `reset` carries nothing from one width to the next that reaches the table." ""
+    if {[llength $corners] == [llength $all]} {
+        set covered "all [llength $all] corners of the design file"
     } else {
-        lappend lines "The per-corner tables differ from the per-width ones, so the width a run reaches after `reset` does not reproduce a fresh process exactly." ""
+        set covered "[llength $corners] of the design file's [llength $all] corners, [join $corners {, }], as `-corner` asked"
     }
+    lappend lines "The reference sweep of `[dict get $design name]` runs here at $covered, with [llength $widths] dummy widths from [lindex $widths 0] to [lindex $widths end] um and one [format %g $stop] ns transient per width. It runs in two modes through `arbtrim::pool::run` with the same pool limit. In the per-corner mode one ngspice process loads the corner's section of `$library` once and steps through every width with `alterparam` and `reset`. In the per-width mode each width has a process of its own, which loads the models again. Beside them, `bin/arbtrim sweep [dict get $design file] -j N` runs as the project runs it." ""
+
+    lappend lines "## Measurement" ""
+    lappend lines "Each mode runs once traced and then $passes times timed at each limit. The traced pass goes first and puts `ngspice` on PATH as a wrapper that runs the real one under `strace -f --seccomp-bpf -e trace=openat,execve`. Processes are the successful starts of ngspice in its traces, and model loads are the successful opens of `$library`. The timed passes follow with a wrapper that runs ngspice under `/usr/bin/time -f '%e %U %S'`, so every timed pass finds the kit's files in the page cache. Each round of timed passes runs the per-corner mode, the per-width mode and `arbtrim sweep` in turn, so that a change in the load of the machine falls on all three rows alike. Wall time is the time that the pool takes for the whole mode, and ngspice CPU time is the sum of user and system time over the pass's ngspice processes. Every timed pass must start as many processes as its traced pass. $slots" ""
+    lappend lines "ngspice reads every section of a library when it loads one, so each load of `$library` opens `$model` [dict get $files includes] times, once for each section that includes it. The script checks that ratio in every trace and fails if it does not hold." ""
+    lappend lines "The 1-minute load average of the machine was $load_start when the benchmark started and $load_end when it ended." ""
+
+    lappend lines "## arbtrim sweep" ""
+    lappend lines "The command `bin/arbtrim sweep [dict get $design file] -j N` runs as a child process, once traced and $passes times timed, with the same wrapper on PATH ahead of the real ngspice. Each run starts in a fresh folder `$top/jN/arbtrim/PASS/`, with the design file given by its full path, so arbtrim writes its run into `runs/$name/sweep/$sweep_corner` below that folder, and the project's own `runs/` is not touched. Its wall time is that of the whole command, from the start of `tclsh` to its exit, and includes reading the design file, writing the deck and the table and moving the run into place." ""
+    lappend lines "arbtrim's sweep runs one corner, its default `sweep.corner`, which is $sweep_corner, in one ngspice process. Its row therefore covers one corner where the rows of the two modes cover [llength $corners], and its limit changes nothing, since arbtrim has one run to start. Outside ngspice, as the command's wall time less the elapsed time that `/usr/bin/time` gives for its ngspice process, arbtrim took from [seconds [dict get $outside least]] to [seconds [dict get $outside greatest]] s in its timed passes." ""
+
+    lappend lines "## Results" ""
+    lappend lines "Processes and model loads come from the traced pass." ""
+    lappend lines "| Limit | Run | Corners | Processes | Model loads | Opens of `$model` | Traced wall time (s) |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    dict for {limit result} $results {
+        foreach row $rows {
+            set entry [dict get $result $row]
+            lappend lines "| $limit | [label $row] | [dict get $entry corners] | [dict get $entry processes] | [dict get $entry loads] | [dict get $entry opens] | [seconds [dict get $entry traced_wall]] |"
+        }
+    }
+    lappend lines ""
+    lappend lines "Wall time of each timed pass, in seconds." ""
+    lappend lines {*}[time_table $results $rows wall] ""
+    lappend lines "ngspice CPU time of each timed pass, in seconds." ""
+    lappend lines {*}[time_table $results $rows cpu] ""
+    lappend lines "The runs of limit N are in `$top/jN/`, the timed ones of the modes under `per_corner/PASS/CORNER/` and `per_width/PASS/CORNER/WIDTH/`, the traced ones under `traced/`, and those of `arbtrim sweep` under `arbtrim/`." ""
+
+    lappend lines "## State left by reset" ""
+    lappend lines "The table of every timed pass of both modes, the output minus the ideal output at every corner, width and input, is compared entry by entry with that of the first per-corner pass. ngspice prints each entry to six significant figures, and the script fails on any difference, so this report is written only when every entry is equal." ""
+    lappend lines "| Limit | Tables | Entries in each |"
+    lappend lines "|---|---|---|"
+    dict for {limit result} $results {
+        lappend lines "| $limit | [dict get $result compared] | [dict get $result entries] |"
+    }
+    lappend lines ""
+    lappend lines "Both modes give the same table to the printed precision in every pass, so `reset` carries nothing from one width to the next that reaches the table." ""
+
     lappend lines "## Not covered" ""
-    lappend lines "Each figure comes from a single pass, so the spread between repeated passes is not measured. The benchmark runs its own decks, and `bin/arbtrim sweep` itself is not run." ""
+    lappend lines "Each figure rests on $passes timed passes, which show the spread on this machine at the time of the run but are too few for a confidence interval. The machine is shared and its other load is not controlled, and only the load average at the start and end is recorded." ""
+    lappend lines "Every timed pass finds the kit's files in the page cache, so a start with a cold cache is not measured. Memory use is not measured." ""
+    lappend lines "The row of `arbtrim sweep` covers its one corner, $sweep_corner, so arbtrim across several corners is not measured. Its table is not compared with those of the modes, and its run counts as good when arbtrim exits with status 0. `arbtrim estimate` and `arbtrim all` are not run." ""
+    if {[llength $corners] != [llength $all]} {
+        set left [lsearch -all -inline -not -regexp $all "^([join $corners |])\$"]
+        lappend lines "The modes ran at [join $corners {, }] only, so the corners [join $left {, }] are not measured." ""
+    }
 
     set temporary $report.new
     set handle [open $temporary w]
@@ -393,33 +599,42 @@ proc benchmark::write_report {design files top command commit cores results} {
 proc benchmark::main {arguments} {
     variable design_file
     variable script
-    set limits [limits $arguments]
+    variable report
+    set options [options $arguments]
     set cores [arbtrim::core_count]
     set commit [commit]
     set design [arbtrim::design::read $design_file]
+    set corners [pick_corners $design [dict get $options corners]]
     set files [model_file $design]
+    set load_start [load_average]
     set top [file join runs [file rootname [file tail $design_file]] benchmark]
     file delete -force $top
     set wrappers [wrappers $top]
     dict set files ngspice [dict get $wrappers ngspice]
 
     set results [dict create]
-    foreach limit $limits {
-        dict set results $limit [measure $design $files $wrappers $top $limit]
+    foreach limit [dict get $options limits] {
+        dict set results $limit [measure $design $corners $files $wrappers $top $limit]
     }
+    set load_end [load_average]
 
     set command [join [concat tclsh $script $arguments]]
-    write_report $design $files $top $command $commit $cores $results
-    variable report
+    write_report $design $corners $files $top $command $commit $cores [list $load_start $load_end] $results
     arbtrim::say "wrote $report"
     arbtrim::say [read_text $report]
 }
 
-if {[catch {benchmark::main $argv} message options]} {
-    if {[dict get $options -errorcode] eq "ARBTRIM"} {
-        puts stderr "sweep_benchmark: $message"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![file isfile arbtrim/pkgIndex.tcl] || ![file isfile designs/si_memory_cell.tcl]} {
+        puts stderr "sweep_benchmark: run from the project root, as tclsh doc/reports/sweep_benchmark.tcl \[-j N\]... \[-corner NAME\]..."
         exit 1
     }
-    puts stderr "sweep_benchmark: internal error: [dict get $options -errorinfo]"
-    exit 2
+    if {[catch {benchmark::main $argv} message options]} {
+        if {[dict get $options -errorcode] eq "ARBTRIM"} {
+            puts stderr "sweep_benchmark: $message"
+            exit 1
+        }
+        puts stderr "sweep_benchmark: internal error: [dict get $options -errorinfo]"
+        exit 2
+    }
 }

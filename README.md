@@ -58,7 +58,7 @@ On Debian, `apt-get install tcl tcllib tclx8.4 make` brings the first and the la
 | `make unit` | the unit tests alone |
 | `make checks` | the project checks that need a sign-off report: the solver tolerance check and the recompute deck against the last `signoff run` |
 | `make characterise` | the switch charge estimate, the code sweep on the schematic and on the extracted cell, the check of the settling reference, and the power-up deck on the schematic at tt and ff_hot, from `signoff/characterise.toml`, each into its own folder under `build/characterise/` |
-| `make benchmark` | the reference sweep at every corner, once with one ngspice process per corner and once with one per width, at pool limits of `nproc` and 2, written to `doc/reports/sweep_benchmark.md`, with `strace` counting the model loads |
+| `make benchmark` | the reference sweep at every corner with one ngspice process per corner and with one per width, and `bin/arbtrim sweep` at its one corner, each traced once and timed three times at pool limits of `nproc` and 2, written to `doc/reports/sweep_benchmark.md`, with `strace` counting the model loads. `tclsh doc/reports/sweep_benchmark.tcl -j 2 -corner tt` is a short trial run at one corner |
 | `make clean` | removes `build/` and `runs/` |
 
 Magic exits 0 even when its script fails, so each build rule checks that its file was written and stops with a message that names the script otherwise.
