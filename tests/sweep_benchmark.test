@@ -144,3 +144,22 @@ case benchmark_arbtrim_row {
     set after [expr {[file exists $own] ? [folder_state $own] : "none"}]
     expect {$after eq $before} "the benchmark's arbtrim runs changed $own"
 }
+
+# both modes at one corner with the stand-in, whose table does not depend on how the widths are split
+case benchmark_modes_with_stand_in {
+    set folder [run_folder]
+    set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
+    set sweeping [file dirname [case_file stand_in/sweeping/ngspice]]
+    set tables {}
+    foreach mode {per_corner per_width} count {1 12} {
+        set pass [benchmark::pass $design {tt} $mode [file join $folder $mode] $sweeping 2]
+        expect {[llength [dict get $pass jobs]] == $count} "$mode made [llength [dict get $pass jobs]] runs, not $count"
+        foreach job [dict get $pass jobs] {
+            set run [dict get $job folder]
+            expect {[file isfile [file join $run run.log]] && ![file exists $run.new]} "$mode left its run in $run.new"
+        }
+        lappend tables [benchmark::table $design $pass]
+    }
+    set entries [benchmark::expect_same {*}$tables stand-in]
+    expect {$entries == 36} "$entries entries were compared, not 36"
+}

@@ -199,10 +199,10 @@ proc benchmark::jobs {design corners mode folder} {
         }
         foreach run $runs {
             lassign $run path label run_widths
-            arbtrim::deck::prepare $design $path
-            arbtrim::deck::write $path cell.spice $cell
-            arbtrim::deck::write $path sweep.sp [arbtrim::sweep::deck $design $corner $run_widths]
-            lappend jobs [dict create step $mode corner $label folder $path deck sweep.sp at $corner widths $run_widths]
+            set fresh [arbtrim::deck::prepare $design $path]
+            arbtrim::deck::write $fresh cell.spice $cell
+            arbtrim::deck::write $fresh sweep.sp [arbtrim::sweep::deck $design $corner $run_widths]
+            lappend jobs [dict create step $mode corner $label folder $fresh final $path deck sweep.sp at $corner widths $run_widths]
         }
     }
     return $jobs
@@ -220,7 +220,17 @@ proc benchmark::pass {design corners mode folder wrapper limit} {
     if {$code} {
         return -options $options $logs
     }
-    dict create jobs $jobs logs $logs wall $wall
+
+    # runs move into place as arbtrim's do
+    set placed {}
+    set placed_logs [dict create]
+    foreach job $jobs {
+        arbtrim::deck::replace [dict get $job folder] [dict get $job final]
+        dict set placed_logs [dict get $job final] [dict get $logs [dict get $job folder]]
+        dict set job folder [dict get $job final]
+        lappend placed $job
+    }
+    dict create jobs $placed logs $placed_logs wall $wall
 }
 
 # bin/arbtrim sweep as a child process, started in a folder of its own so that its runs/ lands there
