@@ -234,7 +234,7 @@ Fine sweep
 Cost
 ----
 
-The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198, before the cell was resized. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md``, made by ``make benchmark`` on commit d5d3511 for the resized cell, runs the nine corners both ways with the same twelve widths, three timed passes of each, and ``bin/arbtrim sweep`` itself beside them. One process per corner loaded the models 9 times, and one process per width 108 times. At a pool limit of 2 the first took a median of 60.4 s of wall time and 111.5 s of ngspice processor time, and the second 69.5 s and 137.2 s, about 0.26 s of processor time for each extra load. At a limit of 8 the nine processes of the first could not fill the pool evenly and it took 18.9 s against 14.5 s. ``bin/arbtrim sweep`` at tt took 10.1 s at a limit of 8 and 11.6 s at 2, of which 0.06 to 0.08 s were spent outside ngspice. The three passes of each row spread by up to 11%. Both ways gave the same table at every entry in every pass, so ``reset`` carries nothing from one width to the next.
+The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198, before the cell was resized. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md``, made by ``make benchmark`` on commit d5d3511 for the resized cell, runs the nine corners both ways with the same twelve widths, three timed passes of each, and ``bin/arbtrim sweep`` itself beside them. One process per corner loaded the models 9 times, and one process per width 108 times. At a pool limit of 2 the first took a median of 60.4 s of wall time and 111.5 s of ngspice processor time, and the second 69.5 s and 137.2 s, about 0.26 s of processor time for each extra load. At a limit of 8 the nine processes of the first could not fill the pool evenly and it took 18.9 s against 14.5 s. ``bin/arbtrim sweep`` at tt took 10.1 s at a limit of 8 and 11.6 s at 2, of which 0.06 to 0.08 s were spent outside ngspice. The three passes of a row spread by 10 to 21% of the least. Both ways gave the same table at every entry in every pass, so ``reset`` carries nothing from one width to the next.
 
 Tests
 -----
