@@ -44,9 +44,11 @@ The project needs these tools on `PATH`, and the kit under `$PDK_ROOT/ihp-sg13g2
 | `magic` | the layout scripts, extraction and LEF |
 | `klayout` | the kit's DRC and LVS decks, run by `signoff` |
 | `make` | the build and test targets |
+| `/usr/bin/time` | the unit tests and `make benchmark` |
+| `strace` | `make benchmark` |
 | `signoff` | the sign-off of both blocks |
 
-On Debian, `apt-get install tcl tcllib tclx8.4 make` brings the first and the last. arbtrim uses TclX to catch SIGINT. ngspice, Magic, KLayout and `signoff` come with the machine. The Makefile and the test runner set `PDK=ihp-sg13g2` for ngspice, and each simulation runs in its own folder with a copy of the kit's `.spiceinit`.
+On Debian, `apt-get install tcl tcllib tclx8.4 time make` brings Tcl, `make` and `/usr/bin/time`, and `make benchmark` also needs the package `strace`. arbtrim uses TclX to catch SIGINT. ngspice, Magic, KLayout and `signoff` come with the machine. The Makefile and the test runner set `PDK=ihp-sg13g2` for ngspice, and each simulation runs in its own folder with a copy of the kit's `.spiceinit`.
 
 ## Build and test
 
