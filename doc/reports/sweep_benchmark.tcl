@@ -65,7 +65,7 @@ proc benchmark::pick_corners {design names} {
             arbtrim::fail "[dict get $design file]: no corner $name in corners"
         }
     }
-    lsearch -all -inline -regexp $all "^([join $names |])\$"
+    lmap name $all {expr {$name in $names ? $name : [continue]}}
 }
 
 proc benchmark::commit {} {
@@ -396,7 +396,7 @@ proc benchmark::spread {values} {
         arbtrim::fail "no values to take the spread of"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![arbtrim::is_number $value]} {
             arbtrim::fail "'$value' is no number, so the spread cannot be taken"
         }
     }
@@ -604,7 +604,7 @@ proc benchmark::write_report {design corners files top command commit cores load
     lappend lines "Every timed pass finds the kit's files in the page cache, so a start with a cold cache is not measured. Memory use is not measured." ""
     lappend lines "The row of `arbtrim sweep` covers its one corner, $sweep_corner, so arbtrim across several corners is not measured. Its table is not compared with those of the modes, and its run counts as good when arbtrim exits with status 0. `arbtrim estimate` and `arbtrim all` are not run." ""
     if {[llength $corners] != [llength $all]} {
-        set left [lsearch -all -inline -not -regexp $all "^([join $corners |])\$"]
+        set left [lmap name $all {expr {$name ni $corners ? $name : [continue]}}]
         lappend lines "The modes ran at [join $corners {, }] only, so the corners [join $left {, }] are not measured." ""
     }
 
