@@ -101,7 +101,7 @@ proc arbtrim::deck::models {design corner} {
         ".lib cornerCAP.lib [dict get $entry capacitor]" \
         ".include cell.spice" \
         ".temp [dict get $entry temp]" \
-        ".param vdd=[dict get $design process vdd]" \
+        ".param vdd=[dict get $entry vdd]" \
         ".csparam vsup={vdd}" \
         ".param vtrack=[dict get $design bias track_v]" \
         ".param wd=[arbtrim::netlist::size [dict get $design sweep from]]"

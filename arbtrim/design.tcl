@@ -6,13 +6,13 @@ namespace eval arbtrim::design {
         bias {reference_ua positive input_ua positive track_v positive}
         load {w positive l positive current_ua positive}
         clock {period_ns positive edge_ns positive phi1 pair phi1a pair phi2 pair read_ns pair}
-        corners {each {models word capacitor word temp number}}
+        corners {each {models word capacitor word temp number vdd positive}}
         sweep {corner word from positive to positive step positive}
         storage {node word switch word}
         devices {each {model word w positive l positive ng? count pins words}}
-        logic {each {gate word pins words}}
+        logic? {each {gate word pins words}}
         gates {each {nmos {w positive l positive} pmos {w positive l positive}}}
-        bank {unit_w positive l positive fixed_units count rail word order counts}
+        bank? {unit_w positive l positive fixed_units count rail word order counts}
     }
 
     # gate subcircuits that the netlist writer knows, with their pins
@@ -45,6 +45,7 @@ proc arbtrim::design::evaluate {path text} {
         $interpreter hide $command
     }
     foreach key [dict keys $schema] {
+        set key [string trimright $key ?]
         $interpreter alias $key arbtrim::design::record $key
     }
     variable recorded [dict create]
@@ -239,7 +240,7 @@ proc arbtrim::design::check_meaning {path values} {
     if {$count < 3 || $count > $most_widths} {
         arbtrim::fail "$path: key sweep.step: gives $count widths, not 3 to $most_widths"
     }
-    if {[dict get $sweep from] < [dict get $values bank unit_w]} {
+    if {[dict exists $values bank] && [dict get $sweep from] < [dict get $values bank unit_w]} {
         arbtrim::fail "$path: key sweep.from: narrower than the unit the layout draws"
     }
 
@@ -271,30 +272,64 @@ proc arbtrim::design::check_meaning {path values} {
             arbtrim::fail "$path: key gates.$name: no gate $name, only [join [dict keys $gate_pins] { and }]"
         }
     }
-    dict for {name instance} [dict get $values logic] {
-        set gate [dict get $instance gate]
-        if {![dict exists $values gates $gate]} {
-            arbtrim::fail "$path: key logic.$name.gate: no gate $gate in gates"
-        }
-        if {[llength [dict get $instance pins]] != [llength [dict get $gate_pins $gate]]} {
-            arbtrim::fail "$path: key logic.$name.pins: $gate takes [llength [dict get $gate_pins $gate]] pins"
+    if {[dict exists $values logic]} {
+        dict for {name instance} [dict get $values logic] {
+            set gate [dict get $instance gate]
+            if {![dict exists $values gates $gate]} {
+                arbtrim::fail "$path: key logic.$name.gate: no gate $gate in gates"
+            }
+            if {[llength [dict get $instance pins]] != [llength [dict get $gate_pins $gate]]} {
+                arbtrim::fail "$path: key logic.$name.pins: $gate takes [llength [dict get $gate_pins $gate]] pins"
+            }
         }
     }
-    foreach gate {inverter nor2} {
-        if {![dict exists $values gates $gate]} {
-            arbtrim::fail "$path: missing key gates.$gate"
+    if {![dict exists $values gates inverter]} {
+        arbtrim::fail "$path: missing key gates.inverter"
+    }
+    foreach port {vdd vss iin iout phi1 phi1a phi2 ibias} {
+        if {$port ni [dict get $values ports]} {
+            arbtrim::fail "$path: key ports: no port $port"
         }
+    }
+
+    # bank, which a cell with one dummy and no trim leaves out
+    set trims [lsearch -all -inline -regexp [dict get $values ports] {^trim\d+$}]
+    if {![dict exists $values bank]} {
+        if {[llength $trims]} {
+            arbtrim::fail "$path: key ports: trim ports [join $trims {, }] but no key bank"
+        }
+        return
+    }
+    if {![dict exists $values gates nor2]} {
+        arbtrim::fail "$path: missing key gates.nor2"
     }
     foreach bit [dict get $values bank order] {
         if {$bit > 3} {
             arbtrim::fail "$path: key bank.order: bit $bit, the bank has bits 0 to 3"
         }
     }
-    foreach port {vdd vss iin iout phi1 phi1a phi2 ibias trim0 trim1 trim2 trim3} {
+    foreach port {trim0 trim1 trim2 trim3} {
         if {$port ni [dict get $values ports]} {
             arbtrim::fail "$path: key ports: no port $port"
         }
     }
+    set rail [dict get $values bank rail]
+    if {$rail ni [dict get $values ports] && $rail ni [nets $values]} {
+        arbtrim::fail "$path: key bank.rail: no port or device pin $rail"
+    }
+}
+
+proc arbtrim::design::nets {values} {
+    set nets {}
+    dict for {name device} [dict get $values devices] {
+        lappend nets {*}[dict get $device pins]
+    }
+    if {[dict exists $values logic]} {
+        dict for {name instance} [dict get $values logic] {
+            lappend nets {*}[dict get $instance pins]
+        }
+    }
+    lsort -unique $nets
 }
 
 proc arbtrim::design::width_count {sweep} {

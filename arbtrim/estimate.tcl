@@ -40,6 +40,7 @@ proc arbtrim::estimate::run {context} {
     arbtrim::deck::write $fresh estimate.sp [deck $design $corner]
     set logs [arbtrim::pool::run $design [list [dict create step estimate corner $corner folder $fresh deck estimate.sp]] $jobs]
     set point [read_point [dict get $logs $fresh] $fresh]
+    dict set point corner $corner
     set result [work $design $point]
     arbtrim::deck::replace $fresh $folder
     dict set result corner $corner
@@ -78,7 +79,7 @@ proc arbtrim::estimate::read_point {log folder} {
 proc arbtrim::estimate::work {design point} {
     dict with point {}
     set switch [dict get $design devices [dict get $design storage switch]]
-    set clock_v [dict get $design process vdd]
+    set clock_v [dict get $design corners [dict get $point corner] vdd]
     if {$weff <= 0 || $leff <= 0 || $channel_on <= 0 || $overlap_on <= 0 || $overlap_off <= 0} {
         arbtrim::fail "estimate: the operating point gives no positive size or capacitance"
     }

@@ -5,10 +5,10 @@ proc arbtrim::netlist::size {value} {
     return "[format %g $value]u"
 }
 
-# the swept cell has no trim ports
+# the swept cells have no trim ports
 proc arbtrim::netlist::ports {design form} {
     set ports [dict get $design ports]
-    if {$form eq "swept"} {
+    if {$form ne "full"} {
         set ports [lsearch -all -inline -not -regexp $ports {^trim\d+$}]
     }
     return $ports
@@ -43,51 +43,72 @@ proc arbtrim::netlist::bank_units {bank} {
     return $units
 }
 
-# the cell with its fixed dummy and bank, or with one dummy of width {wd} and no bank
+proc arbtrim::netlist::dummy_length {design} {
+    if {[dict exists $design bank]} {
+        return [dict get $design bank l]
+    }
+    dict get $design devices [dict get $design storage switch] l
+}
+
+# the cell with its fixed dummy and bank, or with one dummy of width {wd} and no bank, driven
+# full swing (swept) or through a NOR2 from the bank's rail as a set unit is (rail)
 proc arbtrim::netlist::cell {design {form full}} {
     set name [dict get $design name]
     set nmos [dict get $design process nmos]
     set node [dict get $design storage node]
-    set bank [dict get $design bank]
-    set unit [dict get $bank unit_w]
-    set length [dict get $bank l]
+    set length [dummy_length $design]
     set ports [ports $design $form]
-    if {$form eq "swept"} {
-        set name ${name}_swept
+    if {$form ne "full"} {
+        set name ${name}_$form
+    } elseif {![dict exists $design bank]} {
+        arbtrim::fail "[dict get $design file]: no key bank, so there is no full cell to write"
     }
 
     set lines [list "* $name" "" ".subckt $name [join $ports]"]
     dict for {device entry} [dict get $design devices] {
         lappend lines [device_line $device $entry]
     }
-    dict for {instance entry} [dict get $design logic] {
-        lappend lines [gate_line $instance $entry]
+    if {[dict exists $design logic]} {
+        dict for {instance entry} [dict get $design logic] {
+            lappend lines [gate_line $instance $entry]
+        }
     }
 
-    if {$form eq "swept"} {
-        lappend lines "" "* swept dummy"
-        lappend lines "XMD $node dfix $node vss $nmos w={wd} l=[size $length] ng=1"
-    } else {
-        lappend lines "" "* fixed dummy"
-        set fingers [dict get $bank fixed_units]
-        lappend lines [mos MD [list $node dfix $node vss] $nmos [expr {$fingers * $unit}] $length $fingers]
-    }
-    lappend lines "XND dfix phi1a vdd vss inverter"
-
-    if {$form eq "full"} {
-        lappend lines "" "* trim bank"
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend lines "XIT$bit trimb$bit trim$bit vdd vss inverter"
+    switch -- $form {
+        swept {
+            lappend lines "" "* swept dummy"
+            lappend lines "XMD $node dfix $node vss $nmos w={wd} l=[size $length] ng=1"
+            lappend lines "XND dfix phi1a vdd vss inverter"
         }
-        foreach entry [bank_units $bank] {
-            lassign $entry bit label
-            lappend lines [mos MB$label [list $node dg$label $node vss] $nmos $unit $length]
+        rail {
+            lappend lines "" "* swept dummy on the rail, with its trim input set"
+            lappend lines "XMD $node drail $node vss $nmos w={wd} l=[size $length] ng=1"
+            lappend lines "XNR drail vss phi1a [dict get $design bank rail] vss nor2"
         }
-        # the static bit drives the pmos at the rail, so that the phi1a edge
-        # couples into the output node only and not into the rail
-        foreach entry [bank_units $bank] {
-            lassign $entry bit label
-            lappend lines "XNB$label dg$label trimb$bit phi1a [dict get $bank rail] vss nor2"
+        full {
+            set bank [dict get $design bank]
+            set unit [dict get $bank unit_w]
+            lappend lines "" "* fixed dummy"
+            set fingers [dict get $bank fixed_units]
+            lappend lines [mos MD [list $node dfix $node vss] $nmos [expr {$fingers * $unit}] $length $fingers]
+            lappend lines "XND dfix phi1a vdd vss inverter"
+            lappend lines "" "* trim bank"
+            for {set bit 0} {$bit < 4} {incr bit} {
+                lappend lines "XIT$bit trimb$bit trim$bit vdd vss inverter"
+            }
+            foreach entry [bank_units $bank] {
+                lassign $entry bit label
+                lappend lines [mos MB$label [list $node dg$label $node vss] $nmos $unit $length]
+            }
+            # the static bit drives the pmos at the rail, so that the phi1a edge
+            # couples into the output node only and not into the rail
+            foreach entry [bank_units $bank] {
+                lassign $entry bit label
+                lappend lines "XNB$label dg$label trimb$bit phi1a [dict get $bank rail] vss nor2"
+            }
+        }
+        default {
+            error "no netlist form $form"
         }
     }
     lappend lines ".ends" ""
@@ -106,6 +127,9 @@ proc arbtrim::netlist::gates {design} {
         lappend lines [mos MN {y a vss vss} $nmos [dict get $n w] [dict get $n l]]
         lappend lines [mos MP {y a vdd vdd} $pmos [dict get $p w] [dict get $p l]]
         lappend lines ".ends" ""
+        if {![info exists nor2]} {
+            return $lines
+        }
         set n [dict get $nor2 nmos]
         set p [dict get $nor2 pmos]
         lappend lines ".subckt nor2 y a b vdd vss"

@@ -5,15 +5,19 @@ bias {reference_ua 5 input_ua 10 track_v 0.45}
 load {w 4.4 l 1.25 current_ua 20}
 clock {period_ns 100 edge_ns 0.2 phi1 {2 44} phi1a {2 42} phi2 {47 97} read_ns {85 95}}
 corners {
-    tt {models mos_tt capacitor cap_typ temp 27}
-    tt_cold {models mos_tt capacitor cap_typ temp -40}
-    tt_hot {models mos_tt capacitor cap_typ temp 125}
-    ss {models mos_ss capacitor cap_typ temp 27}
-    ss_cold {models mos_ss capacitor cap_typ temp -40}
-    ss_hot {models mos_ss capacitor cap_typ temp 125}
-    ff {models mos_ff capacitor cap_typ temp 27}
-    ff_cold {models mos_ff capacitor cap_typ temp -40}
-    ff_hot {models mos_ff capacitor cap_typ temp 125}
+    tt {models mos_tt capacitor cap_typ temp 27 vdd 1.2}
+    tt_cold {models mos_tt capacitor cap_typ temp -40 vdd 1.2}
+    tt_hot {models mos_tt capacitor cap_typ temp 125 vdd 1.2}
+    ss_cold {models mos_ss capacitor cap_typ temp -40 vdd 1.2}
+    ss_hot {models mos_ss capacitor cap_typ temp 125 vdd 1.2}
+    ff_cold {models mos_ff capacitor cap_typ temp -40 vdd 1.2}
+    ff_hot {models mos_ff capacitor cap_typ temp 125 vdd 1.2}
+    ss_hot_low {models mos_ss capacitor cap_typ temp 125 vdd 1.08}
+    ss_cold_low {models mos_ss capacitor cap_typ temp -40 vdd 1.08}
+    ff_hot_low {models mos_ff capacitor cap_typ temp 125 vdd 1.08}
+    ff_cold_high {models mos_ff capacitor cap_typ temp -40 vdd 1.32}
+    ff_hot_cap_wcs {models mos_ff capacitor cap_wcs temp 125 vdd 1.2}
+    ss_cold_cap_bcs {models mos_ss capacitor cap_bcs temp -40 vdd 1.2}
 }
 sweep {corner tt from 0.15 to 1.8 step 0.15}
 storage {node g switch S1}

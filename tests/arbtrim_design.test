@@ -9,10 +9,11 @@ foreach {name edits words} {
     missing_nested_key {{edge_ns 0.2 } {}} {missing key clock.edge_ns}
     number_as_word {{w 4.4 l 1.25 ng 1 pins} {w wide l 1.25 ng 1 pins}} {key devices.M1.w}
     fraction_as_count {{w 24 l 4 ng 4 pins} {w 24 l 4 ng 4.5 pins}} {key devices.M3.ng}
-    supply_not_a_number {{vdd 1.2} {vdd nan}} {key process.vdd}
+    supply_not_a_number {{pmos sg13_lv_pmos vdd 1.2} {pmos sg13_lv_pmos vdd nan}} {key process.vdd}
+    corner_supply_missing {{tt_hot {models mos_tt capacitor cap_typ temp 125 vdd 1.2}} {tt_hot {models mos_tt capacitor cap_typ temp 125}}} {missing key corners.tt_hot.vdd}
     nokit {{kit ihp-sg13g2} {kit nokit}} {key process.kit: no kit 'nokit'}
-    corner_with_dot {{    ff_hot {models mos_ff capacitor cap_typ temp 125}} "    ff_hot {models mos_ff capacitor cap_typ temp 125}\n    tt.new {models mos_tt capacitor cap_typ temp 27}"} {key corners.tt.new: a corner name}
-    corner_with_slash {{    ff_hot {models mos_ff capacitor cap_typ temp 125}} "    ff_hot {models mos_ff capacitor cap_typ temp 125}\n    ../tt {models mos_tt capacitor cap_typ temp 27}"} {key corners.../tt: a corner name}
+    corner_with_dot {{    ff_hot {models mos_ff capacitor cap_typ temp 125 vdd 1.2}} "    ff_hot {models mos_ff capacitor cap_typ temp 125 vdd 1.2}\n    tt.new {models mos_tt capacitor cap_typ temp 27 vdd 1.2}"} {key corners.tt.new: a corner name}
+    corner_with_slash {{    ff_hot {models mos_ff capacitor cap_typ temp 125 vdd 1.2}} "    ff_hot {models mos_ff capacitor cap_typ temp 125 vdd 1.2}\n    ../tt {models mos_tt capacitor cap_typ temp 27 vdd 1.2}"} {key corners.../tt: a corner name}
 } {
     dict set faults $name [list $edits $words]
 }
@@ -71,6 +72,10 @@ case arbtrim_design_corner_with_dot {
 
 case arbtrim_design_corner_with_slash {
     design_fault corner_with_slash
+}
+
+case arbtrim_design_corner_supply_missing {
+    design_fault corner_supply_missing
 }
 
 case arbtrim_design_key_twice {
