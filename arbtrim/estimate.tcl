@@ -32,20 +32,33 @@ proc arbtrim::estimate::deck {design corner} {
     join $lines \n
 }
 
+# one operating point per corner, all through the pool; the result maps each corner to its figures
 proc arbtrim::estimate::run {context} {
     dict with context {}
-    set folder [arbtrim::deck::folder $design estimate $corner]
-    set fresh [arbtrim::deck::prepare $design $folder]
-    arbtrim::deck::write $fresh cell.spice [arbtrim::netlist::cell $design swept]
-    arbtrim::deck::write $fresh estimate.sp [deck $design $corner]
-    set logs [arbtrim::pool::run $design [list [dict create step estimate corner $corner folder $fresh deck estimate.sp]] $jobs]
-    set point [read_point [dict get $logs $fresh] $fresh]
-    dict set point corner $corner
-    set result [work $design $point]
-    arbtrim::deck::replace $fresh $folder
-    dict set result corner $corner
-    dict set result folder $folder
-    return $result
+    set runs {}
+    set jobs_list {}
+    foreach corner $corners {
+        set folder [arbtrim::deck::folder $design estimate $corner]
+        set fresh [arbtrim::deck::prepare $design $folder]
+        arbtrim::deck::write $fresh cell.spice [arbtrim::netlist::cell $design swept]
+        arbtrim::deck::write $fresh estimate.sp [deck $design $corner]
+        lappend runs $corner $folder $fresh
+        lappend jobs_list [dict create step estimate corner $corner folder $fresh deck estimate.sp]
+    }
+    set logs [arbtrim::pool::run $design $jobs_list $jobs]
+    set results [dict create]
+    foreach {corner folder fresh} $runs {
+        set point [read_point [dict get $logs $fresh] $fresh]
+        dict set point corner $corner
+        set result [work $design $point]
+        dict set result corner $corner
+        dict set result folder $folder
+        dict set results $corner $result
+    }
+    foreach {corner folder fresh} $runs {
+        arbtrim::deck::replace $fresh $folder
+    }
+    return $results
 }
 
 proc arbtrim::estimate::read_point {log folder} {
@@ -106,7 +119,13 @@ proc arbtrim::estimate::work {design point} {
         dummy_channel $dummy_channel dummy_overlap $dummy_overlap dummy_weff $dummy_weff
 }
 
-proc arbtrim::estimate::report {result} {
+proc arbtrim::estimate::report {results} {
+    dict for {corner result} $results {
+        report_corner $result
+    }
+}
+
+proc arbtrim::estimate::report_corner {result} {
     dict with result {}
     set lines [list "estimate $corner: dummy width [format %.4f $width] um (run in $folder)"]
     lappend lines [format "  clock high              %.5g V" $clock_v]

@@ -1,17 +1,22 @@
 namespace eval arbtrim {
-    variable steps {estimate sweep all}
-    variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]\nsteps: estimate sweep all"
+    variable steps {estimate sweep corners bank all}
+    variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\[,NAME...\]\]\nsteps: estimate sweep corners bank all"
     variable help [join {
-        "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\]"
+        "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\[,NAME...\]\]"
         ""
         "steps:"
-        "  estimate      the dummy width from the memory switch's channel and overlap charge"
+        "  estimate      the dummy width from the switch's channel charge, its share on the"
+        "                storage node and the overlap charge, at every corner"
         "  sweep         the held output error over the dummy widths of sweep, and its zero crossing"
-        "  all           estimate, then sweep"
+        "  corners       the sweep at every corner, with the least and greatest crossing"
+        "  bank          the fixed dummy and the 4-bit bank from the corner table and a second"
+        "                sweep of a dummy driven from the bank's rail"
+        "  all           estimate, corners and bank"
         ""
         "options:"
         "  -j N          at most N ngspice runs at once, by default the core count from nproc"
-        "  -corner NAME  a corner of the design file, by default sweep.corner"
+        "  -corner LIST  corners of the design file, comma separated; sweep takes one and by"
+        "                default sweep.corner, the other steps by default every corner"
         "  -h, --help    this text"
         ""
         "Runs go to runs/DESIGN/STEP/CORNER in the current folder, where DESIGN is the design"
@@ -95,36 +100,60 @@ proc arbtrim::run {arguments} {
         return
     }
     set options [parse_arguments $arguments]
+    set step [dict get $options step]
     set design [design::read [dict get $options design]]
-    set corner [dict get $options corner]
-    if {$corner eq ""} {
-        set corner [dict get $design sweep corner]
-    } elseif {![dict exists $design corners $corner]} {
-        fail "[dict get $options design]: no corner $corner in corners"
+    set corners [split [dict get $options corner] ,]
+    foreach corner $corners {
+        if {![dict exists $design corners $corner]} {
+            fail "[dict get $options design]: no corner $corner in corners"
+        }
+    }
+    if {$step eq "sweep"} {
+        if {[llength $corners] > 1} {
+            fail "sweep takes one corner, got [join $corners {, }]"
+        }
+        if {![llength $corners]} {
+            set corners [list [dict get $design sweep corner]]
+        }
+    } elseif {![llength $corners]} {
+        set corners [dict keys [dict get $design corners]]
     }
     set jobs [dict get $options jobs]
     if {$jobs eq ""} {
         set jobs [core_count]
     }
-    set plan [dict get {estimate estimate sweep sweep all {estimate sweep}} [dict get $options step]]
-    pool::check_tools [lmap step $plan {deck::folder $design $step $corner}]
-    set context [dict create design $design corner $corner jobs $jobs]
+    set plan [dict get {estimate estimate sweep sweep corners corners bank bank all {estimate corners bank}} $step]
+    set folders {}
+    foreach part $plan {
+        foreach corner $corners {
+            lappend folders [deck::folder $design $part $corner]
+        }
+    }
+    pool::check_tools $folders
+    set context [dict create design $design corners $corners jobs $jobs]
 
-    switch -- [dict get $options step] {
+    switch -- $step {
         estimate {
             estimate::report [estimate::run $context]
         }
         sweep {
+            dict set context corner [lindex $corners 0]
             sweep::report [sweep::run $context]
         }
+        corners {
+            corners::report [corners::run $context]
+        }
+        bank {
+            bank::report [bank::run $context]
+        }
         all {
-            set estimate [estimate::run $context]
-            estimate::report $estimate
-            set sweep [sweep::run $context]
-            sweep::report $sweep
-            say [format "all %s: estimate %.4f um, swept crossing %.4f um" \
-                $corner [dict get $estimate width] [dict get $sweep crossing]]
-            say "corners, bank, emit and check are not written yet"
+            set estimates [estimate::run $context]
+            estimate::report $estimates
+            set crossings [corners::run $context]
+            corners::report $crossings
+            corners::beside $estimates $crossings
+            bank::report [bank::run $context]
+            say "emit and check are not written yet"
         }
     }
 }
