@@ -107,12 +107,12 @@ proc arbtrim::deck::models {design corner} {
         ".param wd=[arbtrim::netlist::size [dict get $design sweep from]]"
 }
 
-proc arbtrim::deck::cell_instance {design} {
-    set ports [arbtrim::netlist::ports $design swept]
+proc arbtrim::deck::cell_instance {design {form swept}} {
+    set ports [arbtrim::netlist::ports $design $form]
     list \
         "vvdd vdd 0 {vdd}" \
         "vvss vss 0 0" \
-        "xdut [join $ports] [dict get $design name]_swept" \
+        "xdut [join $ports] [dict get $design name]_$form" \
         "ibias ibias 0 [dict get $design bias reference_ua]u"
 }
 

@@ -3,7 +3,7 @@ namespace eval arbtrim::sweep {
 }
 
 # a lead-in period at zero input, then one period each at zero, minus and plus full scale
-proc arbtrim::sweep::deck {design corner widths} {
+proc arbtrim::sweep::deck {design corner widths {form swept}} {
     set clock [dict get $design clock]
     set period [dict get $clock period_ns]
     set full [dict get $design bias input_ua]
@@ -26,7 +26,7 @@ proc arbtrim::sweep::deck {design corner widths} {
 
     set lines [list "* sweep of the dummy width, [dict get $design name] at $corner" ""]
     lappend lines {*}[arbtrim::deck::models $design $corner] [arbtrim::deck::options] ""
-    lappend lines {*}[arbtrim::deck::cell_instance $design] ""
+    lappend lines {*}[arbtrim::deck::cell_instance $design $form] ""
     lappend lines "* clocks, starting in the track phase" {*}[arbtrim::deck::clocks $design] ""
     lappend lines "* input, switched to the track voltage while phi1 is low" {*}[arbtrim::deck::steering $source] ""
     lappend lines "* load, a diode of the memory transistor's size fed by J" {*}[arbtrim::deck::load $design] ""
@@ -89,6 +89,36 @@ proc arbtrim::sweep::run {context} {
     dict set result rows $rows
     dict set result inputs $inputs
     return $result
+}
+
+# one process per corner, all through the pool; the fresh folders are left for the caller to
+# move into place once it has judged them
+proc arbtrim::sweep::run_corners {context step form} {
+    dict with context {}
+    set widths [arbtrim::design::widths $design]
+    set inputs [lmap scale $arbtrim::sweep::inputs {expr {$scale * [dict get $design bias input_ua]}}]
+    set runs [dict create]
+    set queue {}
+    foreach corner $corners {
+        set folder [arbtrim::deck::folder $design $step $corner]
+        set fresh [arbtrim::deck::prepare $design $folder]
+        arbtrim::deck::write $fresh cell.spice [arbtrim::netlist::cell $design $form]
+        arbtrim::deck::write $fresh sweep.sp [deck $design $corner $widths $form]
+        dict set runs $corner [dict create folder $folder fresh $fresh]
+        lappend queue [dict create step $step corner $corner folder $fresh deck sweep.sp \
+            progress [list arbtrim::sweep::reached $widths]]
+    }
+    set logs [arbtrim::pool::run $design $queue $jobs]
+
+    set results [dict create]
+    dict for {corner run} $runs {
+        set fresh [dict get $run fresh]
+        set rows [read_rows [dict get $logs $fresh] "$step $corner in $fresh" $widths $inputs]
+        set rows [lsort -real -index 0 [lsort -real -index 1 $rows]]
+        write_table $fresh $rows [lsort -real $inputs]
+        dict set results $corner [dict merge $run [dict create rows $rows inputs [lsort -real $inputs]]]
+    }
+    return $results
 }
 
 # the width of a row that the sweep has printed, for its progress line
