@@ -7,21 +7,30 @@ proc line_value {text pattern what} {
     return $value
 }
 
-case arbtrim_all_at_tt {
+# two corners keep the case short, and ff_cold_high has the steepest rail slope of the thirteen
+case arbtrim_all_at_two_corners {
     set folder [run_folder]
-    set result [run_arbtrim $folder [list all [project_file designs/si_memory_cell.tcl] -j 2]]
+    set result [run_arbtrim $folder [list all [project_file designs/si_memory_cell.tcl] -j 2 -corner tt,ff_cold_high]]
     expect {[dict get $result status] == 0} "all failed:\n[dict get $result stderr]"
     set output [dict get $result stdout]
-    foreach step {estimate sweep} {
-        line_value $output "^($step tt: run 1 of 1) finished" "the progress line of $step"
+    foreach step {estimate corners bank} {
+        foreach corner {tt ff_cold_high} {
+            line_value $output "^($step $corner: run \\d of 2) finished" "the progress line of $step at $corner"
+        }
     }
-    set estimate [line_value $output {^estimate tt: dummy width ([0-9.]+) um} "the estimate"]
-    set crossing [line_value $output {^sweep tt: crossing at ([0-9.]+) um} "the crossing"]
-    set summary [line_value $output {^all tt: (estimate [0-9.]+ um, swept crossing [0-9.]+ um)$} "the summary"]
-    expect {$summary eq "estimate $estimate um, swept crossing $crossing um"} "the summary reads '$summary'"
-    foreach name {table.csv table.txt} {
-        expect {[file isfile [file join $folder runs si_memory_cell sweep tt $name]]} "the sweep wrote no $name"
+    foreach corner {tt ff_cold_high} {
+        set crossing [line_value $output "^$corner +mos_\\S+ +cap_\\S+ +\\S+ +\\S+ +(\[0-9.\]+) +-?\[0-9.\]+\$" "the crossing at $corner"]
+        expect {$crossing > 0.5 && $crossing < 1.5} "the crossing at $corner reads $crossing um"
+        foreach name {table.csv table.txt sweep.sp cell.spice} {
+            expect {[file isfile [file join $folder runs si_memory_cell corners $corner $name]]} "corners wrote no $name at $corner"
+            expect {[file isfile [file join $folder runs si_memory_cell bank $corner $name]]} "bank wrote no $name at $corner"
+        }
     }
-    set lines [split [string trim [read_text [file join $folder runs si_memory_cell sweep tt table.csv]]] \n]
-    expect {[lindex $lines 0] eq "width_um,input_ua,error_na" && [llength $lines] == 37} "table.csv holds [llength $lines] lines"
+    set least [line_value $output {^corners: least crossing ([0-9.]+) um at (?:tt|ff_cold_high)$} "the least crossing"]
+    set step [line_value $output {^bank: unit 0.1500 um, step ([0-9.]+) nA at ff_cold_high$} "the step"]
+    set crossings [split [string trim [read_text [file join $folder runs si_memory_cell corners crossings.csv]]] \n]
+    expect {[llength $crossings] == 4} "crossings.csv holds [llength $crossings] lines"
+    set bank [split [string trim [read_text [file join $folder runs si_memory_cell bank bank.csv]]] \n]
+    expect {[llength $bank] == 3} "bank.csv holds [llength $bank] lines"
+    line_value $output {^(emit and check are not written yet)$} "that emit and check are not written"
 }
