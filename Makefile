@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: build flow unit checks test characterise benchmark clean
+.PHONY: build flow unit checks test characterise benchmark sizing clean
 
 build: build/gds/si_memory_cell.gds build/lef/si_memory_cell.lef
 
@@ -27,7 +27,7 @@ flow:
 unit:
 	tclsh tests/run.tcl
 
-# the solver tolerance check and the recompute deck, against the last sign-off run
+# the solver tolerance check and the recompute deck against the last sign-off run, and the bank step against the code sweep
 checks:
 	tclsh tests/run.tcl tests/checks
 
@@ -57,6 +57,9 @@ characterise: build
 
 benchmark:
 	tclsh doc/reports/sweep_benchmark.tcl -j $$(nproc) -j 2
+
+sizing:
+	tclsh doc/reports/sizing_report.tcl -j $$(nproc)
 
 clean:
 	rm -rf build runs

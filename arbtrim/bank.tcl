@@ -188,7 +188,7 @@ proc arbtrim::bank::remedies {context sizing} {
 }
 
 proc arbtrim::bank::write_table {folder sizing} {
-    set lines [list corner,crossing_um,full_slope_na_per_um,rail_slope_na_per_um,ratio,code,drawn_code,step_na]
+    set lines [list "# fixed_units [dict get $sizing fixed_units]" corner,crossing_um,full_slope_na_per_um,rail_slope_na_per_um,ratio,code,drawn_code,step_na]
     dict for {corner entry} [dict get $sizing corners] {
         set fields [list $corner]
         foreach {key digits} {crossing 6 full_slope 4 rail_slope 4 ratio 5 code 4 drawn_code 4 step_na 3} {

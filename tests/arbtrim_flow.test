@@ -31,6 +31,6 @@ case arbtrim_all_at_two_corners {
     set crossings [split [string trim [read_text [file join $folder runs si_memory_cell corners crossings.csv]]] \n]
     expect {[llength $crossings] == 4} "crossings.csv holds [llength $crossings] lines"
     set bank [split [string trim [read_text [file join $folder runs si_memory_cell bank bank.csv]]] \n]
-    expect {[llength $bank] == 3} "bank.csv holds [llength $bank] lines"
+    expect {[llength $bank] == 4} "bank.csv holds [llength $bank] lines"
     line_value $output {^(emit and check are not written yet)$} "that emit and check are not written"
 }

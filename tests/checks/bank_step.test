@@ -17,7 +17,7 @@ proc bank_and_codes {} {
             }
             set bank [dict create]
             set lines [split [string trim [read_text [file join $folder runs si_memory_cell bank bank.csv]]] \n]
-            foreach line [lrange $lines 1 end] {
+            foreach line [lrange $lines 2 end] {
                 set fields [split $line ,]
                 dict set bank [lindex $fields 0] [dict create drawn_code [lindex $fields 6] step_na [lindex $fields 7]]
             }

@@ -1,6 +1,6 @@
 # arbtrim
 
-arbtrim sizes the dummy switch of a switched-current memory cell on the IHP SG13G2 process and gives the cell a 4-bit trim bank. The method follows "A Study on Width of Dummy Switch for Performance Improvement in Current Memory" (translated title), sections 3 and 4. It fixes the width of the memory switch, sweeps the width of the dummy, and takes the width at which the held output equals the ideal output. arbtrim is a Tcl 8.6 program started as `bin/arbtrim`. It estimates the dummy width from the switch's charge and sweeps it at one corner. Repeating the sweep at every process and temperature corner and sizing a fixed dummy and a binary bank that cover the spread are not written yet.
+arbtrim sizes the dummy switch of a switched-current memory cell on the IHP SG13G2 process and gives the cell a 4-bit trim bank. The method follows "A Study on Width of Dummy Switch for Performance Improvement in Current Memory" (translated title), sections 3 and 4. It fixes the width of the memory switch, sweeps the width of the dummy, and takes the width at which the held output equals the ideal output. arbtrim is a Tcl 8.6 program started as `bin/arbtrim`. It estimates the dummy width from the switch's charge and the share of it that reaches the storage node, sweeps it at every corner of the design file, and sizes a fixed dummy and a binary bank that cover the spread of the crossings. Writing the netlist and the Magic script from that sizing and simulating every code at every corner are not written yet.
 
 Two blocks prove the method. The memory cell `si_memory_cell` is a cascoded second-generation current memory. Its NMOS memory transistor carries the bias current plus the input current while `phi1a` is high, and the charge on its gate holds that current after the memory switch opens. While `phi2` is high the cell delivers the held current minus the bias at `iout`. Input current counts positive into `iin` and output current positive out of `iout`, so the ideal output is the negative of the input. A fixed dummy driven to the supply and a bank of dummy transistors on the storage node, each driven by its own NOR2 of `phi1a` and the inverted trim bit from a rail that the cell makes below the supply, return the charge that the memory switch releases. The netlist is `cells/si_memory_cell.spice`, and its devices, sizes and connections are in the design file `designs/si_memory_cell.tcl`, from which arbtrim types out the same cell.
 
@@ -23,15 +23,17 @@ The cell does not steer its input. While `phi1` is low the input switch is open,
 
 ## arbtrim
 
-`bin/arbtrim STEP DESIGN [-j N] [-corner NAME]` runs one step on a design file, and `bin/arbtrim -h` lists the steps and options. Each ngspice run has its own folder under `runs/DESIGN/STEP/CORNER/` in the current folder, and at most `-j` of them go at once (the default is the core count). A run is written beside the earlier one and takes its place only when the step ends well, so a failed or interrupted run leaves the earlier one whole.
+`bin/arbtrim STEP DESIGN [-j N] [-corner NAME[,NAME...]]` runs one step on a design file, and `bin/arbtrim -h` lists the steps and options. Each ngspice run has its own folder under `runs/DESIGN/STEP/CORNER/` in the current folder, and at most `-j` of them go at once (the default is the core count). A run is written beside the earlier one and takes its place only when the step ends well, so a failed or interrupted run leaves the earlier one whole.
 
 | Step | What it does |
 |---|---|
-| `estimate` | the dummy width from the switch's channel and overlap charge, with Cox, Cov and Vt from an ngspice operating point at the corner |
+| `estimate` | the dummy width at every corner from the switch's channel charge, the share of it that reaches the storage node, and the overlap charge, all read from ngspice operating points at the corner |
 | `sweep` | the reference method at one corner: the dummy width swept, the output minus the ideal output tabulated at minus 10, 0 and plus 10 uA, and the zero crossing interpolated |
-| `all` | `estimate` and then `sweep`, and the estimate beside the swept crossing |
+| `corners` | the sweep at every corner of the design file, one ngspice process each, with the least and greatest crossing and the steepest slope |
+| `bank` | the fixed dummy and the step of the 4-bit bank, from the corner table and a second sweep at every corner with the dummy driven from the cell's rail as a set unit is |
+| `all` | `estimate`, `corners` and `bank`, and the estimate beside each swept crossing |
 
-`make flow` runs `all` on `designs/si_memory_cell.tcl` at tt and is the main job. `doc/arbtrim.rst` describes the design file, the decks, the method and the results.
+`make flow` runs `all` on `designs/si_memory_cell.tcl` at its thirteen corners and is the main job. `make sizing` runs the same steps and the code sweep on the schematic and writes `doc/reports/si_memory_cell_sizing.md`. `doc/arbtrim.rst` describes the design file, the decks, the method and the results.
 
 ## Set-up
 
@@ -54,20 +56,21 @@ On Debian, `apt-get install tcl tcllib tclx8.4 time make` brings Tcl, `make` and
 
 | Command | What it does |
 |---|---|
-| `make flow` | arbtrim `all` at tt on the memory cell, the main job |
+| `make flow` | arbtrim `all` on the memory cell at its thirteen corners, the main job |
 | `make test` | the unit tests, then `make build`, then `signoff run signoff/si_memory.toml` and `make checks`, each with its wall time |
 | `make build` | `build/gds/si_memory_cell.gds` from `layout/si_memory_cell.tcl`, and `build/lef/si_memory_cell.lef` from that GDS |
 | `make unit` | the unit tests alone |
-| `make checks` | the project checks that need a sign-off report: the solver tolerance check and the recompute deck against the last `signoff run` |
+| `make checks` | the project checks that need a sign-off report or a second simulation: the solver tolerance check and the recompute deck against the last `signoff run`, and arbtrim's bank step against the code sweep on the schematic at tt and ff_cold_high |
 | `make characterise` | the switch charge estimate, the code sweep on the schematic and on the extracted cell, the check of the settling reference, and the power-up deck on the schematic at tt and ff_hot, from `signoff/characterise.toml`, each into its own folder under `build/characterise/` |
 | `make benchmark` | the reference sweep at every corner with one ngspice process per corner and with one per width, and `bin/arbtrim sweep` at its one corner, each traced once and timed three times at pool limits of `nproc` and 2, written to `doc/reports/sweep_benchmark.md`, with `strace` counting the model loads. `tclsh doc/reports/sweep_benchmark.tcl -j 2 -corner tt` is a short trial run at one corner |
+| `make sizing` | arbtrim's `estimate`, `corners` and `bank` on the memory cell, and the code sweep on the schematic at every corner, written to `doc/reports/si_memory_cell_sizing.md` by `doc/reports/sizing_report.tcl` |
 | `make clean` | removes `build/` and `runs/` |
 
 Magic exits 0 even when its script fails, so each build rule checks that its file was written and stops with a message that names the script otherwise.
 
 ## Documents
 
-`doc/arbtrim.rst` describes arbtrim, its design file, its decks and runs, the estimate and the sweep at tt, and its tests. `doc/memory_cell.rst` describes the memory cell as built, the hand calculation of its dummy and unit sizes, its trim range, the trim bench, its signed-off figures and the cost of a run. `doc/design_review.rst` lists the findings of the plan's reviews and the tests and runs that cover them.
+`doc/arbtrim.rst` describes arbtrim, its design file, its decks and runs, the estimate, the sweep, the corners and the bank, and its tests. `doc/memory_cell.rst` describes the memory cell as built, the hand calculation of its dummy and unit sizes, its trim range, the trim bench, its signed-off figures and the cost of a run. `doc/design_review.rst` lists the findings of the plan's reviews and the tests and runs that cover them.
 
 ## Sign-off
 
