@@ -6,7 +6,7 @@ arbtrim sizes the dummy switch of a switched-current memory cell. It reads a des
 Command
 -------
 
-``bin/arbtrim STEP DESIGN [-j N] [-corner NAME]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks a corner of the design file and defaults to ``sweep.corner``. ``bin/arbtrim -h`` or ``--help`` prints the steps, the options and where the runs go, and exits with status 0. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at tt and is the main job.
+``bin/arbtrim STEP DESIGN [-j N] [-corner NAME[,NAME...]]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks corners of the design file. ``sweep`` takes one and defaults to ``sweep.corner``, and the other steps default to every corner. ``bin/arbtrim -h`` or ``--help`` prints the steps, the options and where the runs go, and exits with status 0. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at its thirteen corners and is the main job.
 
 .. list-table::
    :header-rows: 1
@@ -15,16 +15,22 @@ Command
      - Runs
      - Prints
    * - ``estimate``
-     - an operating point of the cell and of two copies of the memory switch at the corner
-     - the dummy width from channel and overlap charge, with the numbers behind it
+     - operating points of the cell and of copies of the memory switch and of a bank unit at each corner
+     - the dummy width from the channel charge, its share on the storage node and the overlap charge, with the numbers behind it
    * - ``sweep``
      - one ngspice process at the corner that loops over the dummy widths
      - the table of output minus ideal output and its zero crossing
+   * - ``corners``
+     - the sweep at every corner, one process each, in parallel through the pool
+     - the table of crossings and slopes, the least and greatest crossing and the steepest slope
+   * - ``bank``
+     - a second sweep at every corner with the dummy driven from the bank's rail
+     - per corner the full-swing and rail slopes, the units needed, the step and the code at which the corner should cross, and the fixed dummy
    * - ``all``
-     - ``estimate`` and then ``sweep``
-     - both, and the estimate beside the swept crossing
+     - ``estimate``, ``corners`` and ``bank``
+     - all three, and the estimate beside each swept crossing
 
-The steps ``corners``, ``bank``, ``emit`` and ``check`` are not written yet, and ``all`` says so when it ends. Their rows stay in ``signoff/pending``.
+The steps ``emit`` and ``check`` are not written yet, and ``all`` says so when it ends. Their rows stay in ``signoff/pending``.
 
 A refused design file, a bad argument, a missing ngspice, a run folder that cannot be made or written, or a failed run ends the program with exit status 1 and a message on standard error that starts with ``arbtrim:``. SIGINT ends it with status 130, as the section on runs describes. An error inside arbtrim itself ends it with status 2 and the Tcl stack.
 
@@ -53,7 +59,7 @@ Widths and lengths are in um, currents in uA and times in ns.
    * - ``clock``
      - ``period_ns``, ``edge_ns``, the rise and fall of ``phi1``, ``phi1a`` and ``phi2``, and ``read_ns``, the window in each period over which the held output is averaged, which must lie inside ``phi2``
    * - ``corners``
-     - for each corner, the section of ``cornerMOSlv.lib`` (``models``), the section of ``cornerCAP.lib`` (``capacitor``) and ``temp``
+     - for each corner, the section of ``cornerMOSlv.lib`` (``models``), the section of ``cornerCAP.lib`` (``capacitor``), ``temp`` and the supply ``vdd``
    * - ``sweep``
      - the corner of ``sweep``, and the widths ``from``, ``to`` and ``step``, which must give 3 to 200 widths none narrower than the bank unit
    * - ``storage``
@@ -61,15 +67,17 @@ Widths and lengths are in um, currents in uA and times in ns.
    * - ``devices``
      - each device's ``model``, ``w``, ``l``, ``ng`` where it has fingers, and ``pins``
    * - ``logic``
-     - each gate instance's ``gate`` and ``pins``
+     - each gate instance's ``gate`` and ``pins``, where the cell has gates of its own
    * - ``gates``
      - the NMOS and PMOS sizes of ``inverter`` and ``nor2``
    * - ``bank``
-     - the unit width ``unit_w`` and length ``l``, ``fixed_units``, the ``rail`` that drives the units, and the finger ``order`` of bits 0 to 3 along the strip
+     - the unit width ``unit_w`` and length ``l``, ``fixed_units``, the ``rail`` that drives the units, and the finger ``order`` of bits 0 to 3 along the strip, for a cell with a trim bank
 
 ``bank.l`` is the drawn length of every dummy finger. It sets the length of the fixed dummy and of the bank's units in the full cell, and of the swept dummy in the swept cell, so ``sweep`` tabulates dummies of that length. The estimate takes the dummy's effective length as the switch's plus the difference between ``bank.l`` and the switch's drawn length.
 
-``bank.rail`` names the net that supplies the NOR2 driving each unit of the bank, so a set unit's gate rises to that net. In ``designs/si_memory_cell.tcl`` it is ``vrail``, which devices of the cell make below ``vdd``. Naming ``vdd`` drives the bank full swing. The reader checks only that it is a name, so the net has to be a port or be made by devices of the design file, as ``vrail`` is by MRD and MRS. The swept cell has no bank, so the rail plays no part in ``estimate`` or ``sweep``.
+``bank.rail`` names the net that supplies the NOR2 driving each unit of the bank, so a set unit's gate rises to that net. In ``designs/si_memory_cell.tcl`` it is ``vrail``, which devices of the cell make below ``vdd``. Naming ``vdd`` drives the bank full swing. The reader checks only that it is a name, so the net has to be a port or be made by devices of the design file, as ``vrail`` is by MRD and MRS. The swept cell has no bank, so the rail plays no part in ``sweep`` or ``corners``. ``bank`` sweeps a dummy driven from it, and ``estimate`` reads its voltage for the charge of a unit. The reader requires the rail to be a port or a pin of a device or gate of the design file.
+
+The corners of ``designs/si_memory_cell.tcl`` are the thirteen of the sign-off table, each with the supply and capacitor section of that table. The supply sets ``vdd`` and the clock and trim levels of every deck at the corner.
 
 Each corner's name becomes a run folder, so it may hold only letters, digits, underscores and hyphens.
 
@@ -105,7 +113,7 @@ The reader refuses a design file whose ``ports`` lack any of the ports below. Th
 Cell netlists
 -------------
 
-arbtrim types out the cell from the design file in two forms. The full cell adds the fixed dummy of ``fixed_units`` fingers with its inverter, one inverter per trim bit, and one unit and one NOR2 of ``phi1a`` and the inverted trim bit per unit of the binary bank. The test ``arbtrim_writes_the_cell`` holds it equal, instance by instance, to the committed ``cells/si_memory_cell.spice``. The swept cell, ``si_memory_cell_swept``, leaves out the bank and the trim ports and has one dummy finger of width ``{wd}`` in place of the fixed dummy, driven by the same inverter.
+arbtrim types out the cell from the design file in two forms. The full cell adds the fixed dummy of ``fixed_units`` fingers with its inverter, one inverter per trim bit, and one unit and one NOR2 of ``phi1a`` and the inverted trim bit per unit of the binary bank. The test ``arbtrim_writes_the_cell`` holds it equal, instance by instance, to the committed ``cells/si_memory_cell.spice``. The swept cell, ``si_memory_cell_swept``, leaves out the bank and the trim ports and has one dummy finger of width ``{wd}`` in place of the fixed dummy, driven by the same inverter. The rail cell, ``si_memory_cell_rail``, is the swept cell with that finger driven by a NOR2 of ``phi1a`` and ground on the bank's rail, as a unit whose trim bit is set, and with no fixed dummy.
 
 Runs
 ----
@@ -231,6 +239,24 @@ Fine sweep
 
 ``tests/cases/fine_sweep/fine_sweep.sp`` is a deck written by hand apart from arbtrim. It holds its own copy of the cell without the bank, ``tests/cases/fine_sweep/cell.spice``, and sweeps the dummy width at tt from 0.6 to 1.2 um in steps of 0.0375 um, a quarter of the unit. Each width runs one period at zero input from a tracked operating point. The test ``fine_cell_is_the_cell_without_bank`` holds the copy to the committed cell outside its bank, and ``fine_sweep_against_arbtrim`` requires arbtrim's crossing at tt to lie within one unit width of the fine one. The fine deck crossed zero at 0.9200 um when it was written, 0.0004 um from arbtrim's crossing, and at 0.9339 um in ``.ci/run`` on commit 9229d0d, 0.0028 um from arbtrim's 0.9367 um.
 
+Corners
+-------
+
+``corners`` runs the sweep deck at every corner, each in its own process that loads the corner's model section once, all through the job pool. Each corner's table must pass the same checks as ``sweep``. A corner that fails them keeps its fresh folder for inspection, its row in the corner table reads ``none``, and the step fails with one line per such corner once all have ended. The corner table ``runs/DESIGN/corners/crossings.csv`` holds each corner's crossing, slope and the two widths around the crossing. Its first line names the design file and a CRC-32 of its text, so that ``bank`` refuses a table that another version of the design file made.
+
+The least and greatest crossing are a plain minimum and maximum over the table, and the steepest slope is the greatest by magnitude. A tie goes to the corner listed first in the design file.
+
+Bank
+----
+
+The fixed dummy is a whole number of units, two below the least crossing rounded down to whole units, and is driven full swing. Every crossing must be a number above zero. A corner with no crossing or a crossing at zero width stops the step, because a bank that only adds charge cannot reach it.
+
+The units of the bank are driven through NOR2 gates from the cell's rail, so a set unit's gate rises only to the rail and moves less charge than a full-swing finger, by a ratio that changes with the corner. ``bank`` therefore runs the sweep again at every corner on the rail cell and takes the rail slope between the same two widths that lie around the corner's full-swing crossing. Both slopes must have the same sign, and a rail slope of zero stops the step. A corner needs its distance from the fixed dummy, in full-swing width, times the ratio of the full-swing slope to the rail slope, in units, which is the code at which it should cross. Its step is the unit times its rail slope. A design whose rail is ``vdd`` drives the bank full swing and skips the second sweep.
+
+The codes of all corners must lie from 2 to 13, so that 15 units leave two spare at each end, and the largest step must be 120 nA or less. Otherwise ``bank`` prints its table and stops. For the range it gives the switch width that would bring the spread of codes within 11, since the crossings scale with the switch width. For the step it runs the estimate at the corner of the largest step and gives the storage capacitance that would bring the step to 120 nA, since the step scales with one over the capacitance on the storage node. The table goes to ``runs/DESIGN/bank/bank.csv``. Its ``drawn_code`` column counts codes from the fixed dummy that the design file draws rather than the sized one, so that it can stand beside the code sweep of the drawn cell.
+
+``doc/reports/si_memory_cell_sizing.md``, written by ``make sizing``, gives the thirteen-corner table, the estimate beside each crossing, the bank, the predicted codes beside those of the code sweep on the schematic, and the time that each step took. The project check ``bank_step_against_codes_tt`` and its twin at ff_cold_high in ``make checks`` require the bank's step to agree with the mean step of ``benches/cell_codes.sp`` on the schematic within 10%.
+
 Cost
 ----
 
@@ -256,7 +282,11 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
      - ngspice missing from ``PATH`` and a kit folder that is empty, a run that fails, a SIGINT while ngspice runs, and the folders that a kill leaves, each compared byte for byte with the earlier run, ``runs`` as a plain file, a sweep folder that takes no entries and a ``run.log`` that refuses writes, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the progress lines, their count and the widths of a long sweep, ``-h`` and ``--help``, the limit of the job pool, and bad arguments
    * - ``arbtrim_estimate.test``
      - the estimate worked by hand, and an operating point with a missing and with a garbled value
+   * - ``arbtrim_corners.test``
+     - the corner table as written, with a line missing, a line that cannot be parsed, ``nan`` for a slope, another design file's checksum, no table, and a subset of corners, the least, greatest and steepest picks on unequal values in both orders, a rising slope steeper than the falling ones, and ties, and ``corners`` and ``bank`` through a stand-in for ngspice that crosses at known widths, worked by hand, with a corner that has no crossing and with a table of another design file
+   * - ``arbtrim_bank.test``
+     - the fixed dummy from the least crossing, no crossing, a crossing at zero width, no room below the least crossing, a rail slope of zero and of the wrong sign, codes and step worked by hand, a greatest code just inside and just past 13, a step just under and just over 120 nA, the switch width and storage capacitance that the step gives when it stops, worked by hand, the least and greatest code and the largest step in both orders and with ties, and the rail slope read from a table and missing from it
    * - ``arbtrim_flow.test``
-     - ``all`` at tt, its progress lines, the summary and the table files
+     - ``all`` at tt and ff_cold_high, its progress lines, the corner and bank tables and the run files
    * - ``fine_sweep.test``
      - the fine sweep against arbtrim, its cell copy, and its own table parser and interpolation
