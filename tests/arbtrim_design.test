@@ -113,7 +113,7 @@ case arbtrim_design_leaves_run_folders {
         lassign [dict get $::faults $name] edits words
         set path [design_variant $folder $edits]
         foreach step {estimate sweep all} {
-            set result [run_arbtrim $folder [list $step $path -j 1]]
+            set result [run_arbtrim $folder [list $step $path -j 1 -corner tt]]
             expect {[dict get $result status] == 1} "$name: $step exits with [dict get $result status]"
             set message [string trim [dict get $result stderr]]
             expect {[llength [split $message \n]] == 1} "$name: $step printed more than one line: $message"

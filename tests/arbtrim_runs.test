@@ -20,7 +20,7 @@ proc expect_run_failure {result folder words} {
 # an estimate run by ngspice and a sweep by the stand-in, with every file that they left
 proc earlier_runs {folder} {
     set design [project_file designs/si_memory_cell.tcl]
-    set result [run_arbtrim $folder [list estimate $design -j 1]]
+    set result [run_arbtrim $folder [list estimate $design -j 1 -corner tt]]
     expect {[dict get $result status] == 0} "the earlier estimate failed:\n[dict get $result stderr]"
     set result [run_arbtrim $folder [list sweep $design -j 1] "[stand_in sweeping]:$::env(PATH)"]
     expect {[dict get $result status] == 0} "the earlier sweep failed:\n[dict get $result stderr]"
@@ -42,7 +42,7 @@ case arbtrim_tools_checked_first {
     set empty [file join $folder empty]
     file mkdir $empty
     foreach step {estimate sweep all} {
-        set result [run_arbtrim $folder [list $step $design -j 1] $empty]
+        set result [run_arbtrim $folder [list $step $design -j 1 -corner tt] $empty]
         set named [expr {$step eq "sweep" ? "sweep" : "estimate"}]
         expect_run_failure $result runs/si_memory_cell/$named/tt "ngspice is not on PATH"
         expect_runs_unchanged $folder $before "$step without ngspice"
@@ -51,7 +51,7 @@ case arbtrim_tools_checked_first {
     set ::env(PDK_ROOT) $empty
     try {
         foreach step {estimate sweep all} {
-            set result [run_arbtrim $folder [list $step $design -j 1]]
+            set result [run_arbtrim $folder [list $step $design -j 1 -corner tt]]
             expect {[dict get $result status] == 1} "$step without a kit exits with [dict get $result status]"
             set words "no kit 'ihp-sg13g2' under $empty"
             expect {[string first $words [dict get $result stderr]] >= 0} "$step without a kit says: [dict get $result stderr]"
@@ -82,7 +82,7 @@ case arbtrim_failed_run_keeps_earlier {
     expect {![file exists $run.new]} "the good sweep left tt.new behind"
     expect {[file isfile [file join $run table.csv]]} "the good sweep left no table.csv"
 
-    set result [run_arbtrim $folder [list estimate [project_file designs/si_memory_cell.tcl] -j 1] "[stand_in failing]:$::env(PATH)"]
+    set result [run_arbtrim $folder [list estimate [project_file designs/si_memory_cell.tcl] -j 1 -corner tt] "[stand_in failing]:$::env(PATH)"]
     expect_run_failure $result runs/si_memory_cell/estimate/tt.new "ngspice exited with status 3"
     set estimate [file join $folder runs si_memory_cell estimate tt]
     expect {[folder_state $estimate] eq [dict filter $before script {path contents} {string match $estimate/* $path}]} \
@@ -198,7 +198,7 @@ case arbtrim_runs_is_a_file {
     set folder [run_folder]
     write_deck $folder runs "not a folder\n"
     foreach step {estimate sweep all} {
-        set result [run_arbtrim $folder [list $step [project_file designs/si_memory_cell.tcl] -j 1] "[stand_in sweeping]:$::env(PATH)"]
+        set result [run_arbtrim $folder [list $step [project_file designs/si_memory_cell.tcl] -j 1 -corner tt] "[stand_in sweeping]:$::env(PATH)"]
         set named [expr {$step eq "sweep" ? "sweep" : "estimate"}]
         expect_folder_refused $result runs/si_memory_cell/$named/tt
     }
@@ -248,7 +248,7 @@ case arbtrim_run_killed {
 case arbtrim_run_exit_status {
     set folder [run_folder]
     set path "[stand_in failing]:$::env(PATH)"
-    set result [run_arbtrim $folder [list estimate [project_file designs/si_memory_cell.tcl] -j 1] $path]
+    set result [run_arbtrim $folder [list estimate [project_file designs/si_memory_cell.tcl] -j 1 -corner tt] $path]
     expect_run_failure $result runs/si_memory_cell/estimate/tt "ngspice exited with status 3"
 }
 
