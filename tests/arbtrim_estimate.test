@@ -129,7 +129,7 @@ case arbtrim_estimate_share_against_lumped_model {
     }
 }
 
-# with equal capacitances the weight of the half-and-half split is one half at 1.7499
+# with equal capacitances the weight of the half-and-half split is one half at 1.749
 case arbtrim_estimate_regime_limit {
     foreach {switching want} {1.74 fast 1.76 slow} {
         set weight [arbtrim::estimate::half_weight $switching 100e-15 100e-15]
