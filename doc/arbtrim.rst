@@ -6,7 +6,7 @@ arbtrim sizes the dummy switch of a switched-current memory cell. It reads a des
 Command
 -------
 
-``bin/arbtrim STEP DESIGN [-j N] [-corner NAME]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks a corner of the design file and defaults to ``sweep.corner``. ``bin/arbtrim -h`` or ``--help`` prints the steps, the options and where the runs go, and exits with status 0. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at tt and is the main job.
+``bin/arbtrim STEP DESIGN [-j N] [-corner NAME]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` takes corners of the design file separated by commas. ``sweep`` takes one and defaults to ``sweep.corner``, and ``estimate`` defaults to every corner. ``bin/arbtrim -h`` or ``--help`` prints the steps, the options and where the runs go, and exits with status 0. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at tt and is the main job.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ Command
      - Runs
      - Prints
    * - ``estimate``
-     - an operating point of the cell and of two copies of the memory switch at the corner
-     - the dummy width from channel and overlap charge, with the numbers behind it
+     - at each corner, two operating points of the cell beside copies of the memory switch, the storage capacitor and a bank unit, two small-signal points and a sweep of the unit's gate
+     - the dummy width from the split of the channel charge and the overlap charge, and the ratio of a unit's charge on the rail, in one table for all corners and with the numbers behind it
    * - ``sweep``
      - one ngspice process at the corner that loops over the dummy widths
      - the table of output minus ideal output and its zero crossing
@@ -69,7 +69,7 @@ Widths and lengths are in um, currents in uA and times in ns.
 
 ``bank.l`` is the drawn length of every dummy finger. It sets the length of the fixed dummy and of the bank's units in the full cell, and of the swept dummy in the swept cell, so ``sweep`` tabulates dummies of that length. The estimate takes the dummy's effective length as the switch's plus the difference between ``bank.l`` and the switch's drawn length.
 
-``bank.rail`` names the net that supplies the NOR2 driving each unit of the bank, so a set unit's gate rises to that net. In ``designs/si_memory_cell.tcl`` it is ``vrail``, which devices of the cell make below ``vdd``. Naming ``vdd`` drives the bank full swing. The reader checks only that it is a name, so the net has to be a port or be made by devices of the design file, as ``vrail`` is by MRD and MRS. The swept cell has no bank, so the rail plays no part in ``estimate`` or ``sweep``.
+``bank.rail`` names the net that supplies the NOR2 driving each unit of the bank, so a set unit's gate rises to that net. In ``designs/si_memory_cell.tcl`` it is ``vrail``, which devices of the cell make below ``vdd``. Naming ``vdd`` drives the bank full swing. The reader checks only that it is a name, so the net has to be a port or be made by devices of the design file, as ``vrail`` is by MRD and MRS. The swept cell has no bank, so the rail plays no part in ``sweep``. ``estimate`` reads its voltage to rate a unit driven from it.
 
 Each corner's name becomes a run folder, so it may hold only letters, digits, underscores and hyphens.
 
@@ -110,7 +110,7 @@ arbtrim types out the cell from the design file in two forms. The full cell adds
 Runs
 ----
 
-arbtrim makes ``runs/`` in the folder that it is started from. Each ngspice run has its own folder ``runs/DESIGN/STEP/CORNER/``, where DESIGN is the design file's name without its extension. A run is written into a fresh folder ``CORNER.new`` beside it. arbtrim copies the kit's ``.spiceinit`` into the fresh folder and writes the swept cell as ``cell.spice`` and the deck beside it. The deck loads the corner's section of ``cornerMOSlv.lib`` once, sets ``num_threads=1`` and ``rndseed=1``, and uses ``method=gear``, the KLU solver and ``reltol=1e-4``. It is plain SPICE with a control section, and ``ngspice -b sweep.sp`` in the folder runs it again by hand with ``PDK_ROOT`` and ``PDK`` set.
+arbtrim makes ``runs/`` in the folder that it is started from. Each ngspice run has its own folder ``runs/DESIGN/STEP/CORNER/``, where DESIGN is the design file's name without its extension. A run is written into a fresh folder ``CORNER.new`` beside it. arbtrim copies the kit's ``.spiceinit`` into the fresh folder and writes the cell that the step simulates as ``cell.spice`` and the deck beside it. For ``sweep`` that is the swept cell. The deck loads the corner's section of ``cornerMOSlv.lib`` once, sets ``num_threads=1`` and ``rndseed=1``, and uses ``method=gear``, the KLU solver and ``reltol=1e-4``. It is plain SPICE with a control section, and ``ngspice -b sweep.sp`` in the folder runs it again by hand with ``PDK_ROOT`` and ``PDK`` set.
 
 When the step ends well, with its results read and, for ``sweep``, its crossing found, the fresh folder takes the place of ``CORNER``. The earlier run first moves aside to ``CORNER.old``, because a folder cannot be renamed onto one that holds files, and is deleted once the fresh folder is in place. A run that fails stays in ``CORNER.new`` for its log, the message names that folder, and the earlier run in ``CORNER`` is left as it was. The next run of the step clears ``CORNER.new``. Where a kill between the two renames left ``CORNER.old`` and no ``CORNER``, it puts ``CORNER.old`` back first.
 
@@ -125,23 +125,207 @@ SIGINT stops arbtrim. It sends SIGTERM to each ngspice run that it started and w
 Estimate
 --------
 
-When the memory switch opens it releases its channel charge W L Cox (Vclk - Vg - Vt) and the charge W Cov Vclk of each overlap. Half of the channel charge and one overlap charge are taken to reach ``g``. A dummy with both ends on ``g`` takes back its whole channel charge and two overlap charges. Setting the two equal gives the dummy width.
+When the memory switch opens it releases its channel charge Qch = W L Cox (Vclk - Vg - Vt) and the charge W Cov Vclk of each overlap, where Vclk is the corner's ``vdd``. The overlap charge on the storage side reaches ``g`` whole. The channel charge splits between ``g`` and the switch's drain ``d``, and a share x of it reaches ``g``. A dummy with both ends on ``g`` takes back its whole channel charge and two overlap charges when it turns on full swing. Setting x Qch + W Cov Vclk equal to the dummy's charge gives the dummy width. The charges use the effective width and length, and the printed dummy width is the drawn one.
 
-The deck first finds ``g`` in an operating point of the swept cell tracking zero input. It then biases two copies of the switch with both ends at that voltage, one with its gate at the supply and one with its gate at ground, and prints the model's operating point. Cox is the intrinsic gate capacitance of the copy that is on, over its effective width and length. Cov is the mean of the source overlap capacitance of the two copies, over the effective width. Vt is the threshold of the copy that is on. The charges use the effective width and length, and the printed dummy width is the drawn one.
+Split of the channel charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make flow`` at tt gave these figures on commit 9229d0d.
+The share follows the lumped model of charge injection in MOS switches. Half of the channel capacitance sits at each end of the switch, the gate falls linearly at U = Vclk / ``clock.edge_ns``, and the switch's conductance beta (V_HT - U t) falls with it to zero at t = V_HT / U, where V_HT is the overdrive before the edge. The ends carry the capacitances C_g and C_d to ground. The difference between the two end voltages obeys a first-order linear equation whose solution at the end of the edge is a Gaussian integral, and conservation of charge then gives the voltage of ``g``. With the switching parameter B and its scaled form z
+
+::
+
+   B = V_HT sqrt(beta / (U C_g))
+   z = B sqrt((C_g + C_d) / (2 C_d))
+
+the share is
+
+::
+
+   F = sqrt(pi) erf(z) / (2 z)
+   x = F / 2 + (1 - F) C_g / (C_g + C_d)
+
+Fast switching, with a small B, leaves the switch no time to conduct, so F tends to 1 and x to one half. Slow switching, with a large B, lets the switch share the charge out as the capacitances do, so F tends to 0 and x to C_g / (C_g + C_d). The share is therefore a weighted mean of its two limits, and F is the weight of the half-and-half split. The estimate prints the regime as fast when F is 0.5 or more and as slow otherwise. With equal capacitances the regime changes at B = 1.749.
+
+Inputs
+~~~~~~
+
+The deck instantiates the cell without its dummies and bank, with ``g`` and ``d`` brought out as ports, which it writes as ``cell.spice`` in the run folder. The dummies are off when the switch opens, and leaving them out takes from C_g their junctions and the 3.1 fF of their overlaps in the full cell at the Cov of tt, 0.8% of C_g. A first operating point tracks zero input with ``phi1`` and ``phi1a`` high, ``phi2`` low, and the input steering and load of the sweep. It gives the voltages of ``g``, ``d`` and the rail. Sources at the voltages of ``g`` and ``d`` meet those nodes through 1e15 ohm while the cell tracks and through 1 ohm afterwards, when ``phi1a`` is set low. A second operating point is then the state in which the switch opens. In it ``vdd``, ``vss``, ``phi1`` (high), ``phi1a`` and ``phi2`` (both low) are held by their sources, ``ibias`` is fed by its current source, and ``iout`` by the load.
+
+``iin`` is left to the cell. The input switch is on, but the bench's 50 fF source capacitor is set to zero. That capacitor belongs to the bench rather than the cell, and it lies behind the input switch, which conducted 0.95 mS at tt in a trial deck, so its time constant of 53 ps is about as long as the 48 ps that the memory switch takes to turn off and only part of it would take part in the split. ngspice's small-signal analysis also reads a closed ``sw`` element as open, so the capacitor would otherwise count or not by the version of ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Source
+   * - V_HT, Vt
+     - ``vgt`` and ``vth`` of a copy of the switch with its gate at Vclk and both ends at the voltage of ``g``, where Vclk minus ``g`` minus Vt must agree with ``vgt`` within 1 mV
+   * - beta
+     - ``gds`` of the same copy, at zero drain-source voltage, over V_HT
+   * - Cox, Cov
+     - the intrinsic gate capacitance of the same copy over its effective width and length, and the mean of the source overlap capacitances of that copy and of one with its gate at ground, over the effective width
+   * - C_g, C_d
+     - minus the imaginary part of the current of the source that holds ``g`` or ``d`` in the second state, over 2 pi f, at 100 MHz with the other source at zero signal
+   * - storage capacitor
+     - the same reading of a copy of the design's one two-pin device on ``g``, ``CS`` in the memory cell, alone between a source at the voltage of ``g`` and ground
+   * - rail
+     - the voltage of ``bank.rail`` in the first operating point
+
+The reading of C_g or C_d includes the capacitance to the other node. At tt a trial deck read C_d as 40.8, 40.0 and 40.1 fF at 1, 10 and 100 MHz, and C_g as 385.0 to 385.1 fF. A capacitance of zero or below fails the step, and so does a real part above a tenth of the imaginary part, since the node is then not capacitive at 100 MHz. At the thirteen corners the real part stayed under 3% of the imaginary part. A conductance of zero or below also fails the step, and so does a design with no two-pin device on the storage node or with more than one.
+
+Bank unit on the rail
+~~~~~~~~~~~~~~~~~~~~~
+
+A set unit of the bank turns on with its gate rising from 0 to the rail instead of Vclk. At tt the rail lies at 0.753 V, below the 0.912 V of ``g`` plus the switch's threshold, so the strong-inversion formula would give a unit on the rail no channel charge. The deck therefore sweeps the gate of a copy of one unit, ``bank.unit_w`` by ``bank.l`` with both ends at the voltage of ``g``, from 0 to Vclk in 120 steps. At each step it prints the gate's capacitance to source and drain, which is the model's intrinsic ``cgg`` less ``cgb`` plus the two overlap capacitances ``cgsol`` and ``cgdol``, since the PSP model leaves the overlaps out of ``cgg``. The charge up to a voltage is the trapezoid sum of that capacitance, and the estimated rail ratio is the charge up to the rail over the charge up to Vclk. A row of zero capacitance or below fails the step, and so does a rail outside the sweep. A design without ``bank`` has no unit, and the estimate prints no rail and no ratio.
+
+Results
+~~~~~~~
+
+``bin/arbtrim estimate designs/si_memory_cell.tcl -j 2`` printed this table on commit 6aa49f1. The thirteen runs took 4.3 s of wall time and 7.0 s of processor time, from 0.3 to 0.9 s each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - B
+     - Regime
+     - Share
+     - C_g (fF)
+     - C_d (fF)
+     - Width (um)
+     - Rail ratio
+   * - tt
+     - 0.3232
+     - fast
+     - 0.5639
+     - 385.07
+     - 40.14
+     - 0.9028
+     - 0.5539
+   * - tt_cold
+     - 0.2822
+     - fast
+     - 0.5511
+     - 385.16
+     - 39.71
+     - 0.8993
+     - 0.5386
+   * - tt_hot
+     - 0.3478
+     - fast
+     - 0.5662
+     - 392.71
+     - 44.78
+     - 0.9050
+     - 0.5945
+   * - ss_cold
+     - 0.1629
+     - fast
+     - 0.5182
+     - 384.01
+     - 40.09
+     - 0.8921
+     - 0.5281
+   * - ss_hot
+     - 0.2435
+     - fast
+     - 0.5361
+     - 387.59
+     - 43.24
+     - 0.8958
+     - 0.5791
+   * - ff_cold
+     - 0.4223
+     - fast
+     - 0.6006
+     - 386.49
+     - 39.30
+     - 0.9156
+     - 0.5498
+   * - ff_hot
+     - 0.4388
+     - fast
+     - 0.5924
+     - 398.51
+     - 47.43
+     - 0.9162
+     - 0.6370
+   * - ss_hot_low
+     - 0.1228
+     - fast
+     - 0.5094
+     - 387.57
+     - 44.97
+     - 0.8908
+     - 0.5634
+   * - ss_cold_low
+     - 0.0405
+     - fast
+     - 0.5012
+     - 384.02
+     - 40.62
+     - 0.8900
+     - 0.5014
+   * - ff_hot_low
+     - 0.3202
+     - fast
+     - 0.5534
+     - 398.51
+     - 48.83
+     - 0.9017
+     - 0.6074
+   * - ff_cold_high
+     - 0.5628
+     - fast
+     - 0.6510
+     - 386.49
+     - 38.81
+     - 0.9367
+     - 0.5771
+   * - ff_hot_cap_wcs
+     - 0.4213
+     - fast
+     - 0.5936
+     - 432.27
+     - 47.43
+     - 0.9165
+     - 0.6370
+   * - ss_cold_cap_bcs
+     - 0.1706
+     - fast
+     - 0.5180
+     - 350.27
+     - 40.09
+     - 0.8920
+     - 0.5281
+
+Every corner switched fast. The share runs from 0.5012 at ss_cold_low, where the switch conducts least, to 0.6510 at ff_cold_high, and the width from 0.8900 to 0.9367 um. The rail ratio runs from 0.5014 at ss_cold_low to 0.6370 at ff_hot and ff_hot_cap_wcs.
+
+At tt the estimate printed these figures behind its row.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - storage node ``g``
-     - 0.41704 V
+   * - storage node ``g``, drain ``d``
+     - 0.41704 V, 0.41704 V
    * - threshold
      - 0.49489 V
    * - overdrive
      - 0.28806 V
+   * - switch conductance, beta
+     - 0.83777 mS, 2.9083 mA/V2
+   * - C_g, C_d
+     - 385.07 fF, 40.137 fF
+   * - storage capacitor ``CS``
+     - 339.9 fF
+   * - switching parameter B
+     - 0.32319
+   * - weight F of the half-and-half split
+     - 0.84255
+   * - share x
+     - 0.56386
    * - Cox
      - 8.7506 fF/um2
    * - Cov
@@ -149,13 +333,19 @@ The deck first finds ``g`` in an operating point of the swept cell tracking zero
    * - switch effective width and length
      - 1.82 um, 0.071154 um
    * - switch charge to ``g``
-     - 0.16322 fC channel, 1.3133 fC overlap
+     - 0.18407 fC channel, 1.3133 fC overlap
    * - dummy charge per um of width
      - 0.17936 fC channel, 1.4432 fC overlap
    * - dummy width
-     - 0.8900 um
+     - 0.9028 um
+   * - rail
+     - 0.75263 V
+   * - unit charge
+     - 0.13883 fC on the rail, 0.25064 fC full swing
+   * - rail ratio
+     - 0.55389
 
-The test ``arbtrim_estimate_by_hand`` runs the step, works the same formula from the operating point in ``run.log``, and requires the printed width to agree within 2%. It also holds the printed Cox and Cov to the values that it works out.
+The test ``arbtrim_estimate_by_hand`` runs the step at tt, works the share, B and the width from the values in ``run.log``, and requires the printed ones to agree within 0.2%. The test ``arbtrim_estimate_share_against_lumped_model`` integrates the model's two differential equations in 4000 Runge-Kutta steps at B = 1 and holds the closed form to them within 1e-5, with C_g above C_d and below it.
 
 Sweep
 -----
@@ -222,7 +412,7 @@ The table holds the width, the input and the output minus the ideal output in nA
      - -698.5
      - -852.0
 
-The crossing lies at 0.9367 um, with a slope of -792.8 nA/um between 0.90 and 1.05 um. The estimate of 0.8900 um lies 5.0% below it. A single finger of 0.9367 um is 6.24 units of 0.15 um. The bank of the full cell cannot be read against this width, because its units swing only to ``vrail`` and move less charge than a full-swing finger, as the memory cell document works out.
+The crossing lies at 0.9367 um, with a slope of -792.8 nA/um between 0.90 and 1.05 um, and ``sweep`` gave the same on commit 6aa49f1. The estimate of 0.9028 um at tt on that commit lies 3.6% below it. A single finger of 0.9367 um is 6.24 units of 0.15 um. The bank of the full cell cannot be read against this width, because its units swing only to ``vrail`` and move less charge than a full-swing finger, as the memory cell document works out.
 
 The error grows with the input at every width, because the held current moves by the charge error times gm over the storage capacitance and gm rises with the current in M1. It is 430 nA at minus 10 uA and 769 nA at plus 10 uA at the narrowest dummy.
 
@@ -255,7 +445,7 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
    * - ``arbtrim_runs.test``
      - ngspice missing from ``PATH`` and a kit folder that is empty, a run that fails, a SIGINT while ngspice runs, and the folders that a kill leaves, each compared byte for byte with the earlier run, ``runs`` as a plain file, a sweep folder that takes no entries and a ``run.log`` that refuses writes, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the progress lines, their count and the widths of a long sweep, ``-h`` and ``--help``, the limit of the job pool, and bad arguments
    * - ``arbtrim_estimate.test``
-     - the estimate worked by hand, and an operating point with a missing and with a garbled value
+     - the estimate at tt worked by hand, the share at its two limits in both orders of C_g and C_d and against the lumped model integrated in the test, the regime either side of its limit, an operating point with a missing and with a garbled value, capacitances and a conductance of zero and below, a real part either side of a tenth of the imaginary part, the unit's charge on a made-up curve, a rail above the unit's sweep, and unit rows missing, garbled and out of place
    * - ``arbtrim_flow.test``
      - ``all`` at tt, its progress lines, the summary and the table files
    * - ``fine_sweep.test``

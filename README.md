@@ -27,7 +27,7 @@ The cell does not steer its input. While `phi1` is low the input switch is open,
 
 | Step | What it does |
 |---|---|
-| `estimate` | the dummy width from the switch's channel and overlap charge, with Cox, Cov and Vt from an ngspice operating point at the corner |
+| `estimate` | the dummy width from the share of the switch's channel charge that reaches the storage node and its overlap charge, and the charge of a bank unit on the rail against full swing, from ngspice operating points and small-signal readings at every corner |
 | `sweep` | the reference method at one corner: the dummy width swept, the output minus the ideal output tabulated at minus 10, 0 and plus 10 uA, and the zero crossing interpolated |
 | `all` | `estimate` and then `sweep`, and the estimate beside the swept crossing |
 
