@@ -27,7 +27,7 @@ The cell does not steer its input. While `phi1` is low the input switch is open,
 
 | Step | What it does |
 |---|---|
-| `estimate` | the dummy width at every corner from the switch's channel charge, the share of it that reaches the storage node, and the overlap charge, all read from ngspice operating points at the corner |
+| `estimate` | the dummy width from the share of the switch's channel charge that reaches the storage node and its overlap charge, and the charge of a bank unit on the rail against full swing, from ngspice operating points and small-signal readings at every corner |
 | `sweep` | the reference method at one corner: the dummy width swept, the output minus the ideal output tabulated at minus 10, 0 and plus 10 uA, and the zero crossing interpolated |
 | `corners` | the sweep at every corner of the design file, one ngspice process each, with the least and greatest crossing and the steepest slope |
 | `bank` | the fixed dummy and the step of the 4-bit bank, from the corner table and a second sweep at every corner with the dummy driven from the cell's rail as a set unit is |
