@@ -76,7 +76,7 @@ Each corner's name becomes a run folder, so it may hold only letters, digits, un
 Ports
 -----
 
-The reader refuses a design file whose ``ports`` lack any of the ports below. They may come in any order.
+The reader refuses a design file whose ``ports`` lack any of the ports below, the trim ports only where the design has a bank. They may come in any order.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,51 @@ Fine sweep
 
 ``tests/cases/fine_sweep/fine_sweep.sp`` is a deck written by hand apart from arbtrim. It holds its own copy of the cell without the bank, ``tests/cases/fine_sweep/cell.spice``, and sweeps the dummy width at tt from 0.6 to 1.2 um in steps of 0.0375 um, a quarter of the unit. Each width runs one period at zero input from a tracked operating point. The test ``fine_cell_is_the_cell_without_bank`` holds the copy to the committed cell outside its bank, and ``fine_sweep_against_arbtrim`` requires arbtrim's crossing at tt to lie within one unit width of the fine one. The fine deck crossed zero at 0.9200 um when it was written, 0.0004 um from arbtrim's crossing, and at 0.9339 um in ``.ci/run`` on commit 9229d0d, 0.0028 um from arbtrim's 0.9367 um.
 
+Designs without a bank
+----------------------
+
+A design file may leave out ``bank`` and ``logic`` and describe a cell with one dummy and no trim, as the reference study's cell has. The reader then refuses trim ports and does not ask for ``nor2`` in ``gates``. The swept cell is written as for the memory cell, with one dummy of the switch's drawn length driven by an inverter of ``phi1a``, and ``sweep`` and ``corners`` run on it unchanged. ``bank`` prints that the design has no bank to size and exits with status 0. On commit 87cb834 ``estimate`` ends on such a design with an internal error, because it takes the dummy's length from ``bank.l``.
+
+``tests/cases/plain/plain_cell.tcl`` is a plain uncascoded second-generation cell of this kind. M1 of 2/1 um holds the charge on its own gate, with no storage capacitor, and a 2/2 um PMOS mirrored from a 2/2 um PMOS diode on ``ibias`` supplies J of 20 uA. The memory switch S1 is 0.5/0.13 um, and the input and output gates are single NMOS switches of 2/0.13 um. The track voltage of 0.49 V lies at the gate of M1 tracking zero input at tt, 0.4933 V in an operating point. ``phi1a`` falls 1 ns before ``phi1`` rather than 2 ns, because ``d`` floats between the two edges while the input still drives it, and with 2 ns the input at ss rose past the supply at the narrowest dummy. The sweep runs from 0.15 to 0.35 um in steps of 0.02 um.
+
+``bin/arbtrim corners`` on the nine corners at ``-j 2`` on commit 87cb834 stopped at ss_cold after 9.5 s, with three runs not started. There the input gate cannot pass plus 10 uA into ``d`` at 0.59 V, the operating point puts ``iin`` at 1.79 V, and the deck ends with ``iin left 0 to vdd``. The test ``arbtrim_plain_sweep_at_ss_cold`` is listed as a miss for it. The other eight corners, run with ``-corner`` in 17.0 s, gave this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossing (um)
+     - Slope (nA/um)
+   * - tt
+     - 0.2457
+     - -11524.6
+   * - tt_cold
+     - 0.2469
+     - -13835.8
+   * - tt_hot
+     - 0.2415
+     - -8637.2
+   * - ss
+     - 0.2456
+     - -10526.7
+   * - ss_cold
+     - none
+     - none
+   * - ss_hot
+     - 0.2390
+     - -7960.1
+   * - ff
+     - 0.2439
+     - -12341.0
+   * - ff_cold
+     - 0.2451
+     - -14929.7
+   * - ff_hot
+     - 0.2421
+     - -8931.2
+
+The crossings lie within 0.008 um of each other, near half the switch width, and each falls between 0.23 and 0.25 um. The slope at tt is about 15 times the memory cell's, mostly because the small gate of M1 is all that stores the charge.
+
 Cost
 ----
 
@@ -256,6 +301,8 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
      - ngspice missing from ``PATH`` and a kit folder that is empty, a run that fails, a SIGINT while ngspice runs, and the folders that a kill leaves, each compared byte for byte with the earlier run, ``runs`` as a plain file, a sweep folder that takes no entries and a ``run.log`` that refuses writes, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the progress lines, their count and the widths of a long sweep, ``-h`` and ``--help``, the limit of the job pool, and bad arguments
    * - ``arbtrim_estimate.test``
      - the estimate worked by hand, and an operating point with a missing and with a garbled value
+   * - ``arbtrim_plain.test``
+     - the plain cell as committed, its sweep at tt against its own table, ``bank`` on it, trim ports without a bank and a bank without ``nor2``, and the sweep at ss_cold, listed as a miss
    * - ``arbtrim_flow.test``
      - ``all`` at tt, its progress lines, the summary and the table files
    * - ``fine_sweep.test``
