@@ -84,7 +84,7 @@ Each corner's name becomes a run folder, so it may hold only letters, digits, un
 Ports
 -----
 
-The reader refuses a design file whose ``ports`` lack any of the ports below. They may come in any order.
+The reader refuses a design file whose ``ports`` lack any of the ports below, the trim ports only where the design has a bank. They may come in any order.
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +446,50 @@ The units of the bank are driven through NOR2 gates from the cell's rail, so a s
 The codes of all corners must lie from 2 to 13, so that 15 units leave two spare at each end, and the largest step must be 120 nA or less. Otherwise ``bank`` prints its table and stops. For the range it gives the switch width that would bring the spread of codes within 11, since the crossings scale with the switch width. For the step it runs the estimate at the corner of the largest step and gives the storage capacitance that would bring the step to 120 nA, since the step scales with one over the capacitance on the storage node. The table goes to ``runs/DESIGN/bank/bank.csv``. Its ``drawn_code`` column counts codes from the fixed dummy that the design file draws rather than the sized one, so that it can stand beside the code sweep of the drawn cell.
 
 ``doc/reports/si_memory_cell_sizing.md``, written by ``make sizing``, gives the thirteen-corner table, the estimate beside each crossing, the bank, the predicted codes beside those of the code sweep on the schematic, and the time that each step took. The project check ``bank_step_against_codes_tt`` and its twin at ff_cold_high in ``make checks`` require the bank's step to agree with the mean step of ``benches/cell_codes.sp`` on the schematic within 10%.
+Designs without a bank
+----------------------
+
+A design file may leave out ``bank`` and ``logic`` and describe a cell with one dummy and no trim, as the reference study's cell has. The reader then refuses trim ports and does not ask for ``nor2`` in ``gates``. The swept cell is written as for the memory cell, with one dummy of the switch's drawn length driven by an inverter of ``phi1a``, and ``sweep`` and ``corners`` run on it unchanged. ``bank`` prints that the design has no bank to size and exits with status 0. On commit 87cb834 ``estimate`` ends on such a design with an internal error, because it takes the dummy's length from ``bank.l``.
+
+``tests/cases/plain/plain_cell.tcl`` is a plain uncascoded second-generation cell of this kind. M1 of 2/1 um holds the charge on its own gate, with no storage capacitor, and a 2/2 um PMOS mirrored from a 2/2 um PMOS diode on ``ibias`` supplies J of 20 uA. The memory switch S1 is 0.5/0.13 um, and the input and output gates are single NMOS switches of 2/0.13 um. The track voltage of 0.49 V lies at the gate of M1 tracking zero input at tt, 0.4933 V in an operating point. ``phi1a`` falls 1 ns before ``phi1`` rather than 2 ns, because ``d`` floats between the two edges while the input still drives it, and with 2 ns the input at ss rose past the supply at the narrowest dummy. The sweep runs from 0.15 to 0.35 um in steps of 0.02 um.
+
+``bin/arbtrim corners`` on the nine corners at ``-j 2`` on commit 87cb834 stopped at ss_cold after 9.5 s, with three runs not started. There the input gate cannot pass plus 10 uA into ``d`` at 0.59 V, the operating point puts ``iin`` at 1.79 V, and the deck ends with ``iin left 0 to vdd``. The test ``arbtrim_plain_sweep_at_ss_cold`` is listed as a miss for it. The other eight corners, run with ``-corner`` in 17.0 s, gave this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossing (um)
+     - Slope (nA/um)
+   * - tt
+     - 0.2457
+     - -11524.6
+   * - tt_cold
+     - 0.2469
+     - -13835.8
+   * - tt_hot
+     - 0.2415
+     - -8637.2
+   * - ss
+     - 0.2456
+     - -10526.7
+   * - ss_cold
+     - none
+     - none
+   * - ss_hot
+     - 0.2390
+     - -7960.1
+   * - ff
+     - 0.2439
+     - -12341.0
+   * - ff_cold
+     - 0.2451
+     - -14929.7
+   * - ff_hot
+     - 0.2421
+     - -8931.2
+
+The crossings lie within 0.008 um of each other, near half the switch width, and each falls between 0.23 and 0.25 um. The slope at tt is about 15 times the memory cell's, mostly because the small gate of M1 is all that stores the charge.
 
 Cost
 ----
@@ -476,6 +520,8 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
      - the corner table as written, with a line missing, a line that cannot be parsed, ``nan`` for a slope, another design file's checksum, no table, and a subset of corners, the least, greatest and steepest picks on unequal values in both orders, a rising slope steeper than the falling ones, and ties, and ``corners`` and ``bank`` through a stand-in for ngspice that crosses at known widths, worked by hand, with a corner that has no crossing and with a table of another design file
    * - ``arbtrim_bank.test``
      - the fixed dummy from the least crossing, no crossing, a crossing at zero width, no room below the least crossing, a rail slope of zero and of the wrong sign, codes and step worked by hand, a greatest code just inside and just past 13, a step just under and just over 120 nA, the switch width and storage capacitance that the step gives when it stops, worked by hand, the least and greatest code and the largest step in both orders and with ties, and the rail slope read from a table and missing from it
+   * - ``arbtrim_plain.test``
+     - the plain cell as committed, its sweep at tt against its own table, ``bank`` on it, trim ports without a bank and a bank without ``nor2``, and the sweep at ss_cold, listed as a miss
    * - ``arbtrim_flow.test``
      - ``all`` at tt and ff_cold_high, its progress lines, the corner and bank tables and the run files
    * - ``fine_sweep.test``
