@@ -59,7 +59,10 @@ proc arbtrim::corners::write_table {design path results} {
         set fields [list $corner]
         foreach {key digits} {crossing 6 slope 4 below 4 above 4} {
             set value [dict get $result $key]
-            lappend fields [expr {$value eq "none" ? "none" : [format %.${digits}f $value]}]
+            if {$value ne "none"} {
+                set value [format %.${digits}f $value]
+            }
+            lappend fields $value
         }
         lappend lines [join $fields ,]
     }

@@ -2,20 +2,21 @@ package require math::special
 
 namespace eval arbtrim::estimate {
     variable printed {node_v drain_v vth vgt gds channel_on overlap_on overlap_off weff leff
-        node_real node_imag drain_real drain_imag storage_real storage_imag}
+        node_imag node_imag_low drain_imag drain_imag_low}
     variable frequency 100e6
     variable unit_steps 120
 
-    # a node whose admittance has a real part above this share of its imaginary part is not
-    # read as a capacitance
-    variable most_loss 0.1
+    # a node is read as a capacitance only where the capacitance read at a tenth of the frequency
+    # agrees within this share, since a conductance in parallel leaves the imaginary part alone
+    # but a resistance in series does not
+    variable most_change 0.25
 }
 
 proc arbtrim::estimate::drain {design} {
     lindex [dict get $design devices [dict get $design storage switch] pins] 0
 }
 
-# the one two-pin device on the storage node
+# the two-pin device on the storage node, or none where the gate of the memory transistor stores alone
 proc arbtrim::estimate::storage_device {design} {
     set node [dict get $design storage node]
     set found {}
@@ -25,8 +26,8 @@ proc arbtrim::estimate::storage_device {design} {
             lappend found $name
         }
     }
-    if {[llength $found] != 1} {
-        arbtrim::fail "[dict get $design file]: the estimate needs one capacitor on $node, found [llength $found]"
+    if {[llength $found] > 1} {
+        arbtrim::fail "[dict get $design file]: the estimate takes at most one capacitor on $node, found [join $found {, }]"
     }
     lindex $found 0
 }
@@ -95,10 +96,12 @@ proc arbtrim::estimate::deck {design corner} {
     lappend lines "xswitch_on node on node vss $nmos $size"
     lappend lines "xswitch_off node off node vss $nmos $size" ""
     set name [storage_device $design]
-    set device [dict get $design devices $name]
-    set pins [lmap pin [dict get $device pins] {expr {$pin eq [dict get $design storage node] ? "storage" : 0}}]
-    lappend lines "* copy of the storage capacitor" "vstorage storage 0 {vtrack} ac 1"
-    lappend lines [arbtrim::netlist::device_line storage_$name [dict replace $device pins $pins]] ""
+    if {$name ne ""} {
+        set device [dict get $design devices $name]
+        set pins [lmap pin [dict get $device pins] {expr {$pin eq [dict get $design storage node] ? "storage" : 0}}]
+        lappend lines "* copy of the storage capacitor" "vstorage storage 0 {vtrack} ac 1"
+        lappend lines [arbtrim::netlist::device_line storage_$name [dict replace $device pins $pins]] ""
+    }
     if {[dict exists $design bank]} {
         set bank [dict get $design bank]
         set unit "w=[arbtrim::netlist::size [dict get $bank unit_w]] l=[arbtrim::netlist::size [dict get $bank l]] ng=1"
@@ -119,7 +122,10 @@ proc arbtrim::estimate::deck {design corner} {
     lappend lines "print $tracked" ""
 
     # the moment the switch opens, with its gate low and both its ends held
-    lappend lines "alter vnode \$&node_v" "alter vstorage \$&node_v"
+    lappend lines "alter vnode \$&node_v"
+    if {$name ne ""} {
+        lappend lines "alter vstorage \$&node_v"
+    }
     lappend lines "alter vhold_node \$&node_v" "alter vhold_drain \$&drain_v"
     lappend lines "alter rhold_node 1" "alter rhold_drain 1" "alter vphi1a 0"
     # ngspice's ac analysis reads a closed sw element as open, so the source capacitor behind
@@ -131,14 +137,18 @@ proc arbtrim::estimate::deck {design corner} {
     lappend lines "print vth vgt gds channel_on overlap_on overlap_off weff leff" ""
 
     variable frequency
-    set ac "ac lin 1 $frequency $frequency"
+    set ac "ac dec 1 [format %g [expr {$frequency / 10}]] $frequency"
     lappend lines "alter vhold_node acmag = 1" $ac
-    lappend lines "let node_real = real(i(vhold_node))" "let node_imag = imag(i(vhold_node))"
-    lappend lines "print node_real node_imag"
+    lappend lines "let node_sweep = imag(i(vhold_node))" "let node_imag = node_sweep\[1\]" "let node_imag_low = node_sweep\[0\]"
+    lappend lines "print node_imag node_imag_low"
     lappend lines "alter vhold_node acmag = 0" "alter vhold_drain acmag = 1" $ac
-    lappend lines "let drain_real = real(i(vhold_drain))" "let drain_imag = imag(i(vhold_drain))"
-    lappend lines "let storage_real = real(i(vstorage))" "let storage_imag = imag(i(vstorage))"
-    lappend lines "print drain_real drain_imag storage_real storage_imag" ""
+    lappend lines "let drain_sweep = imag(i(vhold_drain))" "let drain_imag = drain_sweep\[1\]" "let drain_imag_low = drain_sweep\[0\]"
+    lappend lines "print drain_imag drain_imag_low"
+    if {$name ne ""} {
+        lappend lines "let storage_sweep = imag(i(vstorage))" "let storage_imag = storage_sweep\[1\]" "let storage_imag_low = storage_sweep\[0\]"
+        lappend lines "print storage_imag storage_imag_low"
+    }
+    lappend lines ""
 
     if {[dict exists $design bank]} {
         variable unit_steps
@@ -188,10 +198,14 @@ proc arbtrim::estimate::run {context} {
 
 proc arbtrim::estimate::names {design} {
     variable printed
-    if {[dict exists $design bank]} {
-        return [concat $printed rail_v]
+    set names $printed
+    if {[storage_device $design] ne ""} {
+        lappend names storage_imag storage_imag_low
     }
-    return $printed
+    if {[dict exists $design bank]} {
+        lappend names rail_v
+    }
+    return $names
 }
 
 proc arbtrim::estimate::read_point {log folder names} {
@@ -293,17 +307,16 @@ proc arbtrim::estimate::unit_charge {rows voltage} {
 
 proc arbtrim::estimate::capacitance {point node} {
     variable frequency
-    variable most_loss
-    set real [dict get $point ${node}_real]
-    set imag [dict get $point ${node}_imag]
-    set cap [expr {-$imag / (2 * acos(-1) * $frequency)}]
+    variable most_change
+    set cap [expr {-[dict get $point ${node}_imag] / (2 * acos(-1) * $frequency)}]
+    set low [expr {-[dict get $point ${node}_imag_low] * 10 / (2 * acos(-1) * $frequency)}]
     if {$cap <= 0} {
         arbtrim::fail [format "estimate at %s: the %s reads %.5g F, not a positive capacitance" \
             [dict get $point corner] $node $cap]
     }
-    if {abs($real) > $most_loss * abs($imag)} {
-        arbtrim::fail [format "estimate at %s: the %s is not capacitive at %g Hz, real part %.3g of the imaginary" \
-            [dict get $point corner] $node $frequency [expr {abs($real / $imag)}]]
+    if {abs($low - $cap) > $most_change * $cap} {
+        arbtrim::fail [format "estimate at %s: the %s is not capacitive, %.5g F at %g Hz and %.5g F at %g Hz" \
+            [dict get $point corner] $node $cap $frequency $low [expr {$frequency / 10}]]
     }
     return $cap
 }
@@ -323,7 +336,10 @@ proc arbtrim::estimate::work {design point} {
     }
     set cap_g [capacitance $point node]
     set cap_d [capacitance $point drain]
-    set cap_storage [capacitance $point storage]
+    set cap_storage 0
+    if {[storage_device $design] ne ""} {
+        set cap_storage [capacitance $point storage]
+    }
     set cox [expr {$channel_on / ($weff * $leff)}]
     set cov [expr {($overlap_on + $overlap_off) / 2.0 / $weff}]
     set overdrive [expr {$clock_v - $node_v - $vth}]
@@ -409,7 +425,11 @@ proc arbtrim::estimate::report_corner {result} {
     lappend lines [format "  overdrive               %.5g V" $overdrive]
     lappend lines [format "  switch conductance      %.5g mS, beta %.5g mA/V2" [expr {$gds * 1e3}] [expr {$beta * 1e3}]]
     lappend lines [format "  capacitance C_g, C_d    %.5g fF, %.5g fF" [expr {$cap_g * 1e15}] [expr {$cap_d * 1e15}]]
-    lappend lines [format "  storage capacitor %-5s %.5g fF" $storage [expr {$cap_storage * 1e15}]]
+    if {$storage ne ""} {
+        lappend lines [format "  storage capacitor %-5s %.5g fF" $storage [expr {$cap_storage * 1e15}]]
+    } else {
+        lappend lines "  storage capacitor       none, the gate of the memory transistor stores alone"
+    }
     lappend lines [format "  switching parameter     %.5g, %s" $switching $regime]
     lappend lines [format "  half-and-half weight    %.5g" $half_weight]
     lappend lines [format "  share to storage node   %.5g" $share]

@@ -179,7 +179,7 @@ The deck instantiates the cell without its dummies and bank, with ``g`` and ``d`
    * - rail
      - the voltage of ``bank.rail`` in the first operating point
 
-The reading of C_g or C_d includes the capacitance to the other node. At tt a trial deck read C_d as 40.8, 40.0 and 40.1 fF at 1, 10 and 100 MHz, and C_g as 385.0 to 385.1 fF. A capacitance of zero or below fails the step, and so does a real part above a tenth of the imaginary part, since the node is then not capacitive at 100 MHz. At the thirteen corners the real part stayed under 3% of the imaginary part. A conductance of zero or below also fails the step, and so does a design with no two-pin device on the storage node or with more than one.
+The reading of C_g or C_d includes the capacitance to the other node. At tt a trial deck read C_d as 40.8, 40.0 and 40.1 fF at 1, 10 and 100 MHz, and C_g as 385.0 to 385.1 fF. The deck reads each node at 10 MHz as well. A capacitance of zero or below fails the step, and so does a reading at 10 MHz more than 25% away from the one at 100 MHz, since a conductance in parallel leaves the imaginary part alone and only a resistance in series, behind which part of the capacitance hides, moves it with the frequency. The node ``d`` of the memory cell read within 0.5% at both frequencies at tt, and that of the plain cell below within 11% at its nine corners. A trial of the deck at 100 MHz and 1 GHz read the memory cell's ``d`` as 40.1 and 48.4 fF at tt, so 100 MHz stays the frequency of the reading. A conductance of zero or below also fails the step, and so does a design with more than one two-pin device on the storage node. A design with none, such as the plain cell, stores on the gate of its memory transistor alone, and its storage capacitor reads zero.
 
 Bank unit on the rail
 ~~~~~~~~~~~~~~~~~~~~~
@@ -449,7 +449,7 @@ The codes of all corners must lie from 2 to 13, so that 15 units leave two spare
 Designs without a bank
 ----------------------
 
-A design file may leave out ``bank`` and ``logic`` and describe a cell with one dummy and no trim, as the reference study's cell has. The reader then refuses trim ports and does not ask for ``nor2`` in ``gates``. The swept cell is written as for the memory cell, with one dummy of the switch's drawn length driven by an inverter of ``phi1a``, and ``sweep`` and ``corners`` run on it unchanged. ``bank`` prints that the design has no bank to size and exits with status 0. On commit 87cb834 ``estimate`` ends on such a design with an internal error, because it takes the dummy's length from ``bank.l``.
+A design file may leave out ``bank`` and ``logic`` and describe a cell with one dummy and no trim, as the reference study's cell has. The reader then refuses trim ports and does not ask for ``nor2`` in ``gates``. The swept cell is written as for the memory cell, with one dummy of the switch's drawn length driven by an inverter of ``phi1a``, and ``sweep`` and ``corners`` run on it unchanged. ``bank`` prints that the design has no bank to size and exits with status 0. ``estimate`` runs on it as well and prints no rail ratio.
 
 ``tests/cases/plain/plain_cell.tcl`` is a plain uncascoded second-generation cell of this kind. M1 of 2/1 um holds the charge on its own gate, with no storage capacitor, and a 2/2 um PMOS mirrored from a 2/2 um PMOS diode on ``ibias`` supplies J of 20 uA. The memory switch S1 is 0.5/0.13 um, and the input and output gates are single NMOS switches of 2/0.13 um. The track voltage of 0.49 V lies at the gate of M1 tracking zero input at tt, 0.4933 V in an operating point. ``phi1a`` falls 1 ns before ``phi1`` rather than 2 ns, because ``d`` floats between the two edges while the input still drives it, and with 2 ns the input at ss rose past the supply at the narrowest dummy. The sweep runs from 0.15 to 0.35 um in steps of 0.02 um.
 
@@ -515,7 +515,7 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
    * - ``arbtrim_runs.test``
      - ngspice missing from ``PATH`` and a kit folder that is empty, a run that fails, a SIGINT while ngspice runs, and the folders that a kill leaves, each compared byte for byte with the earlier run, ``runs`` as a plain file, a sweep folder that takes no entries and a ``run.log`` that refuses writes, a run that is killed, a run that exits with status 3 and no error line, a measure that fails, a read window past the end of the run, the input left unsteered, the progress lines, their count and the widths of a long sweep, ``-h`` and ``--help``, the limit of the job pool, and bad arguments
    * - ``arbtrim_estimate.test``
-     - the estimate at tt worked by hand, the share at its two limits in both orders of C_g and C_d and against the lumped model integrated in the test, the regime either side of its limit, an operating point with a missing and with a garbled value, capacitances and a conductance of zero and below, a real part either side of a tenth of the imaginary part, the unit's charge on a made-up curve, a rail above the unit's sweep, and unit rows missing, garbled and out of place
+     - the estimate at tt worked by hand, the share at its two limits in both orders of C_g and C_d and against the lumped model integrated in the test, the regime either side of its limit, an operating point with a missing and with a garbled value, capacitances and a conductance of zero and below, a reading at 10 MHz just inside and just past a quarter either side of the one at 100 MHz, the unit's charge on a made-up curve, a rail above the unit's sweep, and unit rows missing, garbled and out of place
    * - ``arbtrim_corners.test``
      - the corner table as written, with a line missing, a line that cannot be parsed, ``nan`` for a slope, another design file's checksum, no table, and a subset of corners, the least, greatest and steepest picks on unequal values in both orders, a rising slope steeper than the falling ones, and ties, and ``corners`` and ``bank`` through a stand-in for ngspice that crosses at known widths, worked by hand, with a corner that has no crossing and with a table of another design file
    * - ``arbtrim_bank.test``

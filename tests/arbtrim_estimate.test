@@ -184,13 +184,13 @@ case arbtrim_estimate_unit_capacitance_not_positive {
     }
 }
 
-# the real part may reach a tenth of the imaginary part
+# the capacitance read at a tenth of the frequency may lie a quarter either side
 case arbtrim_estimate_not_capacitive {
     set design [memory_cell]
     set point [tt_point]
     set imag [dict get $point drain_imag]
-    foreach {scale passes} {0.099 1 -0.099 1 0.101 0 -0.101 0} {
-        set changed [dict replace $point drain_real [expr {$scale * abs($imag)}]]
+    foreach {scale passes} {1.249 1 0.751 1 1.251 0 0.749 0} {
+        set changed [dict replace $point drain_imag_low [expr {$scale * $imag / 10}]]
         if {$passes} {
             arbtrim::estimate::work $design $changed
         } else {
