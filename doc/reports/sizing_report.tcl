@@ -166,9 +166,9 @@ proc sizing::write_report {design command commit cores jobs times codes_command}
         [dict get $crossings $steepest slope] $steepest] ""
 
     lappend lines "## Bank" ""
-    lappend lines "The bank's units are driven through NOR2 gates from the cell's rail, so `bank` sweeps a dummy driven that way at every corner and takes the rail slope between the same two widths. A corner needs its distance from the fixed dummy, in full-swing width, times the ratio of the full-swing slope to the rail slope, in units. The predicted code counts units from the fixed dummy that the design file draws ([dict get $design bank fixed_units] units), so that it can stand beside the code sweep, whose crossing code is the offset at code 0 over the mean step. The rail step is the unit times the rail slope." ""
-    lappend lines [row {Corner "Full swing (nA/um)" "Rail (nA/um)" Ratio "Units from the sized fixed dummy" "Predicted code" "Code sweep" "Apart (codes)" "Rail step (nA)" "Code sweep mean step (nA)" "Apart (%)"}]
-    lappend lines [rule 11]
+    lappend lines "The bank's units are driven through NOR2 gates from the cell's rail, so `bank` sweeps a dummy driven that way at every corner and takes the rail slope between the same two widths. A corner needs its distance from the fixed dummy, in full-swing width, times the ratio of the full-swing slope to the rail slope, in units. The predicted code counts units from the fixed dummy that the design file draws ([dict get $design bank fixed_units] units), so that it can stand beside the code sweep, whose crossing code is the offset at code 0 over the mean step. The rail step is the unit times the rail slope. The estimated rail ratio is the estimate's charge of a unit driven from the rail over that of a unit driven full swing, beside the same ratio of the swept slopes." ""
+    lappend lines [row {Corner "Full swing (nA/um)" "Rail (nA/um)" "Rail over full swing" "Estimated rail ratio" "Units from the sized fixed dummy" "Predicted code" "Code sweep" "Apart (codes)" "Rail step (nA)" "Code sweep mean step (nA)" "Apart (%)"}]
+    lappend lines [rule 12]
     set apart_corners {}
     dict for {corner entry} $bank {
         set codes [code_figures $corner]
@@ -178,7 +178,8 @@ proc sizing::write_report {design command commit cores jobs times codes_command}
             lappend apart_corners $corner
         }
         lappend lines [row [list $corner [format %.1f [dict get $entry full_slope_na_per_um]] [format %.1f [dict get $entry rail_slope_na_per_um]] \
-            [format %.3f [dict get $entry ratio]] [format %.2f [dict get $entry code]] [format %.2f [dict get $entry drawn_code]] \
+            [format %.3f [expr {1.0 / [dict get $entry ratio]}]] [format %.3f [dict get $estimates $corner rail_ratio]] \
+            [format %.2f [dict get $entry code]] [format %.2f [dict get $entry drawn_code]] \
             [format %.2f [dict get $codes code0_steps]] [format %+.2f $apart] [format %.1f [dict get $entry step_na]] \
             [format %.1f [dict get $codes step_mean_na]] [format %+.1f $step_apart]]]
     }
