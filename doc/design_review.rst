@@ -52,23 +52,23 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - At the starting sizes the hot corners held too much current at zero dummy width, so a bank that only adds charge had no crossing to reach.
      - S1 and the fixed dummy leave the held current low by two steps or more at code 0 on every corner, and ``bank`` and ``check`` stop on a corner without a positive crossing.
      - - ``cell_codes`` of ``signoff/characterise.toml`` on the schematic and the extracted cell at all thirteen corners (code 0 is 2.42 steps low or more after extraction)
-       - ``arbtrim corners`` at nine points with its table
+       - ``arbtrim corners`` at the thirteen sign-off corners, in ``doc/reports/si_memory_cell_sizing.md``
        - ``arbtrim_table_no_sign_change``, a sweep with no crossing
-       - arbtrim ``bank`` tests with no crossing and with a crossing at zero width
+       - ``bank_no_crossing``, ``bank_crossing_at_zero_width`` and ``corners_no_crossing_fails``
      - - yes
-       - not yet
        - yes
-       - not yet
+       - yes
+       - yes
    * - R6
      - A contacted unit gave up to twice the target step, and clock coupling to ``g`` could push the least corner off the bottom of the range.
      - The unit is the smallest contacted finger drawn, the step uses the steepest slope, the range is the spread plus four units, and ``check`` runs on the extracted netlist and refuses a best code of 0, 1, 14 or 15.
      - - ``sizes_design_and_netlist`` (a binary bank of whole units and a fixed dummy of whole units)
        - ``cell_codes`` on the extracted cell, where every corner's best code is 3, and ``cell_trim``, which chooses code 3 at every corner and sample
-       - ``arbtrim bank`` tests at the 120 nA and 15-unit bounds
+       - ``bank_spread_just_inside``, ``bank_spread_just_past``, ``bank_step_just_under`` and ``bank_step_just_over``
        - ``arbtrim check`` on the netlist from ``signoff extract``
      - - yes
        - yes
-       - not yet
+       - yes
        - not yet
    * - R7
      - The gate of the current source moved by 10 mV during the track phase, which alone gave 1 to 1.6% settling error.
@@ -265,8 +265,12 @@ The plan's design review, in its section "Review of the resized cell and the wor
    * - R21
      - arbtrim's bank model drives each unit full swing, while the drawn units sit on ``vrail``, so ``bank`` as planned stops at tt.
      - ``corners`` at the thirteen sign-off points and a second sweep of a dummy driven through a NOR2 from the rail.
-     - - the arbtrim issue on corners, the estimate and the bank on the rail
-     - - not yet
+     - - ``bank_step_against_codes_tt`` and ``bank_step_against_codes_ff_cold_high`` (``make checks``), the bank's step against the mean step of the code sweep on the schematic within 10%
+       - ``corners_and_bank_by_hand`` and the cases of ``arbtrim_bank.test``
+       - the predicted code beside the code sweep's at the thirteen corners in ``doc/reports/si_memory_cell_sizing.md``
+     - - yes
+       - yes
+       - yes
    * - R22
      - With the storage capacitor halved, or one unit of bit 3 removed, every row held.
      - Own rows ``cell_trim_step`` and ``cell_bank_weight`` at 0.25 steps, and a planted fault ``storage_cap_halved``.
@@ -300,8 +304,10 @@ The plan's design review, in its section "Review of the resized cell and the wor
    * - R26
      - With the dummy as long as the switch, the estimate reads half the switch width at every corner while the crossings move with the corner.
      - The estimate works out the share of the channel charge that reaches ``g`` from the switching parameter and the capacitances on ``d`` and ``g``, at every corner.
-     - - the arbtrim issue on corners, the estimate and the bank on the rail
-     - - not yet
+     - - ``arbtrim_estimate_by_hand``, the share, switching parameter and width at tt worked in the test from the operating point
+       - the estimate beside the swept crossing at the thirteen corners in ``doc/reports/si_memory_cell_sizing.md``
+     - - yes
+       - yes
    * - R27
      - With the input on a behavioural source instead of the bench's switched 50 fF node, the trimmed offset moved by up to 37 nA, a third of a step, while the best code held.
      - The datasheet states the source that the trim assumes, and the delay element trims cell A with its real source.

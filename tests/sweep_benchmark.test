@@ -39,7 +39,7 @@ case benchmark_options {
     set design [arbtrim::design::read [project_file designs/si_memory_cell.tcl]]
     set picked [benchmark::pick_corners $design {ff_hot tt}]
     expect {$picked eq {tt ff_hot}} "the corners are picked as $picked, not in the design file's order"
-    expect {[llength [benchmark::pick_corners $design {}]] == 9} "no -corner does not give every corner"
+    expect {[benchmark::pick_corners $design {}] eq [dict keys [dict get $design corners]]} "no -corner does not give every corner"
     must_fail {benchmark::pick_corners $design {tt nocorner}} "no corner nocorner"
 }
 
