@@ -38,18 +38,7 @@ proc arbtrim::corners::table_path {design} {
 # the table names the design file by a checksum of its text, so that bank refuses a table
 # that another version of the design made
 proc arbtrim::corners::checksum {design} {
-    set path [dict get $design file]
-    if {[catch {
-        set handle [open $path rb]
-        try {
-            set text [read $handle]
-        } finally {
-            close $handle
-        }
-    } message]} {
-        arbtrim::fail "cannot read $path: $message"
-    }
-    format %08x [zlib crc32 $text]
+    format %08x [zlib crc32 [arbtrim::deck::read [dict get $design file] binary]]
 }
 
 proc arbtrim::corners::write_table {design path results} {
@@ -78,17 +67,7 @@ proc arbtrim::corners::read_table {design path {corners {}}} {
     if {![file isfile $path]} {
         arbtrim::fail "$path: no corner table, run corners first"
     }
-    if {[catch {
-        set handle [open $path]
-        try {
-            set text [read $handle]
-        } finally {
-            close $handle
-        }
-    } message]} {
-        arbtrim::fail "cannot read $path: $message"
-    }
-    set lines [split [string trimright $text \n] \n]
+    set lines [split [string trimright [arbtrim::deck::read $path] \n] \n]
     set stamp "# [file tail [dict get $design file]] crc32 [checksum $design]"
     if {[lindex $lines 0] ne $stamp} {
         arbtrim::fail "$path: made from another design file than [dict get $design file], run corners again"

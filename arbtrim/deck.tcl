@@ -90,6 +90,21 @@ proc arbtrim::deck::write {folder name text} {
     }
 }
 
+proc arbtrim::deck::read {path {translation auto}} {
+    if {[catch {
+        set handle [open $path]
+        try {
+            fconfigure $handle -translation $translation
+            ::read $handle
+        } finally {
+            close $handle
+        }
+    } text]} {
+        arbtrim::fail "cannot read $path: $text"
+    }
+    return $text
+}
+
 proc arbtrim::deck::ns {value} {
     return "[format %.6g $value]n"
 }

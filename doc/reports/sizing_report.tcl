@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] arbtrim]
 package require arbtrim
+source [file join [file dirname [file normalize [info script]]] reports.tcl]
 
 namespace eval sizing {
     variable script doc/reports/sizing_report.tcl
@@ -32,33 +33,11 @@ proc sizing::options {arguments} {
 
 proc sizing::commit {} {
     variable report
-    if {[catch {exec git rev-parse --short HEAD} commit]} {
-        arbtrim::fail "git cannot name the commit: $commit"
-    }
-    if {[catch {exec git status --porcelain --untracked-files=no} status]} {
-        arbtrim::fail "git cannot tell local changes: $status"
-    }
-    set changed {}
-    foreach line [split $status \n] {
-        set path [string range $line 3 end]
-        if {$line ne "" && $path ne $report} {
-            lappend changed $path
-        }
-    }
-    if {[llength $changed]} {
-        return "$commit with local changes to [join $changed {, }]"
-    }
-    return $commit
+    reports::commit $report
 }
 
 proc sizing::read_text {path} {
-    if {![file isfile $path]} {
-        arbtrim::fail "$path: no such file"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    reports::read_text $path
 }
 
 # a csv file with a header, as a dict from the first column to a dict of the others

@@ -2,6 +2,7 @@ package require Tcl 8.6
 
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] arbtrim]
 package require arbtrim
+source [file join [file dirname [file normalize [info script]]] reports.tcl]
 
 namespace eval benchmark {
     variable script doc/reports/sweep_benchmark.tcl
@@ -70,30 +71,11 @@ proc benchmark::pick_corners {design names} {
 
 proc benchmark::commit {} {
     variable report
-    if {[catch {exec git rev-parse --short HEAD} commit]} {
-        arbtrim::fail "git cannot name the commit: $commit"
-    }
-    if {[catch {exec git status --porcelain} status]} {
-        arbtrim::fail "git cannot tell local changes: $status"
-    }
-    set changed {}
-    foreach line [split $status \n] {
-        set path [string range $line 3 end]
-        if {$line ne "" && $path ne $report} {
-            lappend changed $path
-        }
-    }
-    if {[llength $changed]} {
-        return "$commit with local changes to [join $changed {, }]"
-    }
-    return $commit
+    reports::commit $report
 }
 
 proc benchmark::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    reports::read_text $path
 }
 
 # the 1-minute load average, since other work on the machine moves every figure

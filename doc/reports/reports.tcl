@@ -1,0 +1,36 @@
+namespace eval reports {}
+
+# the commit that a report names, with the files changed since, leaving out the report itself
+proc reports::commit {report} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        arbtrim::fail "git cannot name the commit: $commit"
+    }
+    if {[catch {exec git status --porcelain} status]} {
+        arbtrim::fail "git cannot tell local changes: $status"
+    }
+    set changed {}
+    foreach line [split $status \n] {
+        set path [string range $line 3 end]
+        if {$line ne "" && $path ne $report} {
+            lappend changed $path
+        }
+    }
+    if {[llength $changed]} {
+        return "$commit with local changes to [join $changed {, }]"
+    }
+    return $commit
+}
+
+proc reports::read_text {path} {
+    if {[catch {
+        set handle [open $path]
+        try {
+            set text [read $handle]
+        } finally {
+            close $handle
+        }
+    } message]} {
+        arbtrim::fail "cannot read $path: $message"
+    }
+    return $text
+}
