@@ -84,6 +84,7 @@ end
 let steps = offs[0,14] - offs[1,15]
 let step_min_na = vecmin(steps)
 let step_max_na = vecmax(steps)
+let step_largest_na = vecmax(abs(steps))
 let step_mean_na = (offs[0] - offs[15]) / 15
 if step_mean_na = 0
   echo "bench error: codes 0 and 15 hold the same offset"
@@ -119,6 +120,6 @@ end
 
 * print gives a negative number only six digits, and the stub tests read these figures to 1e-6
 set numdgt=10
-print step_min_na step_max_na step_mean_na code0_steps bank_weight bank_weight_bit
+print step_min_na step_max_na step_largest_na step_mean_na code0_steps bank_weight bank_weight_bit
 .endc
 .end
