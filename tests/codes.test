@@ -11,9 +11,14 @@ proc step_figures {offsets} {
         lappend steps [expr {$this - $next}]
     }
     set sorted [lsort -real $steps]
+    set largest [tcl::mathfunc::max {*}[lmap step $steps {expr {abs($step)}}]]
     set mean [expr {([lindex $offsets 0] - [lindex $offsets end]) / 15.0}]
     dict create step_min_na [lindex $sorted 0] step_max_na [lindex $sorted end] \
-        step_mean_na $mean code0_steps [expr {[lindex $offsets 0] / $mean}]
+        step_largest_na $largest step_mean_na $mean code0_steps [expr {[lindex $offsets 0] / $mean}]
+}
+
+proc printed_steps {log} {
+    figures $log {step_min_na step_max_na step_largest_na step_mean_na code0_steps}
 }
 
 proc run_codes_stub {table_file} {
@@ -32,7 +37,7 @@ proc run_codes_stub {table_file} {
     foreach read [printed_offsets $log] value $table code [lsearch -all $table *] {
         expect {abs($read - $value) < 0.01} "the sweep read $read nA at code $code, the stub gives $value nA"
     }
-    set printed [figures $log {step_min_na step_max_na step_mean_na code0_steps}]
+    set printed [printed_steps $log]
     dict for {name value} [step_figures $table] {
         set read [dict get $printed $name]
         expect {abs($read - $value) <= 0.001 * max(1.0, abs($value))} "$name is printed as $read, worked out as $value"
@@ -49,6 +54,28 @@ case codes_falling_least_step_last {
 
 case codes_rising {
     run_codes_stub rising_unequal.tbl
+}
+
+# largest step by magnitude
+
+case codes_largest_step_first {
+    run_codes_stub falling_largest_first.tbl
+}
+
+case codes_largest_step_last {
+    run_codes_stub falling_largest_last.tbl
+}
+
+case codes_rising_largest_step_negative {
+    run_codes_stub rising_largest_negative.tbl
+}
+
+case codes_two_equal_largest_steps {
+    run_codes_stub falling_equal_largest.tbl
+}
+
+case codes_largest_step_not_printed {
+    must_fail {printed_steps [read_text [case_file codes/largest_step_missing.out]]} "step_largest_na is not printed"
 }
 
 case codes_short_table {
