@@ -190,7 +190,7 @@ After extraction the largest single step at ff_cold_high is 126.0 nA, from code 
      - 0.061 on the schematic at ``reltol=1e-4``, 0.0765 at ``reltol=1e-5`` after extraction
      -
 
-The rail cannot go lower because of ss_cold_low, and the capacitor cannot grow because of the settling at ff_hot_cap_wcs, so the largest step stays over the target and the row ``arbtrim:bank`` of ``signoff/pending`` carries it until arbtrim sizes the bank.
+The rail cannot go lower because of ss_cold_low, and the capacitor cannot grow because of the settling at ff_hot_cap_wcs, so the largest step stays over the target. The own row ``cell_trim_step`` fails on it, and ``signoff/pending`` carries that row until arbtrim sizes the bank on the rail.
 
 Dummy and unit size
 -------------------
@@ -242,7 +242,7 @@ S1's charge less the two full-swing units of the fixed dummy is 1.413 - 2 x 0.24
 Trim range
 ----------
 
-``benches/cell_codes.sp`` reads the offset at all 16 codes, one period each from a tracked operating point at zero input, with the trim pins at ``vdd`` for a set bit. It prints the mean, least and largest step, how far the offset at code 0 lies above zero in mean steps, and the bank weight. For each bit the bank weight averages the step of that bit over the eight codes where it is clear and prints the largest deviation of any bit from its binary weight, in mean steps. The row ``cell_bank_weight`` of ``signoff/si_memory.toml`` holds it within 0.5 at every corner of the sign-off run. The table gives the figures of ``signoff sim signoff/characterise.toml cell_codes --samples 0`` with and without ``--schematic``, and the crossing code of the switch charge estimate, all from ``make characterise`` on commit 9229d0d at ``reltol=1e-5``.
+``benches/cell_codes.sp`` reads the offset at all 16 codes, one period each from a tracked operating point at zero input, with the trim pins at ``vdd`` for a set bit. It prints the mean step, the least and greatest step with their signs, the largest step by magnitude as ``step_largest_na``, how far the offset at code 0 lies above zero in mean steps, and the bank weight. For each bit the bank weight averages the step of that bit over the eight codes where it is clear and prints the largest deviation of any bit from its binary weight, in mean steps. The own rows ``cell_trim_step`` and ``cell_bank_weight`` of ``signoff/si_memory.toml`` hold the largest step to 120 nA and the bank weight within 0.25 steps at every corner of the sign-off run. A bank whose offset rises with the code has only negative steps, so ``cell_trim_step`` reads the magnitude and not the greatest signed step. The table gives the figures of ``signoff sim signoff/characterise.toml cell_codes --samples 0`` with and without ``--schematic``, and the crossing code of the switch charge estimate, all from ``make characterise`` on commit 9229d0d at ``reltol=1e-5``.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +333,8 @@ Trim range
      - 0.061
 
 The held current at code 0 lies 4.37 steps or more above zero at every corner after extraction, the least at ss_hot, and the trim bench picks code 4 or 5. Extraction moves the crossing down by about three codes, because wiring capacitance onto ``g`` from nets that switch as S1 opens, ``dfix`` among them, acts as extra dummy charge. The bank weight is 0.054 to 0.062 steps and always lies on bit 3, whose units take a little more charge through their wiring than those of the lower bits. On the schematic it is below 1e-4 steps.
+
+``tests/codes.test`` runs the sweep on a stub cell, ``tests/cases/search/stub_cell.spice``, that gives each code an offset from a table, and holds every printed step figure to a hand calculation. Its tables put the largest step first and then last in a falling table with one reversed step, make it negative in a rising table with one positive step, and give two equal largest steps. A log without ``step_largest_na`` must be refused.
 
 Trim bench
 ----------
@@ -613,7 +615,7 @@ The figures come from ``signoff run signoff/si_memory.toml`` in ``.ci/run`` on a
      - yes
    * - ``cell_settling``
      - 0.1%
-     - 0.0765%
+     - 0.0761%
      - ff_hot_cap_wcs, step to minus 10 uA
      - yes
    * - ``cell_droop``
@@ -642,21 +644,113 @@ The figures come from ``signoff run signoff/si_memory.toml`` in ``.ci/run`` on a
      - ff_hot_low, ss_cold_low
      - yes
    * - ``cell_bank_weight``
-     - 0.5 steps
+     - 0.25 steps
      - 0.062 steps
      - ss_hot_low
      - yes
+   * - ``cell_trim_step``
+     - 120 nA
+     - 126.0 nA
+     - ff_cold_high, code 7 to 8
+     - no
    * - ``cell_area`` (stretch)
      - 2500 um2
      - 1805.1 um2
      -
      - yes
 
-Every row holds at all thirteen corners after extraction. The droop is largest at the two 1.08 V slow corners, where the output stack's slow recovery that the droop window section describes stays in the window. Before the droop was read over the hold, the two points at 5 and 55 ns into the phase read up to 22.5 nA at ff_hot_low in the sign-off run on commit 9229d0d, and the row stood on ``signoff/pending``. Of the mismatch samples 33 trim to code 5 and 7 to code 4, and the trimmed offset has a sigma of 22.5 nA about a mean of -15.5 nA. The sigma is larger than that of the earlier cell because the samples spread over two codes, and the offset of each lies anywhere within half a step of the crossing.
+The row ``cell_trim_step`` and the limit of 0.25 steps on ``cell_bank_weight`` came after that run. ``signoff run signoff/si_memory.toml -j 2`` on commit a75643d, with the two rows of ``signoff/pending`` that commit dbe137e added, gave the same worst figure for every other row to the digits shown, and 126.0 nA for ``cell_trim_step``.
 
-Two figures outside the sign-off rows are not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -31.9 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``. The largest single trim step, 126.0 nA at ff_cold_high, exceeds the 120 nA target, as the sizing section sets out, and the row ``arbtrim:bank`` of ``signoff/pending`` carries it.
+Every row but ``cell_trim_step`` holds at all thirteen corners after extraction. The droop is largest at the two 1.08 V slow corners, where the output stack's slow recovery that the droop window section describes stays in the window. Before the droop was read over the hold, the two points at 5 and 55 ns into the phase read up to 22.5 nA at ff_hot_low in the sign-off run on commit 9229d0d, and the row stood on ``signoff/pending``. Of the mismatch samples 33 trim to code 5 and 7 to code 4, and the trimmed offset has a sigma of 22.5 nA about a mean of -15.5 nA. The sigma is larger than that of the earlier cell because the samples spread over two codes, and the offset of each lies anywhere within half a step of the crossing.
+
+One figure outside the sign-off rows is not met. In the headroom run of ``tests/headroom.test``, with the output at 0.3 V and then at 0.6 V, J moves by -31.9 nA at ss_hot, over its 20 nA bound, while ff_hot stays inside it. The case stays in ``tests/misses``.
 
 ``tests/headroom.test`` also runs the headroom deck on a stub, ``tests/cases/headroom/stub_cell.spice``, whose J and gate voltage at each of the two output voltages are parameters. Its four runs move J up and down by 19.9 nA and by 20.1 nA, just inside and just past the bound, put the higher gate reading at either output voltage, and hold every printed figure to a hand calculation.
+
+Trim step and the halved capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A smaller storage capacitor makes all trim steps at a corner larger by about the same factor, so the bank weight, which is counted in mean steps, hardly moves. The own row ``cell_trim_step`` therefore holds the largest step of either sign to 120 nA at every corner, and the planted fault ``storage_cap_halved`` shows whether it would notice. The fault draws CS at 15 x 7.5 um instead of 15 x 15 um in the design file and the netlist, and the layout script takes the smaller capacitor from the design file. On a copy of commit a8d7c23 with the patch applied, ``make build`` wrote the layout and ``signoff run signoff/si_memory.toml --only drc,lvs`` passed DRC and LVS of the memory cell.
+
+The table gives the code sweep of the extracted cell from ``signoff sim signoff/characterise.toml cell_codes --samples 0``, on commit a8d7c23 and on the patched copy. The fault check of the sign-off run above read the same largest steps on its own patched copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (nA)
+     - Largest step, CS halved (nA)
+     - Mean step, CS halved (nA)
+     - Bank weight, CS halved (steps)
+   * - tt
+     - 81.6
+     - 142.3
+     - 127.5
+     - 0.058
+   * - tt_cold
+     - 97.3
+     - 169.5
+     - 151.9
+     - 0.058
+   * - tt_hot
+     - 54.7
+     - 93.9
+     - 84.1
+     - 0.058
+   * - ss_cold
+     - 88.5
+     - 154.3
+     - 137.8
+     - 0.061
+   * - ss_hot
+     - 55.8
+     - 96.8
+     - 86.4
+     - 0.060
+   * - ff_cold
+     - 107.4
+     - 186.8
+     - 167.8
+     - 0.057
+   * - ff_hot
+     - 51.5
+     - 87.5
+     - 78.8
+     - 0.055
+   * - ss_hot_low
+     - 47.0
+     - 81.5
+     - 72.5
+     - 0.062
+   * - ss_cold_low
+     - 72.6
+     - 126.4
+     - 112.6
+     - 0.061
+   * - ff_hot_low
+     - 43.4
+     - 73.8
+     - 66.2
+     - 0.057
+   * - ff_cold_high
+     - 126.0
+     - 219.6
+     - 198.0
+     - 0.054
+   * - ff_hot_cap_wcs
+     - 47.6
+     - 81.9
+     - 73.7
+     - 0.055
+   * - ss_cold_cap_bcs
+     - 96.7
+     - 166.6
+     - 148.7
+     - 0.061
+
+With CS halved every step grows by a factor of 1.70 to 1.75. The largest step passes 120 nA at tt and at the six cold corners, up to 219.6 nA at ff_cold_high, while the bank weight stays within 0.001 steps of the drawn cell's, so ``cell_bank_weight`` cannot see the fault. The drawn cell already fails ``cell_trim_step`` at ff_cold_high, where the step from code 7 to 8 reads 126.0 nA. The fault check therefore reports that the row fails without the fault too and counts the fault as not caught. ``signoff/pending`` lists the row with its figure and the fault until the row holds on the drawn cell, which waits for arbtrim's bank on the rail.
+
+The plan's design review, finding R22, read a bank weight of 0.49974 steps at ff_cold_high with one of bit 3's eight units removed, which passed the former limit of 0.5 steps and lies well past the 0.25 steps of the row now. That variant was not run in this project, and no planted fault covers it.
 
 Solver tolerance
 ----------------
@@ -806,11 +900,11 @@ Layout
 
 ``layout/si_memory_cell.tcl`` draws the cell in Magic from the design file, 41.93 by 43.05 um. The bank is one diffusion strip with the 15 units in the middle, a fixed dummy finger at each end of them and a dummy poly finger closing each end of the strip. Each bit's units lie symmetrically about the centre, so every bit's centroid is at the centre. The NOR2 drivers stand in two rows above and below the strip, in n-wells on ``vrail`` at the left of each row. The fixed dummy's inverter and the trim inverters at the right of the bottom row, and the keeper and phase logic at the right of the top row, sit in wells on ``vdd`` 1.8 um away, fed by a metal2 riser beside the bank. ``vrail`` reaches the unit drivers through a metal2 riser at the left edge, fed on metal3 under the nmos band from MRS in that band and MRD in the pmos band above it. ``g`` leaves the strip on metal4 and runs to M1 and S1 in a slot of a vss plate on metal4, over a vss strip on metal3. M1's gate contact lies level with the strip, so the run has no drop to M1 and the metal3 strip stops short of the stack down to it. The capacitor's top plate joins the run through a stack beside the capacitor. DRC, LVS, extraction and LEF pass in ``signoff run``, and ``views/si_memory_cell.lef`` equals the LEF that ``make build`` writes.
 
-The four planted faults that the fault check catches are caught on this layout, each in ``.ci/run`` on commit 9229d0d. ``dummy_at_switch_width`` draws the fixed dummy at twelve units, exactly S1's 1.8 um, all at the right end of the strip. ``bank_spacing_cut`` gives its three Gat.b errors and stays a 'tool:' row of ``signoff/pending`` until the delay element has a layout.
+The four planted faults that the fault check catches are caught on this layout, each in ``.ci/run`` on commit 9229d0d. ``dummy_at_switch_width`` draws the fixed dummy at twelve units, exactly S1's 1.8 um, all at the right end of the strip. ``bank_spacing_cut`` gives its three Gat.b errors and stays a 'tool:' row of ``signoff/pending`` until the delay element has a layout. The project's own fault ``storage_cap_halved`` keeps DRC and LVS clean and is not caught yet, as the section on the trim step and the halved capacitor sets out.
 
 Run cost
 --------
 
 A trim run is eight transients, six of 100 ns and two of 175 ns, and the budget for one transient of the extracted cell is 1.5 s. The tt deck of the sign-off run in ``.ci/run`` on commit 7ccf235, whose step transients were 10 ns shorter, was run alone with ``ngspice -b`` three times on one core of an otherwise idle machine, at ``reltol=1e-5``, with ``rusage`` after each transient. A search transient took 1.65 to 2.32 s, a step transient 3.22 to 4.42 s, and the whole run 17.7 to 20.7 s. Every transient therefore misses the budget. At ``reltol=1e-4`` the same measurement on commit baa76af gave 0.90 to 1.23 s for a search transient and 2.15 to 2.67 s for a step transient, but that tolerance put the settling figure at ff_hot_cap_wcs 0.009 points low, as the solver tolerance section shows. The search already runs one period per code, and the step transients cannot lose their 70 ns output phase or their 40 ns track. In the work of commit e537412, at ngspice's default tolerance, a 100 ns transient of the first layout took 4.3 s without the KLU solver against 1.45 s with it.
 
-``.ci/run`` on a clean clone of commit 7ccf235, held to two cores with ``taskset``, took 1106 s with the thirteen corners at ``reltol=1e-5``. ``signoff run`` took 896 s of it, the rows 668 s and the faults 227 s, and the project checks after it took 98 s. The rows now include the code sweep at every corner for ``cell_bank_weight``, and the two faults on ``cell_offset`` run the thirteen corners again each. On commit baa76af, at ``reltol=1e-4`` and without the code sweep, the same run took 609 s, and ``signoff run`` 460 s.
+``.ci/run`` on a clean clone of commit 7ccf235, held to two cores with ``taskset``, took 1106 s with the thirteen corners at ``reltol=1e-5``. ``signoff run`` took 896 s of it, the rows 668 s and the faults 227 s, and the project checks after it took 98 s. The rows now include the code sweep at every corner for ``cell_bank_weight`` and ``cell_trim_step``, the two faults on ``cell_offset`` run the thirteen corners again each, and ``storage_cap_halved`` runs the code sweep at the thirteen corners again. On commit baa76af, at ``reltol=1e-4`` and without the code sweep, the same run took 609 s, and ``signoff run`` 460 s. The sign-off run on commit a75643d, started with ``-j 2`` on a machine that other work shared, took 934 s for the rows and 846 s for the six faults.
