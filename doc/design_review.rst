@@ -228,7 +228,7 @@ Before the layout was redrawn for the resized cell of commit 8a30553, a reviewer
 Review of the resized cell and the work ahead
 ---------------------------------------------
 
-The plan's design review, in its section "Review of the resized cell and the work ahead", reviewed the resized cell again before the delay element and arbtrim's bank. By that document's account, two extracted cells were run as a delay element, a second simulation measured the extracted cell with its own decks, a random draw of design changes and twenty changes to the measuring code probed the rows and tests, and arbtrim was tried on bad input. Those runs were not repeated in this project, apart from the five changes of R25, which were applied again to a copy of it. The findings are R18 to R27. Those that the repairs of this review mend name their tests, and the others name the issue that takes them.
+The plan's design review, in its section "Review of the resized cell and the work ahead", reviewed the resized cell again before the delay element and arbtrim's bank. By that document's account, two extracted cells were run as a delay element, a second simulation measured the extracted cell with its own decks, a random draw of design changes and twenty changes to the measuring code probed the rows and tests, and arbtrim was tried on bad input. Those runs were not repeated in this project, apart from the five changes of R25, which were applied again to a copy of it, and the halved capacitor of R22, which is now a planted fault. The findings are R18 to R27. Those that the repairs of this review mend name their tests, and the others name the issue that takes them.
 
 .. list-table::
    :header-rows: 1
@@ -268,10 +268,18 @@ The plan's design review, in its section "Review of the resized cell and the wor
      - - the arbtrim issue on corners, the estimate and the bank on the rail
      - - not yet
    * - R22
-     - With the storage capacitor halved, or one unit of bit 3 removed, every row held.
-     - Own rows ``cell_trim_step`` and ``cell_bank_weight`` at 0.25 steps, and a planted fault ``storage_cap_halved``.
-     - - the arbtrim issue on corners, the estimate and the bank on the rail
-     - - not yet
+     - With the storage capacitor halved, every row held while the mean step at ff_cold_high went from 109.3 to 192.2 nA, since the bank weight is counted in mean steps. With one of bit 3's eight units removed, the bank weight read 0.49974 against its limit of 0.5 steps.
+     - The own row ``cell_trim_step`` holds the largest step of either sign, ``step_largest_na`` of ``cell_codes``, to 120 nA at every corner, and ``cell_bank_weight`` is tightened to 0.25 steps. The planted fault ``storage_cap_halved`` draws CS at 15 x 7.5 um and must fail ``cell_trim_step``.
+     - - ``codes_largest_step_first``, ``codes_largest_step_last``, ``codes_rising_largest_step_negative``, ``codes_two_equal_largest_steps`` and ``codes_largest_step_not_printed`` on a stub cell
+       - row ``cell_trim_step``, which the drawn cell fails with 126.0 nA at ff_cold_high
+       - row ``cell_bank_weight`` at 0.25 steps, 0.062 steps at worst
+       - the ``faults`` check with ``storage_cap_halved``, whose largest step reads up to 219.6 nA but which counts as no catch while the drawn cell fails the row
+       - the bank sizing of the arbtrim issue on corners, the estimate and the bank on the rail, which must bring the largest step under 120 nA
+     - - yes
+       - yes, not met and on ``signoff/pending``
+       - yes
+       - yes, not caught and on ``signoff/pending``
+       - not yet
    * - R23
      - No row looked at the droop below 125 C, so a removed CB or a narrow MB2 raised the droop at the cold corners unseen.
      - The own row ``cell_droop_all`` holds the droop within 10 nA at all thirteen corners.
