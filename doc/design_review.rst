@@ -228,7 +228,7 @@ Before the layout was redrawn for the resized cell of commit 8a30553, a reviewer
 Review of the resized cell and the work ahead
 ---------------------------------------------
 
-The plan's design review, in its section "Review of the resized cell and the work ahead", reviewed the resized cell again before the delay element and arbtrim's bank. By that document's account, two extracted cells were run as a delay element, a second simulation measured the extracted cell with its own decks, a random draw of design changes and twenty changes to the measuring code probed the rows and tests, and arbtrim was tried on bad input. Those runs were not repeated in this project, apart from the five changes of R25, which were applied again to a copy of it, and the halved capacitor of R22, which is now a planted fault. The findings are R18 to R27. Those that the repairs of this review mend name their tests, and the others name the issue that takes them.
+The plan's design review, in its section "Review of the resized cell and the work ahead", reviewed the resized cell again before the delay element and arbtrim's bank. By that document's account, two extracted cells were run as a delay element, a second simulation measured the extracted cell with its own decks, a random draw of design changes and twenty changes to the measuring code probed the rows and tests, and arbtrim was tried on bad input. Those runs were not repeated in this project, apart from the five changes of R25, which were applied again to a copy of it, and the halved capacitor of R22, which ran again on the extracted cell as a planted fault. The findings are R18 to R27. Those that the repairs of this review mend name their tests, and the others name the issue that takes them.
 
 .. list-table::
    :header-rows: 1
