@@ -190,7 +190,7 @@ After extraction the largest single step at ff_cold_high is 126.0 nA, from code 
      - 0.061 on the schematic at ``reltol=1e-4``, 0.0765 at ``reltol=1e-5`` after extraction
      -
 
-The rail cannot go lower because of ss_cold_low, and the capacitor cannot grow because of the settling at ff_hot_cap_wcs, so the largest step stays over the target. The own row ``cell_trim_step`` fails on it, and ``signoff/pending`` carries that row until arbtrim sizes the bank on the rail.
+The rail cannot go lower because of ss_cold_low, and the capacitor cannot grow because of the settling at ff_hot_cap_wcs, so the largest step stays over the target. The own row ``cell_trim_step`` fails on it, and ``signoff/pending`` carries that row. arbtrim's ``bank``, which now sweeps a dummy driven from the rail at every corner, keeps the unit of 0.15 um and gives a step of 104.9 nA at ff_cold_high on the schematic, within 4% of the code sweep's mean step there, in ``doc/reports/si_memory_cell_sizing.md``. It sizes the fixed dummy at four units rather than the two drawn, which puts the schematic's crossings at codes 3.7 to 4.4. The extracted cell's crossings lie about three codes below the schematic's, so with four fixed units they would fall to codes 0 and 1, where ``check`` is to refuse them. The bank stays as drawn, and the step after extraction stays over the target.
 
 Dummy and unit size
 -------------------
@@ -748,7 +748,7 @@ The table gives the code sweep of the extracted cell from ``signoff sim signoff/
      - 148.7
      - 0.061
 
-With CS halved every step grows by a factor of 1.70 to 1.75. The largest step passes 120 nA at tt and at the six cold corners, up to 219.6 nA at ff_cold_high, while the bank weight stays within 0.001 steps of the drawn cell's, so ``cell_bank_weight`` cannot see the fault. The drawn cell already fails ``cell_trim_step`` at ff_cold_high, where the step from code 7 to 8 reads 126.0 nA. The fault check therefore reports that the row fails without the fault too and counts the fault as not caught. ``signoff/pending`` lists the row with its figure and the fault until the row holds on the drawn cell, which waits for arbtrim's bank on the rail.
+With CS halved every step grows by a factor of 1.70 to 1.75. The largest step passes 120 nA at tt and at the six cold corners, up to 219.6 nA at ff_cold_high, while the bank weight stays within 0.001 steps of the drawn cell's, so ``cell_bank_weight`` cannot see the fault. The drawn cell already fails ``cell_trim_step`` at ff_cold_high, where the step from code 7 to 8 reads 126.0 nA. The fault check therefore reports that the row fails without the fault too and counts the fault as not caught. ``signoff/pending`` lists the row with its figure and the fault until the row holds on the drawn cell. arbtrim's bank on the rail does not bring it in, as the section "The largest single step" sets out, since its unit and rail are those drawn.
 
 The plan's design review, finding R22, read a bank weight of 0.49974 steps at ff_cold_high with one of bit 3's eight units removed, which passed the former limit of 0.5 steps and lies well past the 0.25 steps of the row now. That variant was not run in this project, and no planted fault covers it.
 
