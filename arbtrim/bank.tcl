@@ -33,10 +33,9 @@ proc arbtrim::bank::run {context} {
     dict for {corner sweep} $sweeps {
         arbtrim::deck::replace [dict get $sweep fresh] [dict get $sweep folder]
     }
-    set folder [file dirname [arbtrim::deck::folder $design bank x]]
-    write_table $folder $sizing
+    set table [write_table $design $sizing]
     dict set sizing design $design
-    dict set sizing table [file join $folder bank.csv]
+    dict set sizing table $table
     dict set sizing full_swing $full_swing
 
     set problems [problems $sizing]
@@ -176,8 +175,12 @@ proc arbtrim::bank::remedies {context sizing} {
             $switch $width [dict get $design devices $switch w] $spread $room]
     }
     if {$step_na > $target_step_na} {
-        dict set context corners [list $steepest]
-        set estimate [dict get [arbtrim::estimate::run $context] $steepest]
+        if {[dict exists $context estimates $steepest]} {
+            set estimate [dict get $context estimates $steepest]
+        } else {
+            dict set context corners [list $steepest]
+            set estimate [dict get [arbtrim::estimate::run $context] $steepest]
+        }
         set total [dict get $estimate cap_g]
         set storage [dict get $estimate cap_storage]
         set wanted [expr {$total * $step_na / $target_step_na}]
@@ -187,7 +190,7 @@ proc arbtrim::bank::remedies {context sizing} {
     return $lines
 }
 
-proc arbtrim::bank::write_table {folder sizing} {
+proc arbtrim::bank::write_table {design sizing} {
     set lines [list "# fixed_units [dict get $sizing fixed_units]" corner,crossing_um,full_slope_na_per_um,rail_slope_na_per_um,ratio,code,drawn_code,step_na]
     dict for {corner entry} [dict get $sizing corners] {
         set fields [list $corner]
@@ -196,11 +199,7 @@ proc arbtrim::bank::write_table {folder sizing} {
         }
         lappend lines [join $fields ,]
     }
-    file mkdir $folder
-    arbtrim::deck::write $folder bank.csv.new [join $lines \n]\n
-    if {[catch {file rename -force [file join $folder bank.csv.new] [file join $folder bank.csv]} message]} {
-        arbtrim::fail "cannot write [file join $folder bank.csv]: $message"
-    }
+    arbtrim::deck::write_summary $design bank bank.csv [join $lines \n]\n
 }
 
 proc arbtrim::bank::report {sizing} {

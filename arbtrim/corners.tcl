@@ -23,8 +23,7 @@ proc arbtrim::corners::run {context} {
         }
         dict set results $corner [dict merge $crossing [dict create corner $corner folder [dict get $sweep folder]]]
     }
-    set path [table_path $design]
-    write_table $design $path $results
+    set path [write_table $design $results]
     if {[llength $problems]} {
         arbtrim::fail [join $problems \n]
     }
@@ -32,7 +31,7 @@ proc arbtrim::corners::run {context} {
 }
 
 proc arbtrim::corners::table_path {design} {
-    file join [file dirname [arbtrim::deck::folder $design corners x]] crossings.csv
+    arbtrim::deck::summary_path $design corners crossings.csv
 }
 
 # the table names the design file by a checksum of its text, so that bank refuses a table
@@ -41,7 +40,7 @@ proc arbtrim::corners::checksum {design} {
     format %08x [zlib crc32 [arbtrim::deck::read [dict get $design file] binary]]
 }
 
-proc arbtrim::corners::write_table {design path results} {
+proc arbtrim::corners::write_table {design results} {
     variable header
     set lines [list "# [file tail [dict get $design file]] crc32 [checksum $design]" $header]
     dict for {corner result} $results {
@@ -55,11 +54,7 @@ proc arbtrim::corners::write_table {design path results} {
         }
         lappend lines [join $fields ,]
     }
-    set fresh $path.new
-    arbtrim::deck::write [file dirname $fresh] [file tail $fresh] [join $lines \n]\n
-    if {[catch {file rename -force $fresh $path} message]} {
-        arbtrim::fail "cannot move $fresh to $path: $message"
-    }
+    arbtrim::deck::write_summary $design corners crossings.csv [join $lines \n]\n
 }
 
 # the corners asked for, each once, with a crossing and a slope or none where the sweep found no crossing

@@ -90,6 +90,25 @@ proc arbtrim::deck::write {folder name text} {
     }
 }
 
+# a table of a whole step, beside its corner folders
+proc arbtrim::deck::summary_path {design step name} {
+    file join [file dirname [folder $design $step x]] $name
+}
+
+# written beside the table and renamed onto it, so that a failed write leaves the earlier table
+proc arbtrim::deck::write_summary {design step name text} {
+    set path [summary_path $design $step $name]
+    set folder [file dirname $path]
+    if {[catch {file mkdir $folder} message]} {
+        arbtrim::fail "cannot make $folder: $message"
+    }
+    write $folder $name.new $text
+    if {[catch {file rename -force $path.new $path} message]} {
+        arbtrim::fail "cannot move $path.new to $path: $message"
+    }
+    return $path
+}
+
 proc arbtrim::deck::read {path {translation auto}} {
     if {[catch {
         set handle [open $path]

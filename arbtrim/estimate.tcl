@@ -193,11 +193,11 @@ proc arbtrim::estimate::run {context} {
     foreach {corner folder fresh} $runs {
         arbtrim::deck::replace $fresh $folder
     }
-    write_table [file dirname [arbtrim::deck::folder $design estimate x]] $results
+    write_table $design $results
     return $results
 }
 
-proc arbtrim::estimate::write_table {folder results} {
+proc arbtrim::estimate::write_table {design results} {
     set lines [list corner,switching,regime,share,cap_g_ff,cap_d_ff,width_um,rail_ratio]
     dict for {corner result} $results {
         set ratio none
@@ -208,10 +208,7 @@ proc arbtrim::estimate::write_table {folder results} {
             [format %.5f [dict get $result share]] [format %.3f [expr {[dict get $result cap_g] * 1e15}]] \
             [format %.3f [expr {[dict get $result cap_d] * 1e15}]] [format %.5f [dict get $result width]] $ratio] ,]
     }
-    arbtrim::deck::write $folder estimates.csv.new [join $lines \n]\n
-    if {[catch {file rename -force [file join $folder estimates.csv.new] [file join $folder estimates.csv]} message]} {
-        arbtrim::fail "cannot write [file join $folder estimates.csv]: $message"
-    }
+    arbtrim::deck::write_summary $design estimate estimates.csv [join $lines \n]\n
 }
 
 proc arbtrim::estimate::names {design} {

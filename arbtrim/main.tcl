@@ -152,6 +152,7 @@ proc arbtrim::run {arguments} {
             set crossings [corners::run $context]
             corners::report $crossings
             corners::beside $estimates $crossings
+            dict set context estimates $estimates
             bank::report [bank::run $context]
             say "emit and check are not written yet"
         }

@@ -68,27 +68,14 @@ proc arbtrim::sweep::deck {design corner widths {form swept}} {
 }
 
 proc arbtrim::sweep::run {context} {
-    dict with context {}
-    set widths [arbtrim::design::widths $design]
-    set folder [arbtrim::deck::folder $design sweep $corner]
-    set fresh [arbtrim::deck::prepare $design $folder]
-    arbtrim::deck::write $fresh cell.spice [arbtrim::netlist::cell $design swept]
-    arbtrim::deck::write $fresh sweep.sp [deck $design $corner $widths]
-    set job [dict create step sweep corner $corner folder $fresh deck sweep.sp progress [list arbtrim::sweep::reached $widths]]
-    set logs [arbtrim::pool::run $design [list $job] $jobs]
-
-    set inputs [lmap scale $arbtrim::sweep::inputs {expr {$scale * [dict get $design bias input_ua]}}]
-    set rows [read_rows [dict get $logs $fresh] $fresh $widths $inputs]
-    set rows [lsort -real -index 0 [lsort -real -index 1 $rows]]
-    set inputs [lsort -real $inputs]
-    write_table $fresh $rows $inputs
-    set result [crossing $rows "sweep $corner in $fresh"]
-    arbtrim::deck::replace $fresh $folder
-    dict set result corner $corner
-    dict set result folder $folder
-    dict set result rows $rows
-    dict set result inputs $inputs
-    return $result
+    set corner [dict get $context corner]
+    dict set context corners [list $corner]
+    set sweep [dict get [run_corners $context sweep swept] $corner]
+    set fresh [dict get $sweep fresh]
+    set result [crossing [dict get $sweep rows] "sweep $corner in $fresh"]
+    arbtrim::deck::replace $fresh [dict get $sweep folder]
+    dict merge $result [dict create corner $corner folder [dict get $sweep folder] \
+        rows [dict get $sweep rows] inputs [dict get $sweep inputs]]
 }
 
 # one process per corner, all through the pool; the fresh folders are left for the caller to

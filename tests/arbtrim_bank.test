@@ -156,3 +156,20 @@ case bank_rail_slope_missing_width {
     set rows {{0.75 0 100.0} {0.9 0 40.0} {1.2 0 -80.0}}
     must_fail {arbtrim::bank::rail_slope $rows [dict create below 0.9 above 1.05] here} "no rows at 0.9000 and 1.0500 um"
 }
+
+# all hands its estimates to bank, which then runs none of its own
+case bank_step_remedy_from_given_estimates {
+    set sizing [sizing {a 0.9 -800 -700 b 0.95 -1200 -1000}]
+    rename arbtrim::estimate::run real_estimate_run
+    proc arbtrim::estimate::run {context} {
+        error "the estimate ran again"
+    }
+    try {
+        set estimates [dict create b [dict create cap_g 400e-15 cap_storage 300e-15]]
+        set remedies [arbtrim::bank::remedies [dict create design [cell_design] corners {a b} jobs 1 estimates $estimates] $sizing]
+    } finally {
+        rename arbtrim::estimate::run ""
+        rename real_estimate_run arbtrim::estimate::run
+    }
+    expect {[string match "*about 400 fF instead of 300 fF*" $remedies]} "the remedy reads: $remedies"
+}
