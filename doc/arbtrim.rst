@@ -496,7 +496,7 @@ Cost
 
 The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198, before the cell was resized. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md``, made by ``make benchmark`` on commit d5d3511 for the resized cell, runs the nine corners both ways with the same twelve widths, three timed passes of each, and ``bin/arbtrim sweep`` itself beside them. One process per corner loaded the models 9 times, and one process per width 108 times. At a pool limit of 2 the first took a median of 60.4 s of wall time and 111.5 s of ngspice processor time, and the second 69.5 s and 137.2 s, about 0.26 s of processor time for each extra load. At a limit of 8 the nine processes of the first could not fill the pool evenly and it took 18.9 s against 14.5 s. ``bin/arbtrim sweep`` at tt took 10.1 s at a limit of 8 and 11.6 s at 2, of which 0.06 to 0.08 s were spent outside ngspice. The three passes of a row spread by 10 to 21% of the least. Both ways gave the same table at every entry in every pass, so ``reset`` carries nothing from one width to the next.
 
-At the thirteen corners, with the pool at 8 runs on 8 cores, ``corners`` took 30.8 s of wall time, ``bank`` 34.9 s and ``estimate`` 1.6 s in ``make sizing`` on commit 17e4e68, so ``corners`` and ``bank`` together took 65.7 s. Each loads the models once per corner, one process for each corner's sweep. The benchmark above was not run again for the thirteen corners.
+At the thirteen corners, with the pool at 8 runs on 8 cores, ``corners`` took 28.1 s of wall time, ``bank`` 35.8 s and ``estimate`` 1.4 s in ``make sizing`` on commit 8295d84, so ``corners`` and ``bank`` together took 63.9 s. An earlier run on commit 17e4e68 took 30.8 s and 34.9 s and gave the same figures. Each loads the models once per corner, one process for each corner's sweep. The benchmark above was not run again for the thirteen corners.
 
 Tests
 -----
