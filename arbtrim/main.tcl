@@ -1,8 +1,8 @@
 namespace eval arbtrim {
-    variable steps {estimate sweep corners bank all}
-    variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\[,NAME...\]\]\nsteps: estimate sweep corners bank all"
+    variable steps {estimate sweep corners bank check all}
+    variable usage "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\[,NAME...\]\] \[-netlist FILE\]\nsteps: estimate sweep corners bank check all"
     variable help [join {
-        "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\[,NAME...\]\]"
+        "usage: arbtrim STEP DESIGN \[-j N\] \[-corner NAME\[,NAME...\]\] \[-netlist FILE\]"
         ""
         "steps:"
         "  estimate      the dummy width from the switch's channel charge, its share on the"
@@ -11,12 +11,16 @@ namespace eval arbtrim {
         "  corners       the sweep at every corner, with the least and greatest crossing"
         "  bank          the fixed dummy and the 4-bit bank from the corner table and a second"
         "                sweep of a dummy driven from the bank's rail"
-        "  all           estimate, corners and bank"
+        "  check         the offset at every trim code and corner, with the best code, the largest"
+        "                step and the bank weight"
+        "  all           estimate, corners, bank and check"
         ""
         "options:"
         "  -j N          at most N ngspice runs at once, by default the core count from nproc"
         "  -corner LIST  corners of the design file, comma separated; sweep takes one and by"
         "                default sweep.corner, the other steps by default every corner"
+        "  -netlist FILE the cell netlist that check simulates, such as the one that signoff extract"
+        "                writes; by default check types the cell out from the design file"
         "  -h, --help    this text"
         ""
         "Runs go to runs/DESIGN/STEP/CORNER in the current folder, where DESIGN is the design"
@@ -70,7 +74,7 @@ proc arbtrim::parse_arguments {arguments} {
     if {[llength $arguments] % 2} {
         fail "option [lindex $arguments end] has no value\n$usage"
     }
-    set options [dict create step $step design $design jobs "" corner ""]
+    set options [dict create step $step design $design jobs "" corner "" netlist ""]
     foreach {option value} [lrange $arguments 2 end] {
         switch -- $option {
             -j {
@@ -84,6 +88,15 @@ proc arbtrim::parse_arguments {arguments} {
                     fail "-corner takes a corner name"
                 }
                 dict set options corner $value
+            }
+            -netlist {
+                if {$step ne "check"} {
+                    fail "-netlist is an option of check only"
+                }
+                if {$value eq ""} {
+                    fail "-netlist takes a file name"
+                }
+                dict set options netlist $value
             }
             default {
                 fail "no option '$option'\n$usage"
@@ -122,7 +135,7 @@ proc arbtrim::run {arguments} {
     if {$jobs eq ""} {
         set jobs [core_count]
     }
-    set plan [dict get {estimate estimate sweep sweep corners corners bank bank all {estimate corners bank}} $step]
+    set plan [dict get {estimate estimate sweep sweep corners corners bank bank check check all {estimate corners bank check}} $step]
     set folders {}
     foreach part $plan {
         foreach corner $corners {
@@ -146,6 +159,10 @@ proc arbtrim::run {arguments} {
         bank {
             bank::report [bank::run $context]
         }
+        check {
+            dict set context netlist [dict get $options netlist]
+            check::report [check::run $context]
+        }
         all {
             set estimates [estimate::run $context]
             estimate::report $estimates
@@ -154,7 +171,8 @@ proc arbtrim::run {arguments} {
             corners::beside $estimates $crossings
             dict set context estimates $estimates
             bank::report [bank::run $context]
-            say "emit and check are not written yet"
+            check::report [check::run $context]
+            say "emit is not written yet, so check ran on the netlist typed out from the design file"
         }
     }
 }

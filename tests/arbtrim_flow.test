@@ -32,5 +32,16 @@ case arbtrim_all_at_two_corners {
     expect {[llength $crossings] == 4} "crossings.csv holds [llength $crossings] lines"
     set bank [split [string trim [read_text [file join $folder runs si_memory_cell bank bank.csv]]] \n]
     expect {[llength $bank] == 4} "bank.csv holds [llength $bank] lines"
-    line_value $output {^(emit and check are not written yet)$} "that emit and check are not written"
+    foreach corner {tt ff_cold_high} {
+        line_value $output "^(check $corner: run \\d of 2) finished" "the progress line of check at $corner"
+        set best [line_value $output "^$corner +(\\d+) +-?\[0-9.\]+ +\[0-9.\]+ +\[0-9.\]+ +\\d+-\\d+ +\[0-9.\]+ +\\d\$" "the best code at $corner"]
+        expect {$best >= 2 && $best <= 13} "the best code at $corner is $best"
+        foreach name {check.sp cell.spice run.log} {
+            expect {[file isfile [file join $folder runs si_memory_cell check $corner $name]]} "check wrote no $name at $corner"
+        }
+    }
+    set offsets [split [string trim [read_text [file join $folder runs si_memory_cell check offsets.csv]]] \n]
+    expect {[llength $offsets] == 18} "offsets.csv holds [llength $offsets] lines"
+    line_value $output {^(check: monotone, best code within half a step and clear of the ends at every corner)$} "that check passed"
+    line_value $output {^(emit is not written yet), so check ran on the netlist typed out from the design file$} "that emit is not written"
 }
