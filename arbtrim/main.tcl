@@ -171,8 +171,8 @@ proc arbtrim::run {arguments} {
             corners::beside $estimates $crossings
             dict set context estimates $estimates
             bank::report [bank::run $context]
+            say "emit is not written yet, so check runs on the netlist typed out from the design file"
             check::report [check::run $context]
-            say "emit is not written yet, so check ran on the netlist typed out from the design file"
         }
     }
 }

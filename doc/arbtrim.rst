@@ -6,7 +6,7 @@ arbtrim sizes the dummy switch of a switched-current memory cell. It reads a des
 Command
 -------
 
-``bin/arbtrim STEP DESIGN [-j N] [-corner NAME[,NAME...]]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks corners of the design file. ``sweep`` takes one and defaults to ``sweep.corner``, and the other steps default to every corner. ``bin/arbtrim -h`` or ``--help`` prints the steps, the options and where the runs go, and exits with status 0. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at its thirteen corners and is the main job.
+``bin/arbtrim STEP DESIGN [-j N] [-corner NAME[,NAME...]] [-netlist FILE]`` runs one step on a design file. ``-j`` sets the most ngspice runs that go at once and defaults to the core count from ``nproc``. ``-corner`` picks corners of the design file. ``sweep`` takes one and defaults to ``sweep.corner``, and the other steps default to every corner. ``bin/arbtrim -h`` or ``--help`` prints the steps, the options and where the runs go, and exits with status 0. ``-netlist`` belongs to ``check`` alone and names the netlist that it simulates. ``make flow`` runs ``all`` on ``designs/si_memory_cell.tcl`` at its thirteen corners and is the main job.
 
 .. list-table::
    :header-rows: 1
@@ -26,11 +26,14 @@ Command
    * - ``bank``
      - a second sweep at every corner with the dummy driven from the bank's rail
      - per corner the full-swing and rail slopes, the units needed, the step and the code at which the corner should cross, and the fixed dummy
+   * - ``check``
+     - at every corner one ngspice process that steps the trim code through 0 to 15 in one transient, on the netlist typed out from the design file or on the one given with ``-netlist``
+     - the offset at every code and corner, and per corner the best code, its offset, the mean and largest step and the bank weight
    * - ``all``
-     - ``estimate``, ``corners`` and ``bank``
-     - all three, and the estimate beside each swept crossing
+     - ``estimate``, ``corners``, ``bank`` and ``check``
+     - all four, and the estimate beside each swept crossing
 
-The steps ``emit`` and ``check`` are not written yet, and ``all`` says so when it ends. Their rows stay in ``signoff/pending``.
+The step ``emit`` is not written yet, so ``all`` checks the netlist typed out from the design file and says so before the check starts. Its row stays in ``signoff/pending``.
 
 A refused design file, a bad argument, a missing ngspice, a run folder that cannot be made or written, or a failed run ends the program with exit status 1 and a message on standard error that starts with ``arbtrim:``. SIGINT ends it with status 130, as the section on runs describes. An error inside arbtrim itself ends it with status 2 and the Tcl stack.
 
@@ -446,6 +449,29 @@ The units of the bank are driven through NOR2 gates from the cell's rail, so a s
 The codes of all corners must lie from 2 to 13, so that 15 units leave two spare at each end, and the largest step must be 120 nA or less. Otherwise ``bank`` prints its table and stops. For the range it gives the switch width that would bring the spread of codes within 11, since the crossings scale with the switch width. For the step it runs the estimate at the corner of the largest step and gives the storage capacitance that would bring the step to 120 nA, since the step scales with one over the capacitance on the storage node. The table goes to ``runs/DESIGN/bank/bank.csv``. Its ``drawn_code`` column counts codes from the fixed dummy that the design file draws rather than the sized one, so that it can stand beside the code sweep of the drawn cell.
 
 ``doc/reports/si_memory_cell_sizing.md``, written by ``make sizing``, gives the thirteen-corner table, the estimate beside each crossing, the bank, the predicted codes beside those of the code sweep on the schematic, and the time that each step took. The project check ``bank_step_against_codes_tt`` and its twin at ff_cold_high in ``make checks`` require the bank's step to agree with the mean step of ``benches/cell_codes.sp`` on the schematic within 10%.
+Check
+-----
+
+``check`` simulates the whole cell with its bank at every trim code. Without ``-netlist`` it types the full cell out from the design file, with the fixed dummy that the design file draws. With ``-netlist`` it copies the named file into each run folder. The file must define a subcircuit with the design's name and exactly the design's ports, in any order, and the instance follows the order of its ``.subckt`` line. This is how it runs on ``build/extracted/si_memory_cell.spice``, which ``signoff extract signoff/si_memory.toml si_memory_cell`` writes after ``make build``.
+
+Each corner is one transient in one ngspice process, at zero input, with the clocks, input steering and load of the sweep deck. The trim code stays at 0 for three lead periods, then steps through 1 to 15, one period each, and returns to 0 for a last period, nineteen periods in all. A set bit is driven at the corner's supply. Each code is set halfway through the high time of ``phi1a``, while the cell tracks, because every unit's NOR2 holds its gate low then and the change puts no charge on ``g``. The held output is averaged over the read window of every period and printed with the period and the code.
+
+The deck sets ``reltol=1e-5``, as the sign-off benches do, and not the ``1e-4`` of the other decks. In a trial deck of the same form outside the project, on the extracted cell of commit a57ef88 at ff_cold_high, the held offset at code 0 read from 532.9 to 541.0 nA over eight periods at ``1e-4`` and from 535.05 to 535.76 nA at ``1e-5``.
+
+No figure is taken from a period that has not been shown to be settled. Code 0 is read in all three lead periods, and its figure is the third reading, which must lie within 2 nA of the second. The return to code 0 after code 15 is the largest change in the sequence, and its reading must lie within 2 nA of that figure, which shows that one period is enough for a code. A corner that fails either test fails the check.
+
+Each corner is then judged on its sixteen offsets.
+
+* The direction comes from the offsets at codes 0 and 15, and a bank that gives both the same offset fails.
+* Every step between neighbouring codes must go in that direction, so that the offset is monotone in the code.
+* The best code is the one whose offset is least in magnitude, the lower code on a tie. It fails at 0, 1, 14 or 15, because wiring capacitance from a clock to ``g`` moves every code by about one per 0.2 fF and the drawn cell must keep that room.
+* The offset at the best code must not exceed half the mean step, a fifteenth of the offset between codes 0 and 15. A bank whose steps around the crossing are uneven can fail this although the offset is monotone.
+* The largest step is the greatest magnitude of a step between neighbours, the lower code on a tie. The bank weight is worked as ``benches/cell_codes.sp`` works it, for each bit the mean of its step over the eight codes where it is clear, against its binary weight in mean steps, and the largest deviation, the lower bit on a tie.
+
+All corners are judged before the step fails, and the tables are written either way. ``runs/DESIGN/check/offsets.csv`` holds the offset at every code and corner, and ``check.csv`` each corner's best code and figures and the two settling readings. The first line of both names the netlist and a CRC-32 of its text.
+
+The project check ``check_against_codes_tt`` and its twin at ff_cold_high in ``make checks`` run ``benches/cell_codes.sp`` through ``signoff sim`` on the extracted cell, then ``check`` on the netlist that ``signoff sim`` simulated, and require the offsets to agree within 2 nA at every code. The two decks differ in how they reach each code, since ``cell_codes`` starts every code from its own operating point and reads its first period. Run by hand on the extracted cell of commit a57ef88 before the test was written, they agreed within 0.4 nA at tt and within 1.3 nA at ff_cold_high, at code 10. The test prints the largest difference at each corner. ``check_figures_against_codes_tt`` and its twin compare the mean and largest step and the bank weight in the same way, and ``check_extracted_tt`` requires the best code at tt to be the code of ``cell_codes`` nearest zero.
+
 Designs without a bank
 ----------------------
 

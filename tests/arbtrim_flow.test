@@ -43,5 +43,7 @@ case arbtrim_all_at_two_corners {
     set offsets [split [string trim [read_text [file join $folder runs si_memory_cell check offsets.csv]]] \n]
     expect {[llength $offsets] == 18} "offsets.csv holds [llength $offsets] lines"
     line_value $output {^(check: monotone, best code within half a step and clear of the ends at every corner)$} "that check passed"
-    line_value $output {^(emit is not written yet), so check ran on the netlist typed out from the design file$} "that emit is not written"
+    line_value $output {^(emit is not written yet), so check runs on the netlist typed out from the design file$} "that emit is not written"
+    set last [lindex [split [string trim $output] \n] end]
+    expect {[string match "check: *" $last]} "all ends with '$last' rather than the check"
 }

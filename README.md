@@ -23,7 +23,7 @@ The cell does not steer its input. While `phi1` is low the input switch is open,
 
 ## arbtrim
 
-`bin/arbtrim STEP DESIGN [-j N] [-corner NAME[,NAME...]]` runs one step on a design file, and `bin/arbtrim -h` lists the steps and options. Each ngspice run has its own folder under `runs/DESIGN/STEP/CORNER/` in the current folder, and at most `-j` of them go at once (the default is the core count). A run is written beside the earlier one and takes its place only when the step ends well, so a failed or interrupted run leaves the earlier one whole.
+`bin/arbtrim STEP DESIGN [-j N] [-corner NAME[,NAME...]] [-netlist FILE]` runs one step on a design file, and `bin/arbtrim -h` lists the steps and options. Each ngspice run has its own folder under `runs/DESIGN/STEP/CORNER/` in the current folder, and at most `-j` of them go at once (the default is the core count). A run is written beside the earlier one and takes its place only when the step ends well, so a failed or interrupted run leaves the earlier one whole.
 
 | Step | What it does |
 |---|---|
@@ -31,9 +31,10 @@ The cell does not steer its input. While `phi1` is low the input switch is open,
 | `sweep` | the reference method at one corner: the dummy width swept, the output minus the ideal output tabulated at minus 10, 0 and plus 10 uA, and the zero crossing interpolated |
 | `corners` | the sweep at every corner of the design file, one ngspice process each, with the least and greatest crossing and the steepest slope |
 | `bank` | the fixed dummy and the step of the 4-bit bank, from the corner table and a second sweep at every corner with the dummy driven from the cell's rail as a set unit is |
-| `all` | `estimate`, `corners` and `bank`, and the estimate beside each swept crossing |
+| `check` | the offset at every trim code and corner on the netlist typed out from the design file, or on another netlist such as the extracted one that `signoff extract` writes, with the best code, the largest step and the bank weight per corner; it fails when the offset is not monotone in the code, when the best code leaves more than half a step, or when a best code is 0, 1, 14 or 15 |
+| `all` | `estimate`, `corners`, `bank` and `check`, and the estimate beside each swept crossing |
 
-`make flow` runs `all` on `designs/si_memory_cell.tcl` at its thirteen corners and is the main job. `make sizing` runs the same steps and the code sweep on the schematic and writes `doc/reports/si_memory_cell_sizing.md`. `doc/arbtrim.rst` describes the design file, the decks, the method and the results.
+`make flow` runs `all` on `designs/si_memory_cell.tcl` at its thirteen corners, ends with the check table, and is the main job. `make sizing` runs the same steps, `check` on the extracted cell and the code sweep on the schematic, and writes `doc/reports/si_memory_cell_sizing.md` with its two plots. `doc/arbtrim.rst` describes the design file, the decks, the method and the results.
 
 ## Set-up
 
@@ -48,29 +49,30 @@ The project needs these tools on `PATH`, and the kit under `$PDK_ROOT/ihp-sg13g2
 | `make` | the build and test targets |
 | `/usr/bin/time` | the unit tests and `make benchmark` |
 | `strace` | `make benchmark` |
+| `gnuplot` | the plots of `make sizing` and their unit tests |
 | `signoff` | the sign-off of both blocks |
 
-On Debian, `apt-get install tcl tcllib tclx8.4 time make` brings Tcl, `make` and `/usr/bin/time`, and `make benchmark` also needs the package `strace`. arbtrim uses TclX to catch SIGINT. ngspice, Magic, KLayout and `signoff` come with the machine. The Makefile and the test runner set `PDK=ihp-sg13g2` for ngspice, and each simulation runs in its own folder with a copy of the kit's `.spiceinit`.
+On Debian, `apt-get install tcl tcllib tclx8.4 time make gnuplot-nox` brings Tcl, `make`, `/usr/bin/time` and gnuplot, and `make benchmark` also needs the package `strace`. arbtrim uses TclX to catch SIGINT. ngspice, Magic, KLayout and `signoff` come with the machine. The Makefile and the test runner set `PDK=ihp-sg13g2` for ngspice, and each simulation runs in its own folder with a copy of the kit's `.spiceinit`.
 
 ## Build and test
 
 | Command | What it does |
 |---|---|
-| `make flow` | arbtrim `all` on the memory cell at its thirteen corners, the main job |
+| `make flow` | arbtrim `all` on the memory cell at its thirteen corners, ending with the check table, the main job |
 | `make test` | the unit tests, then `make build`, then `signoff run signoff/si_memory.toml` and `make checks`, each with its wall time |
 | `make build` | `build/gds/si_memory_cell.gds` from `layout/si_memory_cell.tcl`, and `build/lef/si_memory_cell.lef` from that GDS |
 | `make unit` | the unit tests alone |
-| `make checks` | the project checks that need a sign-off report or a second simulation: the solver tolerance check and the recompute deck against the last `signoff run`, and arbtrim's bank step against the code sweep on the schematic at tt and ff_cold_high |
+| `make checks` | the project checks that need a sign-off report or a second simulation: the solver tolerance check and the recompute deck against the last `signoff run`, arbtrim's bank step against the code sweep on the schematic at tt and ff_cold_high, and arbtrim's `check` against the code sweep on the extracted cell at the same corners |
 | `make characterise` | the switch charge estimate, the code sweep on the schematic and on the extracted cell, the check of the settling reference, and the power-up deck on the schematic at tt and ff_hot, from `signoff/characterise.toml`, each into its own folder under `build/characterise/` |
 | `make benchmark` | the reference sweep at every corner with one ngspice process per corner and with one per width, and `bin/arbtrim sweep` at its one corner, each traced once and timed three times at pool limits of `nproc` and 2, written to `doc/reports/sweep_benchmark.md`, with `strace` counting the model loads. `tclsh doc/reports/sweep_benchmark.tcl -j 2 -corner tt` is a short trial run at one corner |
-| `make sizing` | arbtrim's `estimate`, `corners` and `bank` on the memory cell, and the code sweep on the schematic at every corner, written to `doc/reports/si_memory_cell_sizing.md` by `doc/reports/sizing_report.tcl` |
+| `make sizing` | arbtrim's `all` on the memory cell at one job and at `nproc` jobs, `check` on the extracted cell, and the code sweep on the schematic at every corner, written with two PNG plots to `doc/reports/si_memory_cell_sizing.md` by `doc/reports/sizing_report.tcl` |
 | `make clean` | removes `build/` and `runs/` |
 
 Magic exits 0 even when its script fails, so each build rule checks that its file was written and stops with a message that names the script otherwise.
 
 ## Documents
 
-`doc/arbtrim.rst` describes arbtrim, its design file, its decks and runs, the estimate, the sweep, the corners and the bank, and its tests. `doc/memory_cell.rst` describes the memory cell as built, the hand calculation of its dummy and unit sizes, its trim range, the trim bench, its signed-off figures and the cost of a run. `doc/design_review.rst` lists the findings of the plan's reviews and the tests and runs that cover them.
+`doc/arbtrim.rst` describes arbtrim, its design file, its decks and runs, the estimate, the sweep, the corners, the bank and the check, and its tests. `doc/memory_cell.rst` describes the memory cell as built, the hand calculation of its dummy and unit sizes, its trim range, the trim bench, its signed-off figures and the cost of a run. `doc/design_review.rst` lists the findings of the plan's reviews and the tests and runs that cover them.
 
 ## Sign-off
 
