@@ -36,7 +36,7 @@ proc arbtrim::check::netlist {design path} {
     set ports ""
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set words [regexp -all -inline {\S+} [lindex $lines $i]]
-        if {[string tolower [lindex $words 0]] ne ".subckt" || [lindex $words 1] ne $name} {
+        if {![string equal -nocase [lindex $words 0] .subckt] || ![string equal -nocase [lindex $words 1] $name]} {
             continue
         }
         if {$ports ne ""} {
