@@ -160,16 +160,23 @@ proc arbtrim::check::read_rows {log where} {
         }
         lappend rows [list [scan $period %d] [scan $code %d] $offset]
     }
-    if {[llength $rows] != [llength $sequence]} {
-        arbtrim::fail "$where: [llength $rows] periods read, expected [llength $sequence]"
-    }
+
+    # rows are matched in order before they are counted, so that a missing period is named
+    set last [expr {[llength $sequence] - 1}]
     set number 0
-    foreach row $rows code $sequence {
+    foreach row $rows {
         lassign $row period read
+        if {$number > $last} {
+            arbtrim::fail "$where: a row for period $period at code $read after the last period $last"
+        }
+        set code [lindex $sequence $number]
         if {$period != $number || $read != $code} {
             arbtrim::fail "$where: a row for period $period at code $read, expected period $number at code $code"
         }
         incr number
+    }
+    if {$number <= $last} {
+        arbtrim::fail "$where: $number periods read, expected [llength $sequence], none for period $number"
     }
     return $rows
 }
