@@ -43,9 +43,20 @@ proc arbtrim::check::netlist {design path} {
             arbtrim::fail "$path: subcircuit $name is defined twice"
         }
         set ports [lrange $words 2 end]
-        while {[regexp {^\s*\+(.*)$} [lindex $lines [expr {$i + 1}]] -> more]} {
-            lappend ports {*}[regexp -all -inline {\S+} $more]
+        while {$i + 1 < [llength $lines]} {
+            set next [lindex $lines [expr {$i + 1}]]
+            if {[regexp {^\s*\+(.*)$} $next -> more]} {
+                lappend ports {*}[regexp -all -inline {\S+} $more]
+            } elseif {![regexp {^\s*(\*.*)?$} $next]} {
+                break
+            }
             incr i
+        }
+
+        # parameters follow params: or stand as name=value
+        set end [lsearch -nocase -exact $ports params:]
+        if {$end >= 0} {
+            set ports [lrange $ports 0 [expr {$end - 1}]]
         }
         set ports [lsearch -all -inline -not -glob $ports *=*]
         if {![llength $ports]} {

@@ -408,6 +408,11 @@ case check_netlist_continued {
     expect {[dict get $cell ports] eq {vdd vss iin iout phi1 phi1a phi2 trim0 trim1 trim2 trim3 ibias}} "the ports read [dict get $cell ports]"
 }
 
+case check_netlist_parameters_comments_and_case {
+    set cell [arbtrim::check::netlist [cell_design] [case_file check/parameters.spice]]
+    expect {[dict get $cell ports] eq {vdd vss iin iout phi1 phi1a phi2 trim0 trim1 trim2 trim3 ibias}} "the ports read [dict get $cell ports]"
+}
+
 case check_netlist_other_name {
     set path [case_file check/other_name.spice]
     must_fail {arbtrim::check::netlist [cell_design] $path} "$path: no subcircuit si_memory_cell"
