@@ -550,7 +550,9 @@ The tests of arbtrim are the cases in ``tests/arbtrim_*.test`` and ``tests/fine_
      - the fixed dummy from the least crossing, no crossing, a crossing at zero width, no room below the least crossing, a rail slope of zero and of the wrong sign, codes and step worked by hand, a greatest code just inside and just past 13, a step just under and just over 120 nA, the switch width and storage capacitance that the step gives when it stops, worked by hand, the least and greatest code and the largest step in both orders and with ties, and the rail slope read from a table and missing from it
    * - ``arbtrim_plain.test``
      - the plain cell as committed, its sweep at tt against its own table, ``bank`` on it, trim ports without a bank and a bank without ``nor2``, and the sweep at ss_cold, listed as a miss
+   * - ``arbtrim_check.test``
+     - best code and direction on tables that slope down and up with the zero either side of a midpoint, a code out of order each way, a flat pair, equal ends, fifteen offsets and ``nan``, a best code at each of 0, 1, 2, 13, 14 and 15, the half step just inside and just outside, the best code, largest step, bank bit and corner picks on unequal values in both orders and with ties, the bank weight worked by hand, rows missing, repeated, extra, out of order, garbled, ``nan``, short and absent, code 0 just under and just over 2 nA apart in the lead and after code 15, netlists with ports in another order, over continuation and comment lines, with parameters and in upper case, with another name, defined twice, with a port missing or extra and missing altogether, the trim sequence and levels, the read windows and the tolerance of the deck, and whole runs through a stand-in for ngspice that passes, that is not monotone at one corner, that prints a garbled row and that is given a netlist, ``-netlist`` refused by the other steps, and a design without a bank
    * - ``arbtrim_flow.test``
-     - ``all`` at tt and ff_cold_high, its progress lines, the corner and bank tables and the run files
+     - ``all`` at tt and ff_cold_high, its progress lines, the corner, bank and check tables, the run files, and the check's summary as its last line
    * - ``fine_sweep.test``
      - the fine sweep against arbtrim, its cell copy, and its own table parser and interpolation

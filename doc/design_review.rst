@@ -43,8 +43,10 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - - ``search_sloping_down``, ``search_sloping_up``, ``search_zero_below_midpoint``, ``search_zero_above_midpoint``, ``search_zero_past_last_code``, ``search_zero_before_first_code`` on a stub cell
        - ``search_real_cell_inverts`` on the cell at tt
        - ``arbtrim_crossing_falling`` and ``arbtrim_crossing_rising``, arbtrim's crossing on tables that slope each way
+       - ``check_falling_between_codes``, ``check_rising_between_codes``, ``check_falling_about_midpoint`` and ``check_rising_about_midpoint``, the direction and best code of ``arbtrim check`` on code tables that slope each way
        - ``delay_trim`` at tt
      - - yes
+       - yes
        - yes
        - yes
        - not yet
@@ -55,7 +57,9 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
        - ``arbtrim corners`` at the thirteen sign-off corners, in ``doc/reports/si_memory_cell_sizing.md``
        - ``arbtrim_table_no_sign_change``, a sweep with no crossing
        - ``bank_no_crossing``, ``bank_crossing_at_zero_width`` and ``corners_no_crossing_fails``
+       - ``check_best_at_0`` and ``check_best_at_1``, where ``check`` refuses a corner that its bank barely reaches
      - - yes
+       - yes
        - yes
        - yes
        - yes
@@ -65,11 +69,13 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - - ``sizes_design_and_netlist`` (a binary bank of whole units and a fixed dummy of whole units)
        - ``cell_codes`` on the extracted cell, where every corner's best code is 3, and ``cell_trim``, which chooses code 3 at every corner and sample
        - ``bank_spread_just_inside``, ``bank_spread_just_past``, ``bank_step_just_under`` and ``bank_step_just_over``
-       - ``arbtrim check`` on the netlist from ``signoff extract``
+       - ``arbtrim check`` on the netlist from ``signoff extract``, in ``check_extracted_tt`` and ``check_against_codes_tt`` and its twin at ff_cold_high of ``make checks``, and at the thirteen corners in ``doc/reports/si_memory_cell_sizing.md``
+       - ``check_best_at_0`` to ``check_best_at_15``, ``check_half_step_inside`` and ``check_half_step_outside``
      - - yes
        - yes
        - yes
-       - not yet
+       - yes
+       - yes
    * - R7
      - The gate of the current source moved by 10 mV during the track phase, which alone gave 1 to 1.6% settling error.
      - The gate of M3 is decoupled to ``vdd`` with about 4 pF of MOS capacitance, and the bias nodes count in the settling budget.
@@ -109,8 +115,10 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - The first periods after the operating point are not steady, and droop read in them came out several times too large.
      - No delay figure is read in the first four periods after the operating point.
      - - the recompute deck, which reads each figure in the fourth period or later and shows that ``cell_trim``'s step in its second period reads settling up to 0.008 points high
+       - ``arbtrim check``, which takes code 0 from the third of three lead periods only when it lies within 2 nA of the second, and fails when code 0 read again after code 15 lies further from it, with ``check_lead_just_under``, ``check_lead_just_over``, ``check_return_just_under`` and ``check_return_just_over``
        - a run in the delay element's document that prints the droop of ten periods at ss_hot
      - - yes, for the memory cell
+       - yes
        - not yet
    * - R13
      - At ngspice's default tolerance the settling figure at ff_hot read 0.0127%, where the same bench at ``reltol=1e-4`` read 0.083%.
