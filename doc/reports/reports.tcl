@@ -1,7 +1,7 @@
 namespace eval reports {}
 
-# the commit that a report names, with the files changed since, leaving out the report itself
-proc reports::commit {report} {
+# the commit that a report names, with the files changed since, leaving out the files that the generator writes
+proc reports::commit {written} {
     if {[catch {exec git rev-parse --short HEAD} commit]} {
         arbtrim::fail "git cannot name the commit: $commit"
     }
@@ -11,7 +11,7 @@ proc reports::commit {report} {
     set changed {}
     foreach line [split $status \n] {
         set path [string range $line 3 end]
-        if {$line ne "" && $path ne $report} {
+        if {$line ne "" && $path ni $written} {
             lappend changed $path
         }
     }
