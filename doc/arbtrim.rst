@@ -448,7 +448,7 @@ The units of the bank are driven through NOR2 gates from the cell's rail, so a s
 
 The codes of all corners must lie from 2 to 13, so that 15 units leave two spare at each end, and the largest step must be 120 nA or less. Otherwise ``bank`` prints its table and stops. For the range it gives the switch width that would bring the spread of codes within 11, since the crossings scale with the switch width. For the step it runs the estimate at the corner of the largest step and gives the storage capacitance that would bring the step to 120 nA, since the step scales with one over the capacitance on the storage node. The table goes to ``runs/DESIGN/bank/bank.csv``. Its ``drawn_code`` column counts codes from the fixed dummy that the design file draws rather than the sized one, so that it can stand beside the code sweep of the drawn cell.
 
-``doc/reports/si_memory_cell_sizing.md``, written by ``make sizing``, gives the thirteen-corner table, the estimate beside each crossing, the bank, the predicted codes beside those of the code sweep on the schematic, and the time that each step took. The project check ``bank_step_against_codes_tt`` and its twin at ff_cold_high in ``make checks`` require the bank's step to agree with the mean step of ``benches/cell_codes.sp`` on the schematic within 10%.
+``doc/reports/si_memory_cell_sizing.md``, written by ``make sizing``, gives the thirteen-corner table, the estimate beside each crossing, the bank, the predicted codes beside those of the code sweep on the schematic, the check on the typed-out and on the extracted netlist, a plot of the swept error against dummy width with the drawn bank's codes marked, a plot of the offset against code on the extracted netlist, and the wall time of ``all`` at one job and at the core count. The project check ``bank_step_against_codes_tt`` and its twin at ff_cold_high in ``make checks`` require the bank's step to agree with the mean step of ``benches/cell_codes.sp`` on the schematic within 10%.
 Check
 -----
 
@@ -471,6 +471,8 @@ Each corner is then judged on its sixteen offsets.
 All corners are judged before the step fails, and the tables are written either way. ``runs/DESIGN/check/offsets.csv`` holds the offset at every code and corner, and ``check.csv`` each corner's best code and figures and the two settling readings. The first line of both names the netlist and a CRC-32 of its text.
 
 The project check ``check_against_codes_tt`` and its twin at ff_cold_high in ``make checks`` run ``benches/cell_codes.sp`` through ``signoff sim`` on the extracted cell, then ``check`` on the netlist that ``signoff sim`` simulated, and require the offsets to agree within 2 nA at every code. The two decks differ in how they reach each code, since ``cell_codes`` starts every code from its own operating point and reads its first period. Run by hand on the extracted cell of commit a57ef88 before the test was written, they agreed within 0.4 nA at tt and within 1.3 nA at ff_cold_high, at code 10. The test prints the largest difference at each corner. ``check_figures_against_codes_tt`` and its twin compare the mean and largest step and the bank weight in the same way, and ``check_extracted_tt`` requires the best code at tt to be the code of ``cell_codes`` nearest zero.
+
+In ``make sizing`` on commit 4d1d221 the check passed at all thirteen corners on both netlists. On the typed-out netlist the best code is 7 or 8 at every corner. On the extracted netlist it is 4 at tt_hot, ss_hot and ss_hot_low and 5 elsewhere, and the largest step is 125.5 nA, from code 7 to 8 at ff_cold_high, where bit 3 takes over from bits 0 to 2. ``check`` sets no bar on the step itself, which the own row ``cell_trim_step`` of the sign-off holds to 120 nA. The nearest to its half-step bar is tt_hot on the extracted netlist, whose best code leaves 23.2 nA against a mean step of 48.9 nA.
 
 Designs without a bank
 ----------------------
@@ -523,6 +525,8 @@ Cost
 The sweep at tt, twelve widths of one 400 ns transient each in one process, took 7.0 s of wall time in ``make flow`` on commit 946c198, before the cell was resized. The estimate took 0.2 s. ``doc/reports/sweep_benchmark.md``, made by ``make benchmark`` on commit d5d3511 for the resized cell, runs the nine corners both ways with the same twelve widths, three timed passes of each, and ``bin/arbtrim sweep`` itself beside them. One process per corner loaded the models 9 times, and one process per width 108 times. At a pool limit of 2 the first took a median of 60.4 s of wall time and 111.5 s of ngspice processor time, and the second 69.5 s and 137.2 s, about 0.26 s of processor time for each extra load. At a limit of 8 the nine processes of the first could not fill the pool evenly and it took 18.9 s against 14.5 s. ``bin/arbtrim sweep`` at tt took 10.1 s at a limit of 8 and 11.6 s at 2, of which 0.06 to 0.08 s were spent outside ngspice. The three passes of a row spread by 10 to 21% of the least. Both ways gave the same table at every entry in every pass, so ``reset`` carries nothing from one width to the next.
 
 At the thirteen corners, with the pool at 8 runs on 8 cores, ``corners`` took 28.1 s of wall time, ``bank`` 35.8 s and ``estimate`` 1.4 s in ``make sizing`` on commit 8295d84, so ``corners`` and ``bank`` together took 63.9 s. An earlier run on commit 17e4e68 took 30.8 s and 34.9 s and gave the same figures. Each loads the models once per corner, one process for each corner's sweep. The benchmark above was not run again for the thirteen corners.
+
+``all``, with ``check`` on the typed-out netlist, took 90.4 s of wall time at the thirteen corners with the pool at 8 runs and 584.7 s at 1 run, and ``check`` on the extracted netlist took 109.5 s at 8 runs, all in ``make sizing`` on commit 4d1d221. ``check`` loads the models once per corner. By the progress lines of those runs its nineteen periods took 20 to 26 s a corner on the typed-out netlist at 8 runs, and 43 to 58 s on the extracted one, so the thirteen corners fill the pool of 8 twice.
 
 Tests
 -----

@@ -67,7 +67,7 @@ The design review of the plan raised seventeen findings, R1 to R17, the last sev
      - A contacted unit gave up to twice the target step, and clock coupling to ``g`` could push the least corner off the bottom of the range.
      - The unit is the smallest contacted finger drawn, the step uses the steepest slope, the range is the spread plus four units, and ``check`` runs on the extracted netlist and refuses a best code of 0, 1, 14 or 15.
      - - ``sizes_design_and_netlist`` (a binary bank of whole units and a fixed dummy of whole units)
-       - ``cell_codes`` on the extracted cell, where every corner's best code is 3, and ``cell_trim``, which chooses code 3 at every corner and sample
+       - ``cell_codes`` and ``arbtrim check`` on the extracted cell, where the best code is 4 or 5 at every corner (``make sizing`` on commit 4d1d221), and ``cell_trim``, which searches its code at every corner and sample
        - ``bank_spread_just_inside``, ``bank_spread_just_past``, ``bank_step_just_under`` and ``bank_step_just_over``
        - ``arbtrim check`` on the netlist from ``signoff extract``, in ``check_extracted_tt`` and ``check_against_codes_tt`` and its twin at ff_cold_high of ``make checks``, and at the thirteen corners in ``doc/reports/si_memory_cell_sizing.md``
        - ``check_best_at_0`` to ``check_best_at_15``, ``check_half_step_inside`` and ``check_half_step_outside``
