@@ -477,7 +477,7 @@ In ``make sizing`` on commit 4d1d221 the check passed at all thirteen corners on
 Designs without a bank
 ----------------------
 
-A design file may leave out ``bank`` and ``logic`` and describe a cell with one dummy and no trim, as the reference study's cell has. The reader then refuses trim ports and does not ask for ``nor2`` in ``gates``. The swept cell is written as for the memory cell, with one dummy of the switch's drawn length driven by an inverter of ``phi1a``, and ``sweep`` and ``corners`` run on it unchanged. ``bank`` prints that the design has no bank to size and exits with status 0. ``estimate`` runs on it as well and prints no rail ratio.
+A design file may leave out ``bank`` and ``logic`` and describe a cell with one dummy and no trim, as the reference study's cell has. The reader then refuses trim ports and does not ask for ``nor2`` in ``gates``. The swept cell is written as for the memory cell, with one dummy of the switch's drawn length driven by an inverter of ``phi1a``, and ``sweep`` and ``corners`` run on it unchanged. ``bank`` prints that the design has no bank to size, ``check`` that it has no bank to check, and both exit with status 0. ``estimate`` runs on it as well and prints no rail ratio.
 
 ``tests/cases/plain/plain_cell.tcl`` is a plain uncascoded second-generation cell of this kind. M1 of 2/1 um holds the charge on its own gate, with no storage capacitor, and a 2/2 um PMOS mirrored from a 2/2 um PMOS diode on ``ibias`` supplies J of 20 uA. The memory switch S1 is 0.5/0.13 um, and the input and output gates are single NMOS switches of 2/0.13 um. The track voltage of 0.49 V lies at the gate of M1 tracking zero input at tt, 0.4933 V in an operating point. ``phi1a`` falls 1 ns before ``phi1`` rather than 2 ns, because ``d`` floats between the two edges while the input still drives it, and with 2 ns the input at ss rose past the supply at the narrowest dummy. The sweep runs from 0.15 to 0.35 um in steps of 0.02 um.
 

@@ -190,7 +190,7 @@ After extraction the largest single step at ff_cold_high is 126.0 nA, from code 
      - 0.061 on the schematic at ``reltol=1e-4``, 0.0765 at ``reltol=1e-5`` after extraction
      -
 
-The rail cannot go lower because of ss_cold_low, and the capacitor cannot grow because of the settling at ff_hot_cap_wcs, so the largest step stays over the target. The own row ``cell_trim_step`` fails on it, and ``signoff/pending`` carries that row. arbtrim's ``bank``, which now sweeps a dummy driven from the rail at every corner, keeps the unit of 0.15 um and gives a step of 104.9 nA at ff_cold_high on the schematic, within 4% of the code sweep's mean step there, in ``doc/reports/si_memory_cell_sizing.md``. It sizes the fixed dummy at four units rather than the two drawn, which puts the schematic's crossings at codes 3.7 to 4.4. The extracted cell's crossings lie about three codes below the schematic's, so with four fixed units they would fall to codes 0 and 1, where ``check`` is to refuse them. The bank stays as drawn, and the step after extraction stays over the target.
+The rail cannot go lower because of ss_cold_low, and the capacitor cannot grow because of the settling at ff_hot_cap_wcs, so the largest step stays over the target. The own row ``cell_trim_step`` fails on it, and ``signoff/pending`` carries that row. arbtrim's ``bank``, which now sweeps a dummy driven from the rail at every corner, keeps the unit of 0.15 um and gives a step of 104.9 nA at ff_cold_high on the schematic, within 4% of the code sweep's mean step there, in ``doc/reports/si_memory_cell_sizing.md``. It sizes the fixed dummy at four units rather than the two drawn, which puts the schematic's crossings at codes 3.7 to 4.4. The extracted cell's crossings lie about three codes below the schematic's, so with four fixed units they would fall to codes 0 and 1, which ``check`` refuses. ``check`` on the extracted cell with the drawn bank puts the best code at 4 or 5 at every corner in ``doc/reports/si_memory_cell_sizing.md``. The bank stays as drawn, and the step after extraction stays over the target.
 
 Dummy and unit size
 -------------------
