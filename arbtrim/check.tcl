@@ -17,19 +17,26 @@ proc arbtrim::check::sequence {} {
     lappend sequence 0
 }
 
+# the netlist as the first line of the tables names it, by a checksum of its text
+proc arbtrim::check::source {design path} {
+    if {$path eq ""} {
+        return "typed out from [file tail [dict get $design file]] crc32 [arbtrim::corners::checksum $design]"
+    }
+    return "$path crc32 [arbtrim::deck::checksum $path]"
+}
+
 # the netlist and its subcircuit's ports in the order of its .subckt line
 proc arbtrim::check::netlist {design path} {
     set name [dict get $design name]
     if {$path eq ""} {
         set text [arbtrim::netlist::cell $design full]
-        set source "typed out from [file tail [dict get $design file]] crc32 [arbtrim::corners::checksum $design]"
-        return [dict create text $text ports [dict get $design ports] source $source]
+        return [dict create text $text ports [dict get $design ports] source [source $design ""]]
     }
     if {![file isfile $path]} {
         arbtrim::fail "$path: no such netlist"
     }
     set text [arbtrim::deck::read $path]
-    set source "$path crc32 [format %08x [zlib crc32 [arbtrim::deck::read $path binary]]]"
+    set source [source $design $path]
 
     # ports may run on over continuation lines
     set lines [split [string map [list "\r\n" \n] $text] \n]
@@ -117,11 +124,9 @@ proc arbtrim::check::deck {design corner ports} {
     set lines [list "* check of every trim code, [dict get $design name] at $corner" ""]
     lappend lines {*}[arbtrim::deck::models $design $corner]
 
-    # offsets are compared to a nanoampere, and reltol=1e-4 moved them by up to 4 nA from period to period
-    lappend lines ".options method=gear klu reltol=1e-5" ""
-    lappend lines "vvdd vdd 0 {vdd}" "vvss vss 0 0" \
-        "xdut [join $ports] [dict get $design name]" \
-        "ibias ibias 0 [dict get $design bias reference_ua]u" ""
+    # offsets are compared to a nanoampere, and reltol=1e-4 moved them by up to 8 nA from period to period
+    lappend lines [arbtrim::deck::options 1e-5] ""
+    lappend lines {*}[arbtrim::deck::cell_instance $design $ports [dict get $design name]] ""
     lappend lines "* clocks, starting in the track phase" {*}[arbtrim::deck::clocks $design] ""
     lappend lines "* trim code, stepped in the track phase" {*}[trim_sources $design $corner] ""
     lappend lines "* zero input, switched to the track voltage while phi1 is low" {*}[arbtrim::deck::steering "pwl(0 0)"] ""
@@ -300,9 +305,6 @@ proc arbtrim::check::run {context} {
     dict with context {}
     if {![dict exists $design bank]} {
         return [dict create design $design none 1]
-    }
-    if {![info exists netlist]} {
-        set netlist ""
     }
     set cell [netlist $design $netlist]
 

@@ -37,7 +37,7 @@ proc arbtrim::corners::table_path {design} {
 # the table names the design file by a checksum of its text, so that bank refuses a table
 # that another version of the design made
 proc arbtrim::corners::checksum {design} {
-    format %08x [zlib crc32 [arbtrim::deck::read [dict get $design file] binary]]
+    arbtrim::deck::checksum [dict get $design file]
 }
 
 proc arbtrim::corners::write_table {design results} {

@@ -141,12 +141,11 @@ proc arbtrim::deck::models {design corner} {
         ".param wd=[arbtrim::netlist::size [dict get $design sweep from]]"
 }
 
-proc arbtrim::deck::cell_instance {design {form swept}} {
-    set ports [arbtrim::netlist::ports $design $form]
+proc arbtrim::deck::cell_instance {design ports cell} {
     list \
         "vvdd vdd 0 {vdd}" \
         "vvss vss 0 0" \
-        "xdut [join $ports] [dict get $design name]_$form" \
+        "xdut [join $ports] $cell" \
         "ibias ibias 0 [dict get $design bias reference_ua]u"
 }
 
@@ -194,6 +193,10 @@ proc arbtrim::deck::steering {source} {
         ".model steer_dump sw vt={0.9*vdd} vh=0 ron=1e12 roff=10"
 }
 
-proc arbtrim::deck::options {} {
-    return ".options method=gear klu reltol=1e-4"
+proc arbtrim::deck::options {{reltol 1e-4}} {
+    return ".options method=gear klu reltol=$reltol"
+}
+
+proc arbtrim::deck::checksum {path} {
+    format %08x [zlib crc32 [read $path binary]]
 }

@@ -143,7 +143,7 @@ proc arbtrim::run {arguments} {
         }
     }
     pool::check_tools $folders
-    set context [dict create design $design corners $corners jobs $jobs]
+    set context [dict create design $design corners $corners jobs $jobs netlist [dict get $options netlist]]
 
     switch -- $step {
         estimate {
@@ -160,7 +160,6 @@ proc arbtrim::run {arguments} {
             bank::report [bank::run $context]
         }
         check {
-            dict set context netlist [dict get $options netlist]
             check::report [check::run $context]
         }
         all {

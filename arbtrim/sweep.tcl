@@ -26,7 +26,7 @@ proc arbtrim::sweep::deck {design corner widths {form swept}} {
 
     set lines [list "* sweep of the dummy width, [dict get $design name] at $corner" ""]
     lappend lines {*}[arbtrim::deck::models $design $corner] [arbtrim::deck::options] ""
-    lappend lines {*}[arbtrim::deck::cell_instance $design $form] ""
+    lappend lines {*}[arbtrim::deck::cell_instance $design [arbtrim::netlist::ports $design $form] [dict get $design name]_$form] ""
     lappend lines "* clocks, starting in the track phase" {*}[arbtrim::deck::clocks $design] ""
     lappend lines "* input, switched to the track voltage while phi1 is low" {*}[arbtrim::deck::steering $source] ""
     lappend lines "* load, a diode of the memory transistor's size fed by J" {*}[arbtrim::deck::load $design] ""

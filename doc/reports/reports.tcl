@@ -21,6 +21,18 @@ proc reports::commit {written} {
     return $commit
 }
 
+# the load average over one minute
+proc reports::load_average {path} {
+    if {![file isfile $path]} {
+        arbtrim::fail "$path is missing, so the load of the machine cannot be read"
+    }
+    set text [string trim [read_text $path]]
+    if {![regexp {^(\S+)\s} $text -> value] || ![arbtrim::is_number $value]} {
+        arbtrim::fail "$path cannot be parsed: $text"
+    }
+    return $value
+}
+
 proc reports::read_text {path} {
     if {[catch {
         set handle [open $path]

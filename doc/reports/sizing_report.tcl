@@ -411,11 +411,7 @@ proc sizing::plot_codes {folder offsets styles title png} {
 # the 1-minute load average, since other work on the machine moves every wall time
 proc sizing::load_average {} {
     variable load_file
-    set text [string trim [read_text $load_file]]
-    if {![regexp {^(\S+)\s} $text -> value] || ![arbtrim::is_number $value]} {
-        arbtrim::fail "$load_file cannot be parsed: $text"
-    }
-    return $value
+    reports::load_average $load_file
 }
 
 # a command with its output in a log; signoff sim ends with status 1 for a missed row, which
@@ -692,7 +688,7 @@ proc sizing::main {arguments} {
     }
 
     # check on the extracted netlist writes over the tables of this one
-    set typed_check [read_check_run $design $corners "typed out from [file tail $design_file] crc32 [arbtrim::corners::checksum $design]"]
+    set typed_check [read_check_run $design $corners [arbtrim::check::source $design ""]]
     set sweeps [read_sweeps [file dirname [arbtrim::deck::folder $design corners x]] $corners]
     set bank [read_bank [arbtrim::deck::summary_path $design bank bank.csv] $corners]
     set marks [code_marks $design $sweeps $bank]
@@ -705,7 +701,7 @@ proc sizing::main {arguments} {
     if {![file isfile $extracted]} {
         arbtrim::fail "[join $command] wrote no $extracted"
     }
-    set source "$extracted crc32 [format %08x [zlib crc32 [arbtrim::deck::read $extracted binary]]]"
+    set source [arbtrim::check::source $design $extracted]
     dict set timings check [arbtrim_run [list check $design_file -netlist $extracted -j $jobs] [file join $work_folder check_extracted.log]]
     set extracted_check [read_check_run $design $corners $source]
 

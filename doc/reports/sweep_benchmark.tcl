@@ -81,14 +81,7 @@ proc benchmark::read_text {path} {
 # the 1-minute load average, since other work on the machine moves every figure
 proc benchmark::load_average {} {
     variable load_file
-    if {![file isfile $load_file]} {
-        arbtrim::fail "$load_file is missing, so the load of the machine cannot be read"
-    }
-    set text [string trim [read_text $load_file]]
-    if {![regexp {^(\S+)\s} $text -> value] || ![arbtrim::is_number $value]} {
-        arbtrim::fail "$load_file cannot be parsed: $text"
-    }
-    return $value
+    reports::load_average $load_file
 }
 
 # the model file is the one file that every corner's section of cornerMOSlv.lib includes

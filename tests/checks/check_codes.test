@@ -1,4 +1,5 @@
 load_arbtrim
+source [project_file doc/reports/sizing_report.tcl]
 
 set check_corners {tt ff_cold_high}
 set all_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
@@ -43,38 +44,10 @@ proc check_table {} {
     if {[dict get $result status] != 0} {
         fail "check on the extracted netlist failed (exit [dict get $result status]):\n[dict get $result stderr]"
     }
-    set folder [dict get $runs folder]
-    set offsets [read_csv_columns [file join $folder runs si_memory_cell check offsets.csv]]
-    set summary [read_csv_rows [file join $folder runs si_memory_cell check check.csv]]
-    list $offsets $summary
-}
-
-# columns of a table behind its netlist line, by header
-proc read_csv_columns {path} {
-    set lines [lsearch -all -inline -not -glob [split [string trim [read_text $path]] \n] #*]
-    set header [split [lindex $lines 0] ,]
-    set columns [dict create]
-    foreach line [lrange $lines 1 end] {
-        foreach name $header value [split $line ,] {
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
-}
-
-proc read_csv_rows {path} {
-    set lines [lsearch -all -inline -not -glob [split [string trim [read_text $path]] \n] #*]
-    set header [split [lindex $lines 0] ,]
-    set rows [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        set row [dict create]
-        foreach name $header value $fields {
-            dict set row $name $value
-        }
-        dict set rows [lindex $fields 0] $row
-    }
-    return $rows
+    set folder [file join [dict get $runs folder] runs si_memory_cell check]
+    set offsets [sizing::read_offsets [file join $folder offsets.csv] $::check_corners]
+    set summary [sizing::read_check [file join $folder check.csv] $::check_corners]
+    list [dict get $offsets offsets] [dict get $summary rows]
 }
 
 proc expect_offsets_agree {corner} {
