@@ -451,7 +451,7 @@ Results
 
 The figures come from ``signoff run signoff/si_memory.toml`` in ``.ci/run`` on a clean clone of commit e129f5d, on the extracted cell with R-C parasitics, at ``reltol=1e-5``, at the thirteen corners and for 40 mismatch samples at tt. The droop row applies at the 125 C corners only, and the own row ``cell_droop_all`` holds the same limit at all thirteen.
 
-The figures hold for an input source with 50 fF or less on its node, as in the trim bench. With 100 fF the settling after a step to minus 10 uA fails its row at ff_hot_cap_wcs. They hold with ``iout`` loaded as the next cell's input loads it, which the benches model with a diode of M1's size fed by J. The held current follows the voltage at ``iout``, and with ``iout`` held at 0.3 V the gain error fails its row at ss_cold_low.
+The figures hold for an input source with 50 fF or less on its node, as in the trim bench. With 100 fF the settling after a step to minus 10 uA fails its row at ff_hot_cap_wcs. They hold with ``iout`` loaded as the next cell's input loads it, which the trim bench models with a diode of M1's size fed by J. The held current follows the voltage at ``iout``, and with ``iout`` held at 0.3 V the gain error fails its row at ss_cold_low.
 
 .. list-table::
    :header-rows: 1

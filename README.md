@@ -21,7 +21,7 @@ The one-clock delay element `si_delay_element` will hold two memory cells. The f
 
 The cell does not steer its input. While `phi1` is low the input switch is open, and a source left on `iin` pulls the pin below ground or above the supply, turns the switch on backwards and takes current from the held output. The source must therefore be switched to a node at the track voltage, about 0.45 V, whenever `phi1` is low, as every bench here does. The delay element will take its input in the same way and carry the same rule in its port table.
 
-The memory cell's figures hold for an input source with 50 fF or less on its node, the capacitance that the benches put there. With 100 fF the settling after a step to minus 10 uA fails its row at ff_hot_cap_wcs. They hold with `iout` loaded as the next cell's input loads it, which the benches model with a diode of M1's size fed by J. The held current follows the voltage at `iout`, and with `iout` held at 0.3 V the gain error fails its row at ss_cold_low.
+The memory cell's figures hold for an input source with 50 fF or less on its node, the capacitance that the trim bench puts there. With 100 fF the settling after a step to minus 10 uA fails its row at ff_hot_cap_wcs. They hold with `iout` loaded as the next cell's input loads it, which the trim bench models with a diode of M1's size fed by J. The held current follows the voltage at `iout`, and with `iout` held at 0.3 V the gain error fails its row at ss_cold_low.
 
 ## arbtrim
 
